@@ -1,0 +1,408 @@
+"""Cell source reader: header, behaviour, production rules and sizes."""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.15
+SECTIONS = ("behaviour", "rules", "sizes")
+EDGES = ("-", "+", "keep-", "keep+")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class PrsError(Exception):
+    """A cell source that breaks a rule, named by file and line."""
+
+    def __init__(self, path, line, message):
+        super().__init__(f"{path}:{line}: {message}")
+        self.path = path
+        self.line = line
+
+
+@dataclass
+class Rule:
+    node: str
+    edge: str          # "+" or "-"
+    guard: tuple       # expression tree
+    line: int
+
+
+@dataclass
+class Size:
+    width: float
+    length: float
+    line: int
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    behaviour: dict = field(default_factory=dict)     # output -> {"set": expr, "reset": expr}
+    rules: list = field(default_factory=list)
+    staticizers: dict = field(default_factory=dict)   # node -> "weak" | "combinational"
+    sizes: dict = field(default_factory=dict)         # (node, edge) -> Size
+    path: str = ""
+
+    @property
+    def nodes(self):
+        """Driven nodes in the order of their first rule."""
+        seen = []
+        for rule in self.rules:
+            if rule.node not in seen:
+                seen.append(rule.node)
+        return seen
+
+    def rule(self, node, edge):
+        for rule in self.rules:
+            if rule.node == node and rule.edge == edge:
+                return rule
+        return None
+
+    def feedback(self, node):
+        """The node that a weak staticizer on `node` takes its gate from: the inverse of `node`."""
+        for other in self.nodes:
+            down = self.rule(other, "-")
+            up = self.rule(other, "+")
+            if down and up and down.guard == ("var", node) and up.guard == ("not", ("var", node)):
+                return other
+        return None
+
+    @property
+    def full_name(self):
+        return "umkeep__" + self.name
+
+
+# expressions
+
+def tokenize(text):
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[~&|()]|\S", text)
+    return tokens
+
+
+def parse_expression(text):
+    tokens = tokenize(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        position += 1
+        return token
+
+    def parse_or():
+        terms = [parse_and()]
+        while peek() == "|":
+            take()
+            terms.append(parse_and())
+        return terms[0] if len(terms) == 1 else ("or", tuple(terms))
+
+    def parse_and():
+        factors = [parse_not()]
+        while peek() == "&":
+            take()
+            factors.append(parse_not())
+        return factors[0] if len(factors) == 1 else ("and", tuple(factors))
+
+    def parse_not():
+        token = take()
+        if token == "~":
+            return ("not", parse_not())
+        if token == "(":
+            inner = parse_or()
+            if take() != ")":
+                raise ValueError("missing ')'")
+            return inner
+        if token is None:
+            raise ValueError("expression ends early")
+        if not NAME.match(token):
+            raise ValueError(f"unexpected '{token}'")
+        return ("var", token)
+
+    if not tokens:
+        raise ValueError("empty expression")
+    tree = parse_or()
+    if position != len(tokens):
+        raise ValueError(f"unexpected '{tokens[position]}'")
+    return tree
+
+
+def variables(tree):
+    kind = tree[0]
+    if kind == "var":
+        return {tree[1]}
+    if kind == "not":
+        return variables(tree[1])
+    return set().union(*(variables(child) for child in tree[1]))
+
+
+def evaluate(tree, values):
+    """Three-valued evaluation; values maps names to 0, 1 or None (unknown)."""
+    kind = tree[0]
+    if kind == "var":
+        return values[tree[1]]
+    if kind == "not":
+        value = evaluate(tree[1], values)
+        return None if value is None else 1 - value
+    results = [evaluate(child, values) for child in tree[1]]
+    if kind == "and":
+        if 0 in results:
+            return 0
+        return None if None in results else 1
+    if 1 in results:
+        return 1
+    return None if None in results else 0
+
+
+def literals(tree):
+    """(name, positive) for every literal; None where a negation covers more than a name."""
+    kind = tree[0]
+    if kind == "var":
+        return [(tree[1], True)]
+    if kind == "not":
+        if tree[1][0] != "var":
+            return None
+        return [(tree[1][1], False)]
+    found = []
+    for child in tree[1]:
+        inner = literals(child)
+        if inner is None:
+            return None
+        found.extend(inner)
+    return found
+
+
+def to_text(tree):
+    kind = tree[0]
+    if kind == "var":
+        return tree[1]
+    if kind == "not":
+        inner = to_text(tree[1])
+        return "~" + (inner if tree[1][0] in ("var", "not") else f"({inner})")
+    joiner = " & " if kind == "and" else " | "
+    parts = []
+    for child in tree[1]:
+        text = to_text(child)
+        if child[0] == "or" and kind == "and":
+            text = f"({text})"
+        parts.append(text)
+    return joiner.join(parts)
+
+
+# reader
+
+def read(path):
+    path = Path(path)
+    text = path.read_text()
+    return parse(text, str(path))
+
+
+def parse(text, path="<text>"):
+    lines = text.splitlines()
+    header = {}
+    sections = {}
+    current = None
+    for number, raw in enumerate(lines, start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if words[0] in SECTIONS and len(words) == 1:
+            if words[0] in sections:
+                raise PrsError(path, number, f"section '{words[0]}' given twice")
+            current = words[0]
+            sections[current] = (number, [])
+            continue
+        if current is None:
+            if words[0] in ("cell", "inputs", "outputs"):
+                if words[0] in header:
+                    raise PrsError(path, number, f"'{words[0]}' given twice")
+                if len(words) < 2:
+                    raise PrsError(path, number, f"'{words[0]}' names nothing")
+                header[words[0]] = (number, words[1:])
+                continue
+            raise PrsError(path, number, f"cannot read '{line}': expected cell, inputs, outputs or a section")
+        sections[current][1].append((number, line))
+
+    end = len(lines)
+    for key in ("cell", "inputs", "outputs"):
+        if key not in header:
+            raise PrsError(path, end, f"missing header line '{key}'")
+    for section in SECTIONS:
+        if section not in sections:
+            raise PrsError(path, end, f"missing section '{section}'")
+
+    number, words = header["cell"]
+    if len(words) != 1 or not NAME.match(words[0]):
+        raise PrsError(path, number, "the cell name must be one word")
+    cell = Cell(name=words[0], inputs=[], outputs=[], path=path)
+    for key in ("inputs", "outputs"):
+        number, names = header[key]
+        for name in names:
+            if not NAME.match(name):
+                raise PrsError(path, number, f"'{name}' is not a port name")
+            if name in cell.inputs or name in cell.outputs:
+                raise PrsError(path, number, f"port '{name}' named twice")
+            getattr(cell, key).append(name)
+        for name in names:
+            if name.startswith("_"):
+                raise PrsError(path, number, f"port '{name}' starts with an underscore, kept for internal nodes")
+            if name in ("VGND", "VNB", "VPB", "VPWR"):
+                raise PrsError(path, number, f"port '{name}' is a supply name")
+
+    read_behaviour(cell, sections["behaviour"], path)
+    read_rules(cell, sections["rules"], path)
+    read_sizes(cell, sections["sizes"], path)
+    check(cell, sections, path)
+    return cell
+
+
+def read_behaviour(cell, section, path):
+    start, body = section
+    for number, line in body:
+        match = re.match(r"(\S+)\s+(set|reset)\s+(.+)$", line)
+        if not match:
+            raise PrsError(path, number, f"cannot read behaviour line '{line}': expected 'OUTPUT set|reset EXPRESSION'")
+        output, kind, text = match.groups()
+        if output not in cell.outputs:
+            raise PrsError(path, number, f"behaviour names '{output}', which is not an output")
+        try:
+            tree = parse_expression(text)
+        except ValueError as error:
+            raise PrsError(path, number, f"cannot read expression '{text}': {error}") from None
+        unknown = variables(tree) - set(cell.inputs) - set(cell.outputs)
+        if unknown:
+            raise PrsError(path, number, f"behaviour uses '{sorted(unknown)[0]}', which is not a port")
+        entry = cell.behaviour.setdefault(output, {})
+        if kind in entry:
+            raise PrsError(path, number, f"'{output} {kind}' given twice")
+        entry[kind] = tree
+        entry[kind + "_line"] = number
+    for output in cell.outputs:
+        entry = cell.behaviour.get(output, {})
+        for kind in ("set", "reset"):
+            if kind not in entry:
+                raise PrsError(path, start, f"behaviour has no '{output} {kind}' line")
+
+
+def read_rules(cell, section, path):
+    start, body = section
+    for number, line in body:
+        words = line.split()
+        if words[0] == "staticizer":
+            if len(words) != 3 or words[2] not in ("weak", "combinational"):
+                raise PrsError(path, number, f"cannot read '{line}': expected 'staticizer NODE weak|combinational'")
+            if words[1] in cell.staticizers:
+                raise PrsError(path, number, f"staticizer on '{words[1]}' given twice")
+            cell.staticizers[words[1]] = (words[2], number)
+            continue
+        match = re.match(r"(.+?)\s*->\s*([A-Za-z_][A-Za-z0-9_]*)([+-])$", line)
+        if not match:
+            raise PrsError(path, number, f"cannot read rule '{line}': expected 'GUARD -> NODE+' or 'GUARD -> NODE-'")
+        text, node, edge = match.groups()
+        try:
+            guard = parse_expression(text)
+        except ValueError as error:
+            raise PrsError(path, number, f"cannot read guard '{text}': {error}") from None
+        if node in cell.inputs:
+            raise PrsError(path, number, f"rule drives input '{node}'")
+        if cell.rule(node, edge):
+            raise PrsError(path, number, f"'{node}{edge}' has a rule already; join the guards with '|'")
+        found = literals(guard)
+        if found is None:
+            raise PrsError(path, number, f"guard '{text}' negates more than a name; write it with literals")
+        wanted = edge == "-"
+        for name, positive in found:
+            if positive != wanted:
+                sense = "positive literals (nfets)" if wanted else "negated literals (pfets)"
+                raise PrsError(path, number, f"'{node}{edge}' guard uses '{'' if positive else '~'}{name}'; a pull-{'down' if wanted else 'up'} takes {sense}")
+        cell.rules.append(Rule(node, edge, guard, number))
+    if not cell.rules:
+        raise PrsError(path, start, "section 'rules' has no rules")
+
+
+def read_sizes(cell, section, path):
+    start, body = section
+    for number, line in body:
+        words = line.split()
+        if len(words) != 4:
+            raise PrsError(path, number, f"cannot read size line '{line}': expected 'NODE EDGE WIDTH LENGTH'")
+        node, edge, width, length = words
+        if edge not in EDGES:
+            raise PrsError(path, number, f"edge '{edge}' is not one of {' '.join(EDGES)}")
+        try:
+            width = float(width)
+            length = float(length)
+        except ValueError:
+            raise PrsError(path, number, f"cannot read the numbers in '{line}'") from None
+        if width < MIN_WIDTH - 1e-9:
+            raise PrsError(path, number, f"width {width:g} um is below the minimum of {MIN_WIDTH} um (no nfet_01v8 model bin below it)")
+        if length < MIN_LENGTH - 1e-9:
+            raise PrsError(path, number, f"length {length:g} um is below the minimum of {MIN_LENGTH} um (poly.1a)")
+        if (node, edge) in cell.sizes:
+            raise PrsError(path, number, f"size of '{node} {edge}' given twice")
+        cell.sizes[(node, edge)] = Size(width, length, number)
+
+
+def check(cell, sections, path):
+    driven = set(cell.nodes)
+    known = set(cell.inputs) | driven
+
+    # every node driven both ways
+    for rule in cell.rules:
+        for name in sorted(variables(rule.guard)):
+            if name not in known:
+                raise PrsError(path, rule.line, f"'{name}' is never driven: no rule sets it and it is no input")
+        other = "+" if rule.edge == "-" else "-"
+        if not cell.rule(rule.node, other):
+            raise PrsError(path, rule.line, f"'{rule.node}' is never driven {'high' if other == '+' else 'low'}: no '{rule.node}{other}' rule")
+    for output in cell.outputs:
+        if output not in driven:
+            raise PrsError(path, sections["rules"][0], f"output '{output}' is never driven")
+
+    # state-holding nodes and their staticizers
+    for node in cell.nodes:
+        up = cell.rule(node, "+")
+        down = cell.rule(node, "-")
+        names = sorted(variables(up.guard) | variables(down.guard))
+        holds = False
+        for values in itertools.product((0, 1), repeat=len(names)):
+            state = dict(zip(names, values))
+            pull_up = evaluate(up.guard, state)
+            pull_down = evaluate(down.guard, state)
+            if pull_up and pull_down:
+                shown = " ".join(f"{name}={state[name]}" for name in names)
+                raise PrsError(path, up.line, f"'{node}+' and '{node}-' both conduct at {shown}")
+            if not pull_up and not pull_down:
+                holds = True
+        if holds and node not in cell.staticizers:
+            raise PrsError(path, up.line, f"'{node}' is state-holding and has no staticizer line")
+        if not holds and node in cell.staticizers:
+            raise PrsError(path, cell.staticizers[node][1], f"staticizer on '{node}', which is combinational")
+
+    for node, (kind, number) in cell.staticizers.items():
+        if node not in driven:
+            raise PrsError(path, number, f"staticizer on '{node}', which no rule drives")
+        if kind == "weak" and cell.feedback(node) is None:
+            raise PrsError(path, number, f"weak staticizer on '{node}' needs a node that inverts '{node}' to take its gate from")
+
+    # sizes for every network
+    wanted = []
+    for rule in cell.rules:
+        wanted.append((rule.node, rule.edge, rule.line))
+    for node, (kind, number) in cell.staticizers.items():
+        if kind == "weak":
+            wanted += [(node, "keep-", number), (node, "keep+", number)]
+    for node, edge, number in wanted:
+        if (node, edge) not in cell.sizes:
+            raise PrsError(path, number, f"no size for '{node} {edge}'")
+    names = {(node, edge) for node, edge, _ in wanted}
+    for key, size in cell.sizes.items():
+        if key not in names:
+            raise PrsError(path, size.line, f"size for '{key[0]} {key[1]}', which no rule or staticizer has")
