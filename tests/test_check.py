@@ -1,0 +1,61 @@
+from pathlib import Path
+
+from umkeep import check, prs
+
+CASES = Path(__file__).parent / "cases"
+C2_1 = Path(__file__).parent.parent / "cells" / "c2_1.prs"
+
+
+def case(name):
+    return str(CASES / f"{name}.prs")
+
+
+def test_c2_1_passes():
+    assert check.run(prs.read(C2_1)) == []
+
+
+def test_asymmetric_c2_passes():
+    assert check.run(prs.read(case("asymmetric_c2"))) == []
+
+
+def test_short_pulldown_fails():
+    assert check.run(prs.read(case("wrong_pulldown"))) == [
+        "wrong_pulldown: stored Y=0, vector A=1 B=0: rules give Y=1, behaviour gives Y=0",
+    ]
+
+
+def test_swapped_inputs_fail():
+    found = check.run(prs.read(case("swapped_c2")))
+    assert "swapped_c2: stored Y=1, vector A=1 B=0: rules give Y=0, behaviour gives Y=1" in found
+    assert "swapped_c2: stored Y=1, vector A=0 B=1: rules give Y=1, behaviour gives Y=0" in found
+
+
+def test_fight_fails(monkeypatch):
+    # The reader refuses this cell, so load it with the reader's final checks turned off.
+    monkeypatch.setattr(prs, "check", lambda *arguments: None)
+    found = check.run(prs.read(case("fight")))
+    assert "fight: stored Y=0, vector A=1 B=0: 'Y+' and 'Y-' both conduct" in found
+    assert "fight: stored Y=0, vector A=1 B=0: rules give Y=X, behaviour gives Y=0" in found
+
+
+def test_oscillation_fails():
+    assert "ring: stored Y=1, vector A=1: rules oscillate" in check.run(prs.read(case("ring")))
+
+
+def test_step_limit_fails(monkeypatch):
+    monkeypatch.setattr(check, "STEP_LIMIT", 1)
+    assert any("do not settle within 1 steps" in line for line in check.run(prs.read(C2_1)))
+
+
+def test_main(capsys):
+    assert check.main([str(C2_1)]) == 0
+    assert "c2_1: pass" in capsys.readouterr().out
+
+    assert check.main([str(C2_1), case("garbled_rule")]) != 0
+    assert f"{case('garbled_rule')}:10: cannot read rule" in capsys.readouterr().out
+
+    assert check.main([case("wrong_pulldown")]) != 0
+    assert "wrong_pulldown: fail" in capsys.readouterr().out
+
+    assert check.main([case("no_such_cell")]) != 0
+    assert "cannot read" in capsys.readouterr().out

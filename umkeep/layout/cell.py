@@ -1,0 +1,419 @@
+"""A cell's layout: placement, rows, straps, routing and pins, checked and written to GDS."""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from umkeep import netlist
+from umkeep.layout import placer, primitives, router, template
+from umkeep.layout.shapes import Label, LayoutError, Rect, violations
+from umkeep.rules import LAYER, rule, template as value
+
+RAILS = ("VGND", "VPWR")
+
+
+@dataclass
+class Layout:
+    name: str
+    width: float
+    rects: list
+    labels: list
+    pins: dict = field(default_factory=dict)        # port -> list of li1 Rect
+    order: list = field(default_factory=list)       # gate of each column
+
+    @property
+    def height(self):
+        return value("height")
+
+    def library(self):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = library.new_cell(self.name)
+        for rect in self.rects:
+            top.add(rect.polygon())
+        for label in self.labels:
+            layer, texttype = LAYER[label.layer]
+            top.add(gdstk.Label(label.text, (label.x, label.y), layer=layer, texttype=texttype))
+        return library
+
+    def write(self, path):
+        self.library().write_gds(str(path))
+
+
+def tracks():
+    """Trunk tracks, top first: met1 on the hd tracks, and the li1 track between the rows."""
+    found = []
+    for y in value("met1_tracks"):
+        found.append(router.Track(f"met1_{y:.2f}", "met1", y))
+    found.sort(key=lambda track: -track.y)
+    channel = router.Track("li1_channel", "li1", value("channel_y"))
+    index = next(i for i, track in enumerate(found) if track.y < channel.y)
+    found.insert(index, channel)
+    return found
+
+
+def channel_for(track_list):
+    half_pad = rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")
+    landing = rule("licon_size") / 2 + rule("li_licon_enclosure_end")
+    return router.Channel(
+        tracks=track_list,
+        preference=preference(track_list),
+        lane=rule("li_width") + rule("li_space"),
+        trunk_space=max(2 * half_pad + rule("met1_space"), 2 * landing + rule("li_space")),
+        via_space=2 * half_pad + rule("met1_space"),
+    )
+
+
+def preference(track_list):
+    """Fill the tracks nearest the channel first, so branches stay short."""
+    channel_y = value("channel_y")
+    return [track.name for track in sorted(track_list, key=lambda track: (abs(track.y - channel_y), track.layer != "li1"))]
+
+
+def generate(cell):
+    devices = netlist.devices(cell)
+    ports = cell.inputs + cell.outputs
+    attempts = placer.orders(devices)
+    if not attempts:
+        raise LayoutError(f"{cell.name}: no column order")
+    errors = []
+    for columns in attempts:
+        for widen in (False, True):
+            try:
+                return build(cell, columns, devices, ports, widen)
+            except (router.RouteError, LayoutError) as error:
+                errors.append(str(error))
+    raise LayoutError(f"{cell.name}: no order routes; first failure: {errors[0]}")
+
+
+def crossing_columns(placement, rails, every):
+    """Contact columns whose li1 runs through the channel: one net in both rows, or, with `every`, any routed net."""
+    found = set()
+    for index, entry in enumerate(placement.gaps):
+        for side in ("left", "middle", "right"):
+            nets = {}
+            for row in ("n", "p"):
+                gap = entry[row]
+                if placer.has_contact(gap, side):
+                    nets[row] = gap.right if side == "right" or gap.kind == "start" else gap.left
+            if len(nets) == 2 and nets["n"] == nets["p"] and nets["n"] not in rails:
+                found.add((index, side))
+            elif every and any(net not in rails for net in nets.values()) and len(nets) == 1:
+                found.add((index, side))
+    return found
+
+
+def build(cell, columns, devices, ports, widen):
+    first = placer.place(columns, devices, ports)
+    crossings = crossing_columns(first, RAILS, widen)
+    placement = pin_straps(cell, columns, devices, ports, crossings)
+    width = placement.width
+    rects, labels = template.draw(width)
+
+    # rows, gates and straps
+    stubs = {}
+    for row in ("n", "p"):
+        row_rects, row_stubs = primitives.fet_row(row, placement, RAILS)
+        rects += row_rects
+        for key, stub in row_stubs.items():
+            stubs[(row,) + key] = stub
+    landings = {}
+    for index, column in enumerate(columns):
+        strap_rects, landing = primitives.gate_strap(column, placement.center[index], placement.strap[index])
+        rects += strap_rects
+        landings[index] = landing
+
+    # li1 through the channel
+    channel_items = []
+    through = {}
+    for index, side in crossings:
+        n_stub = stubs.get(("n", index, side))
+        p_stub = stubs.get(("p", index, side))
+        if n_stub and p_stub and n_stub.net == p_stub.net:
+            low, high = n_stub.y1, p_stub.y2
+            net = n_stub.net
+        elif n_stub and n_stub.net not in RAILS:
+            low, high = n_stub.y1, value("channel_y") + rule("li_width") / 2
+            net = n_stub.net
+        else:
+            low, high = value("channel_y") - rule("li_width") / 2, p_stub.y2
+            net = p_stub.net
+        x = n_stub.x if n_stub else p_stub.x
+        through[(index, side)] = primitives.Stub(net, "through", x, low, high)
+        channel_items.append((net, x - rule("li_width") / 2, x + rule("li_width") / 2, low))
+    for index, landing in landings.items():
+        channel_items.append((landing.net, landing.x1, landing.x2, landing.y1))
+
+    nets = routing_nets(cell, placement, stubs, through, landings, channel_items)
+    channel = channel_for(tracks())
+    result = router.route(list(nets.values()), channel)
+    rects += draw_routes(result, placement, stubs, through, landings)
+
+    # pins
+    pins = {}
+    for port in ports:
+        pin_rects, pin_labels = draw_pin(port, rects, width)
+        rects += pin_rects
+        labels += pin_labels
+        pins[port] = [rect for rect in rects if rect.layer == "li1" and rect.net == port]
+
+    found = violations([rect for rect in rects if rect.layer in ("poly", "li1", "met1", "mcon", "licon")])
+    found += edge_faults(rects, width)
+    if found:
+        raise LayoutError(f"{cell.name}: " + "; ".join(found[:4]))
+    return Layout(cell.full_name, width, rects, labels, pins, [column.gate for column in columns])
+
+
+def contact_xs(placement, row):
+    return [x for (index, contact_row, side), x in placement.contact.items() if contact_row == row]
+
+
+def pin_straps(cell, columns, devices, ports, crossings):
+    """Move each input's strap onto a track x with a free li1 lane over one row, for the pin's second point."""
+    pinned = {}
+    placement = placer.place(columns, devices, ports, crossings)
+    for index, column in enumerate(columns):
+        if column.gate not in cell.inputs or any(c.gate == column.gate for c in columns[:index]):
+            continue
+        candidates = [x for x in template.site_tracks(placement.width + 4 * value("site")) if x >= placement.strap[index] - 1e-6][:4]
+        for x in candidates:
+            try:
+                trial = placer.place(columns, devices, ports, crossings, {**pinned, index: x})
+            except ValueError:
+                continue
+            if any(free_lane(contact_xs(trial, row), x) for row in ("n", "p")):
+                pinned[index] = x
+                placement = trial
+                break
+    return placement
+
+
+def free_lane(contacts, x):
+    keep = rule("li_width") + rule("li_space")
+    return all(abs(contact - x) >= keep - 1e-6 for contact in contacts)
+
+
+# router terminals
+
+def lane(stubs, row, x):
+    """Centre of a li1 lane over `row` at a strap at `x`, or None where the contacts leave no room."""
+    half = rule("li_width") / 2
+    keep = rule("li_space") + half
+    left = max((stub.x + half for stub in stubs if stub.row == row and stub.x <= x), default=None)
+    right = min((stub.x - half for stub in stubs if stub.row == row and stub.x > x), default=None)
+    low = left + keep if left is not None else x
+    high = right - keep if right is not None else x
+    if low > high:
+        return None
+    center = min(max(x, low), high)
+    if abs(center - x) > rule("li_licon_enclosure_end"):
+        return None
+    return center
+
+
+def routing_nets(cell, placement, stubs, through, landings, channel_items):
+    track_list = tracks()
+    names = [track.name for track in track_list]
+    channel_y = value("channel_y")
+    upper = {track.name for track in track_list if track.y > channel_y + rule("li_width")}
+    lower = {track.name for track in track_list if track.y < channel_y - rule("li_width")}
+    middle = set(names) - upper - lower
+    n_top_reach = {track.name for track in track_list if track.name in lower}
+    all_stubs = list(stubs.values())
+    nets = {}
+
+    def add(net, terminal):
+        nets.setdefault(net, router.Net(net, [])).terminals.append(terminal)
+
+    # contact columns
+    for (row, index, side), stub in stubs.items():
+        if stub.net in RAILS:
+            continue
+        crossing = through.get((index, side))
+        if crossing and crossing.net == stub.net:
+            other = stubs.get(("p" if row == "n" else "n", index, side))
+            if other and other.net == stub.net:
+                if row == "p":
+                    continue
+                reach = set(names)
+            elif row == "n":
+                reach = lower | middle | (set() if other else upper)
+            else:
+                reach = upper | middle | (set() if other else lower)
+            add(stub.net, router.Terminal(stub.x, "through", frozenset(reach)))
+            continue
+        if row == "p":
+            add(stub.net, router.Terminal(stub.x, "p", frozenset(upper)))
+            continue
+
+        # a via that lifts the stub's top too near another net's landing is out of reach
+        reach = set()
+        for track in track_list:
+            if track.name not in lower:
+                continue
+            top = max(stub.y2, track.y + rule("mcon_size") / 2)
+            crowded = any(owner != stub.net and top > y1 - rule("li_space")
+                          and x1 - rule("li_space") < stub.x + rule("li_width") / 2
+                          and stub.x - rule("li_width") / 2 < x2 + rule("li_space")
+                          for owner, x1, x2, y1 in channel_items)
+            if not crowded:
+                reach.add(track.name)
+        add(stub.net, router.Terminal(stub.x, "n", frozenset(reach)))
+
+    # straps
+    for index, landing in landings.items():
+        reach = set(middle)
+        x = (landing.x1 + landing.x2) / 2
+        if lane(all_stubs, "p", x) is not None:
+            reach |= upper
+        if lane(all_stubs, "n", x) is not None:
+            reach |= lower
+        add(landing.net, router.Terminal(x, "strap", frozenset(reach)))
+
+    # li1 across another net's channel item is closed
+    for net in nets.values():
+        left, right = net.left, net.right
+        for owner, x1, x2, _ in channel_items:
+            if owner != net.name and x1 - rule("li_space") < right + rule("li_width") and left - rule("li_width") < x2 + rule("li_space"):
+                net.blocked = frozenset(net.blocked | {"li1_channel"})
+    return nets
+
+
+# drawing the routes
+
+def draw_routes(result, placement, stubs, through, landings):
+    rects = []
+    track_y = {track.name: track.y for track in tracks()}
+    half = rule("li_width") / 2
+    via = rule("mcon_size") / 2
+    pad_x = via + rule("met1_mcon_enclosure_end")
+    pad_y = via + rule("met1_mcon_enclosure")
+    all_stubs = list(stubs.values())
+    for name, track in result.track.items():
+        piece = result.pieces[name]
+        net = piece.parent or piece.name
+        y = track_y[track]
+        layer = "li1" if track == "li1_channel" else "met1"
+        xs = sorted(terminal.x for terminal in piece.terminals)
+        drawn = []
+        for terminal in piece.terminals:
+            x = terminal.x
+            if terminal.kind == "strap":
+                landing = landing_at(landings, x)
+                if layer == "met1" and not (landing.y1 <= y - via and y + via <= landing.y2):
+                    row = "p" if y > value("channel_y") else "n"
+                    center = lane(all_stubs, row, x)
+                    low, high = (landing.y1, y + via) if row == "p" else (y - via, landing.y2)
+                    rects.append(Rect("li1", center - half, low, center + half, high, net))
+                    x = center
+            else:
+                low = y - (via if layer == "met1" else half)
+                high = y + (via if layer == "met1" else half)
+                rects.append(Rect("li1", x - half, low, x + half, high, net))
+                source = find_stub(stubs, through, x, terminal.kind)
+                if source is not None:
+                    if low > source.y2:
+                        rects.append(Rect("li1", x - half, source.y2 - half, x + half, high, net))
+                    elif high < source.y1:
+                        rects.append(Rect("li1", x - half, low, x + half, source.y1 + half, net))
+            if layer == "met1":
+                rects.append(Rect("mcon", x - via, y - via, x + via, y + via, net))
+                rects.append(Rect("met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y, net))
+            drawn.append(x)
+        if layer == "met1":
+            drawn.sort()
+            rects.append(Rect("met1", drawn[0] - pad_x, y - rule("met1_width") / 2, drawn[-1] + pad_x, y + rule("met1_width") / 2, net))
+        else:
+            rects.append(Rect("li1", xs[0] - half, y - half, xs[-1] + half, y + half, net))
+
+    # li1 through the channel
+    for crossing in through.values():
+        rects.append(Rect("li1", crossing.x - half, crossing.y1, crossing.x + half, crossing.y2, crossing.net))
+
+    # contact stubs
+    for stub in stubs.values():
+        rects.append(Rect("li1", stub.x - half, stub.y1, stub.x + half, stub.y2, stub.net))
+    return rects
+
+
+def landing_at(landings, x):
+    for landing in landings.values():
+        if landing.x1 - 1e-6 <= x <= landing.x2 + 1e-6:
+            return landing
+    raise LayoutError(f"no landing at x = {x:.3f}")
+
+
+def find_stub(stubs, through, x, kind):
+    candidates = list(through.values()) if kind == "through" else [stub for stub in stubs.values() if stub.row == kind]
+    for stub in candidates:
+        if abs(stub.x - x) < 1e-6:
+            return stub
+    return None
+
+
+# pins
+
+def track_points(width):
+    ys = []
+    y = value("track_y0") + value("track_pitch_y")
+    while y < value("height") - value("track_pitch_y"):
+        ys.append(round(y, 3))
+        y += value("track_pitch_y")
+    return [(x, y) for x in template.site_tracks(width) for y in ys]
+
+
+def covers(rects, x, y, margin):
+    return any(r.x1 - 1e-6 <= x - margin and x + margin <= r.x2 + 1e-6 and r.y1 - 1e-6 <= y - margin and y + margin <= r.y2 + 1e-6 for r in rects)
+
+
+def distance(first, second):
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def draw_pin(port, rects, width):
+    """li1 pin shapes over at least two track points that no inner met1 covers, widening the net's li1 if needed."""
+    half = rule("li_width") / 2
+    own = [rect for rect in rects if rect.layer == "li1" and rect.net == port]
+    foreign = [rect for rect in rects if rect.layer == "li1" and rect.net != port]
+    inner_met1 = [rect for rect in rects if rect.layer == "met1" and rect.net not in RAILS]
+    points = [point for point in track_points(width) if not covers(inner_met1, point[0], point[1], -half)]
+    chosen = [point for point in points if covers(own, point[0], point[1], half)]
+    added = []
+    if len(chosen) < 2:
+        for x, y in sorted(points, key=lambda point: min(distance(Rect("li1", point[0], point[1], point[0], point[1]), rect) for rect in own)):
+            if (x, y) in chosen:
+                continue
+            for rect in own:
+                cx = min(max(x, rect.x1 + half), rect.x2 - half)
+                cy = min(max(y, rect.y1 + half), rect.y2 - half)
+                if abs(cx - x) > 1e-6 and abs(cy - y) > 1e-6:
+                    continue
+                extension = Rect("li1", min(cx, x) - half, min(cy, y) - half, max(cx, x) + half, max(cy, y) + half, port)
+                if extension.x1 < value("edge_li") or extension.x2 > width - value("edge_li"):
+                    continue
+                if any(distance(extension, other) < rule("li_space") - 1e-6 for other in foreign):
+                    continue
+                added.append(extension)
+                own.append(extension)
+                chosen.append((x, y))
+                break
+            if len(chosen) >= 2:
+                break
+    if len(chosen) < 2:
+        raise LayoutError(f"pin {port} covers {len(chosen)} free li1 track point(s); two are needed")
+    pin_rects = added + [Rect("li1_pin", x - half, y - half, x + half, y + half, port) for x, y in chosen]
+    x, y = chosen[0]
+    return pin_rects, [Label("li1_label", port, x, y)]
+
+
+def edge_faults(rects, width):
+    found = []
+    margins = {"li1": value("edge_li"), "met1": value("edge_met1"), "poly": value("edge_poly"), "diff": value("edge_diff")}
+    for rect in rects:
+        margin = margins.get(rect.layer)
+        if margin is None or rect.net in RAILS:
+            continue
+        if rect.x1 < margin - 1e-6 or rect.x2 > width - margin + 1e-6:
+            found.append(f"{rect.layer} of {rect.net} within {margin} of the cell edge at x = {rect.x1:.3f}")
+    return found

@@ -1,0 +1,93 @@
+"""Rectangles with their layer and net, and the spacing check the generator runs on itself."""
+
+from dataclasses import dataclass
+
+import gdstk
+
+from umkeep.rules import LAYER, rule, snap
+
+
+@dataclass
+class Rect:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    net: str = None
+
+    def __post_init__(self):
+        self.x1, self.x2 = sorted((snap(self.x1), snap(self.x2)))
+        self.y1, self.y2 = sorted((snap(self.y1), snap(self.y2)))
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def polygon(self):
+        layer, datatype = LAYER[self.layer]
+        return gdstk.rectangle((self.x1, self.y1), (self.x2, self.y2), layer=layer, datatype=datatype)
+
+
+@dataclass
+class Label:
+    layer: str
+    text: str
+    x: float
+    y: float
+
+
+class LayoutError(Exception):
+    pass
+
+
+# spacing between different nets, and least width, for the layers the generator routes on
+SPACING = {"poly": "poly_space", "li1": "li_space", "met1": "met1_space", "mcon": "mcon_space", "licon": "licon_space"}
+WIDTH = {"poly": "poly_width", "li1": "li_width", "met1": "met1_width"}
+
+
+def merged(rects):
+    polygons = [rect.polygon() for rect in rects]
+    return gdstk.boolean(polygons, [], "or", precision=1e-4)
+
+
+def violations(rects):
+    """Spacing faults between different nets, and same-net cut spacing, as readable lines."""
+    found = []
+    for layer, name in SPACING.items():
+        space = rule(name)
+        by_net = {}
+        for rect in rects:
+            if rect.layer == layer:
+                by_net.setdefault(rect.net, []).append(rect)
+        nets = sorted(by_net, key=str)
+        grown = {net: gdstk.offset(merged(by_net[net]), space / 2 - 1e-4, join="round", tolerance=1e-4) for net in nets}
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                if first is None and second is None:
+                    continue
+                overlap = gdstk.boolean(grown[first], grown[second], "and", precision=1e-4)
+                if overlap:
+                    (x1, y1), (x2, y2) = overlap[0].bounding_box()
+                    found.append(f"{layer} spacing {space} between {first} and {second} near ({x1:.3f}, {y1:.3f})")
+        if layer in ("mcon", "licon"):
+            cuts = [rect for rect in rects if rect.layer == layer]
+            for index, first in enumerate(cuts):
+                for second in cuts[index + 1:]:
+                    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+                    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+                    if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                        found.append(f"{layer} spacing {space} near ({first.x1:.3f}, {first.y1:.3f})")
+    for layer, name in WIDTH.items():
+        for polygon in merged([rect for rect in rects if rect.layer == layer]):
+            shrunk = gdstk.offset(polygon, -rule(name) / 2 + 1e-4, join="miter", precision=1e-5)
+            regrown = gdstk.offset(shrunk, rule(name) / 2 - 1e-4, join="miter", precision=1e-5)
+            lost = gdstk.boolean(polygon, regrown, "not", precision=1e-4)
+            if any(piece.area() > 1e-4 for piece in lost):
+                (x1, y1), _ = polygon.bounding_box()
+                found.append(f"{layer} narrower than {rule(name)} in the shape at ({x1:.3f}, {y1:.3f})")
+    return found
