@@ -168,20 +168,22 @@ def contact_xs(placement, row):
 
 
 def pin_straps(cell, columns, devices, ports, crossings):
-    """Move each input's strap onto a track x with a free li1 lane over one row, for the pin's second point."""
+    """Bring each input's landing over a track x with a free li1 lane over one row, for the pin's second point."""
     pinned = {}
+    slack = rule("li_licon_enclosure_end")
     placement = placer.place(columns, devices, ports, crossings)
     for index, column in enumerate(columns):
         if column.gate not in cell.inputs or any(c.gate == column.gate for c in columns[:index]):
             continue
-        candidates = [x for x in template.site_tracks(placement.width + 4 * value("site")) if x >= placement.strap[index] - 1e-6][:4]
+        tracks_x = template.site_tracks(placement.width + 4 * value("site"))
+        candidates = [x for x in tracks_x if x + slack >= placement.strap[index] - 1e-6][:4]
         for x in candidates:
             try:
-                trial = placer.place(columns, devices, ports, crossings, {**pinned, index: x})
+                trial = placer.place(columns, devices, ports, crossings, {**pinned, index: (x - slack, x + slack)})
             except ValueError:
                 continue
             if any(free_lane(contact_xs(trial, row), x) for row in ("n", "p")):
-                pinned[index] = x
+                pinned[index] = (x - slack, x + slack)
                 placement = trial
                 break
     return placement

@@ -217,7 +217,7 @@ class Placement:
 
 
 def place(columns, devices, ports, crossings=frozenset(), pinned=None):
-    """x of every gate, contact column and strap, packed from the left; `pinned` fixes some straps' x."""
+    """x of every gate, contact column and strap, packed from the left; `pinned` holds some straps within (low, high)."""
     rows = ("n", "p")
     table = gaps(columns, devices, ports)
     system = Constraints()
@@ -307,8 +307,9 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
         if index + 1 < len(columns):
             system.at_least(gate(index + 1), strap, pad_half + rule("poly_space") + outer(index + 1))
         if pinned and index in pinned:
-            system.at_least(strap, "origin", pinned[index])
-            system.at_least("origin", strap, -pinned[index])
+            low, high = pinned[index]
+            system.at_least(strap, "origin", low)
+            system.at_least("origin", strap, -high)
 
     value = system.solve("origin")
     if value["origin"] > 1e-9:
