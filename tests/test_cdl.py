@@ -118,17 +118,11 @@ sizes
 """
 
 
-@pytest.mark.xfail(strict=True, reason="netlist.devices builds keepers for weak staticizers only; "
-                   "a combinational staticizer is accepted by prs and then leaves the node dynamic")
-def test_combinational_staticizer_adds_devices():
-    cell = prs.parse(COMBINATIONAL_STATICIZER, "c2_comb.prs")
-    _, _, lines = schematic(cell)
-    rule_devices = 6
-    assert len(lines) > rule_devices
+def test_combinational_staticizer_needs_feedback_terms():
+    with pytest.raises(prs.PrsError, match="feedback terms"):
+        prs.parse(COMBINATIONAL_STATICIZER, "c2_comb.prs")
 
 
-@pytest.mark.xfail(strict=True, reason="netlist.build names series nodes NODE_n1, NODE_p1, ... "
-                   "without checking the ports, so an input named Y_n1 is shorted into Y's stack")
 def test_stack_nodes_do_not_meet_ports():
     cell = prs.parse(PORT_LIKE_STACK_NODE, "stack_clash.prs")
     stack = [device for device in netlist.ordered(cell) if device.network == ("Y", "-")]

@@ -61,13 +61,11 @@ def test_missing_file():
         prs.read(case("no_such_cell"))
 
 
-@pytest.mark.xfail(strict=True, reason="read_sizes takes 'nan' as a width, since nan < 0.42 is false")
 def test_nan_width_fails():
     with pytest.raises(prs.PrsError, match=":17: "):
         prs.read(case("width_nan"))
 
 
-@pytest.mark.xfail(strict=True, reason="supply names are refused for ports only, so an internal node VPWR is accepted")
 def test_supply_name_as_internal_node_fails():
     with pytest.raises(prs.PrsError, match="supply name"):
         prs.read(case("supply_node"))

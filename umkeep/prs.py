@@ -1,6 +1,7 @@
 """Cell source reader: header, behaviour, production rules and sizes."""
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,7 @@ MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
 SECTIONS = ("behaviour", "rules", "sizes")
 EDGES = ("-", "+", "keep-", "keep+")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -253,8 +255,10 @@ def parse(text, path="<text>"):
         for name in names:
             if name.startswith("_"):
                 raise PrsError(path, number, f"port '{name}' starts with an underscore, kept for internal nodes")
-            if name in ("VGND", "VNB", "VPB", "VPWR"):
+            if name in SUPPLIES:
                 raise PrsError(path, number, f"port '{name}' is a supply name")
+            if "__" in name:
+                raise PrsError(path, number, f"port '{name}' holds '__', kept for the nets inside series stacks")
 
     read_behaviour(cell, sections["behaviour"], path)
     read_rules(cell, sections["rules"], path)
@@ -312,6 +316,10 @@ def read_rules(cell, section, path):
             raise PrsError(path, number, f"cannot read guard '{text}': {error}") from None
         if node in cell.inputs:
             raise PrsError(path, number, f"rule drives input '{node}'")
+        if node in SUPPLIES:
+            raise PrsError(path, number, f"node '{node}' is a supply name")
+        if "__" in node:
+            raise PrsError(path, number, f"node '{node}' holds '__', kept for the nets inside series stacks")
         if cell.rule(node, edge):
             raise PrsError(path, number, f"'{node}{edge}' has a rule already; join the guards with '|'")
         found = literals(guard)
@@ -341,6 +349,8 @@ def read_sizes(cell, section, path):
             length = float(length)
         except ValueError:
             raise PrsError(path, number, f"cannot read the numbers in '{line}'") from None
+        if not (math.isfinite(width) and math.isfinite(length)):
+            raise PrsError(path, number, f"cannot read the numbers in '{line}': sizes must be finite")
         if width < MIN_WIDTH - 1e-9:
             raise PrsError(path, number, f"width {width:g} um is below the minimum of {MIN_WIDTH} um (no nfet_01v8 model bin below it)")
         if length < MIN_LENGTH - 1e-9:
@@ -383,8 +393,13 @@ def check(cell, sections, path):
                 holds = True
         if holds and node not in cell.staticizers:
             raise PrsError(path, up.line, f"'{node}' is state-holding and has no staticizer line")
-        if not holds and node in cell.staticizers:
-            raise PrsError(path, cell.staticizers[node][1], f"staticizer on '{node}', which is combinational")
+        kind, number = cell.staticizers.get(node, (None, None))
+        if kind == "weak" and not holds:
+            raise PrsError(path, number, f"weak staticizer on '{node}', which is combinational")
+        if kind == "combinational":
+            feedback = {node, cell.feedback(node)} - {None}
+            if holds or not feedback & set(names):
+                raise PrsError(path, number, f"combinational staticizer on '{node}' needs feedback terms in its rules that hold every state")
 
     for node, (kind, number) in cell.staticizers.items():
         if node not in driven:

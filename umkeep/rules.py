@@ -60,6 +60,7 @@ RULE = {
     "met1_mcon_enclosure_end": (0.06, "m1.5"),
     "met1_area": (0.083, "m1.6"),
     "nsdm_diff_enclosure": (0.125, "nsd.5a"),
+    "psdm_diff_enclosure": (0.125, "psd.5a"),
 }
 
 

@@ -158,6 +158,7 @@ def build(cell, columns, devices, ports, widen):
 
     found = violations([rect for rect in rects if rect.layer in ("poly", "li1", "met1", "mcon", "licon")])
     found += edge_faults(rects, width)
+    found += implant_faults(rects)
     if found:
         raise LayoutError(f"{cell.name}: " + "; ".join(found[:4]))
     return Layout(cell.full_name, width, rects, labels, pins, [column.gate for column in columns])
@@ -418,4 +419,20 @@ def edge_faults(rects, width):
             continue
         if rect.x1 < margin - 1e-6 or rect.x2 > width - margin + 1e-6:
             found.append(f"{rect.layer} of {rect.net} within {margin} of the cell edge at x = {rect.x1:.3f}")
+    return found
+
+
+def implant_faults(rects):
+    """Diffusion that leaves its fixed implant: neither deck flags an n row past the nsdm edge, so this does."""
+    found = []
+    n_limit = value("nsdm_top") - rule("nsdm_diff_enclosure")
+    p_limit = value("psdm_bottom") + rule("psdm_diff_enclosure")
+    middle = (value("n_row_top") + value("p_row_bottom")) / 2
+    for rect in rects:
+        if rect.layer != "diff":
+            continue
+        if rect.y1 < middle and rect.y2 > n_limit + 1e-6:
+            found.append(f"n diffusion reaches y = {rect.y2:.3f}, past {n_limit:.3f} (nsd.5a)")
+        if rect.y2 > middle and rect.y1 < p_limit - 1e-6:
+            found.append(f"p diffusion starts at y = {rect.y1:.3f}, below {p_limit:.3f} (psd.5a)")
     return found
