@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 VENV := .venv
-UMKEEP := $(VENV)/bin/umkeep
+# the package is run from this tree, so a planted fault in a copy of the project is the code that runs
+UMKEEP := PYTHONPATH=. $(VENV)/bin/python -m umkeep.cli
 CELLS := $(shell cat cells/LIBRARY)
 SOURCES := $(wildcard umkeep/*.py umkeep/layout/*.py)
 

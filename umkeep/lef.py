@@ -12,10 +12,10 @@ SUPPLY_PINS = (
 
 
 def gate_areas(cell):
-    """Gate area of every input, W times L summed over the transistors it drives, in um2."""
+    """Gate area on every port, W times L summed over the transistors it drives, in um2."""
     areas = {}
     for device in netlist.devices(cell):
-        if device.gate in cell.inputs:
+        if device.gate in cell.inputs + cell.outputs:
             areas[device.gate] = areas.get(device.gate, 0.0) + device.width * device.length
     return areas
 

@@ -1,5 +1,6 @@
 """A cell's layout: placement, rows, straps, routing and pins, checked and written to GDS."""
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -371,7 +372,7 @@ def covers(rects, x, y, margin):
 def distance(first, second):
     dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
     dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
-    return (dx * dx + dy * dy) ** 0.5
+    return math.hypot(dx, dy)
 
 
 def draw_pin(port, rects, width):

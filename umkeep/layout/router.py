@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+TOLERANCE = 1e-6
+
 # vertical order of terminals in one column, top first
 HEIGHT = {"p": 2, "strap": 1, "through": 1, "n": 0}
 
@@ -127,7 +129,6 @@ def route(nets, channel):
                          + ", ".join(f"{x:.3f}" for x in peak), most, peak)
 
     attempts = [routable]
-    edges = constraints(routable, channel)
     split = doglegs(routable)
     if len(split) != len(routable):
         attempts.append(split)
@@ -137,17 +138,23 @@ def route(nets, channel):
         if has_cycle(edges):
             failure = "vertical constraint cycle"
             continue
-        try:
-            return assign(pieces, edges, channel)
-        except RouteError as error:
-            failure = str(error)
+        for order in (channel.preference, None):
+            try:
+                return assign(pieces, edges, channel, order)
+            except RouteError as error:
+                failure = str(error)
     raise RouteError(f"nets do not fit: {failure}; channel density {most} on {len(channel.tracks)} tracks at x = "
                      + ", ".join(f"{x:.3f}" for x in peak), most, peak)
 
 
-def assign(pieces, edges, channel):
-    """Constrained left-edge: fill tracks in order of preference, each from the left."""
-    order = channel.preference or [track.name for track in channel.tracks]
+def assign(pieces, edges, channel, order=None):
+    """Constrained left-edge: fill tracks in `order` (default top first), each from the left.
+
+    Top first is the classic form, in which a net waits until every net above it is placed. In
+    another order a net takes a track only while each unplaced net above it (below it) can still
+    reach a track higher (lower) than this one."""
+    classic = order is None
+    order = order or [track.name for track in channel.tracks]
     height = {track.name: -index for index, track in enumerate(channel.tracks)}   # larger is higher
     layer = {track.name: track.layer for track in channel.tracks}
     metal = [track for track in channel.tracks if track.layer == "met1"]
@@ -165,6 +172,10 @@ def assign(pieces, edges, channel):
             if any(track not in terminal.reach for terminal in net.terminals):
                 continue
             if not vertical_order_holds(net, track, result, edges, height):
+                continue
+            if classic and any(lower == net.name and upper not in result.track for upper, lower in edges):
+                continue
+            if not classic and not room_left(net, track, waiting, edges, height):
                 continue
             if not fits(net, track, result, channel, neighbours, layer):
                 continue
@@ -186,6 +197,21 @@ def vertical_order_holds(net, track, result, edges, height):
     return True
 
 
+def room_left(net, track, waiting, edges, height):
+    for other in waiting:
+        if other is net:
+            continue
+        if (other.name, net.name) in edges:
+            wanted = [name for name in height if height[name] > height[track]]
+        elif (net.name, other.name) in edges:
+            wanted = [name for name in height if height[name] < height[track]]
+        else:
+            continue
+        if not any(name not in other.blocked and all(name in t.reach for t in other.terminals) for name in wanted):
+            return False
+    return True
+
+
 def same_net(first, second):
     return (first.parent or first.name) == (second.parent or second.name)
 
@@ -194,11 +220,11 @@ def fits(net, track, result, channel, neighbours, layer):
     for other_name, other_track in result.track.items():
         other = result.pieces[other_name]
         if other_track == track and not same_net(net, other):
-            if net.left - channel.trunk_space < other.right and other.left < net.right + channel.trunk_space:
+            if net.left - channel.trunk_space + TOLERANCE < other.right and other.left < net.right + channel.trunk_space - TOLERANCE:
                 return False
         if other_track in neighbours.get(track, ()) and not same_net(net, other):
             for mine in net.terminals:
                 for theirs in other.terminals:
-                    if abs(mine.x - theirs.x) < channel.via_space:
+                    if abs(mine.x - theirs.x) < channel.via_space - TOLERANCE:
                         return False
     return True

@@ -1,5 +1,6 @@
 """Rectangles with their layer and net, and the spacing check the generator runs on itself."""
 
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -64,13 +65,15 @@ def violations(rects):
         for rect in rects:
             if rect.layer == layer:
                 by_net.setdefault(rect.net, []).append(rect)
-        nets = sorted(by_net, key=str)
-        grown = {net: gdstk.offset(merged(by_net[net]), space / 2 - 1e-4, join="round", tolerance=1e-4) for net in nets}
-        for index, first in enumerate(nets):
-            for second in nets[index + 1:]:
+        # li.3, m1.2 and poly.2 hold between separate pieces of one net too
+        pieces = [(net, polygon) for net in sorted(by_net, key=str) for polygon in merged(by_net[net])]
+        grown = [gdstk.offset(polygon, space / 2 - 1e-4, join="round", tolerance=1e-4) for _, polygon in pieces]
+        for index, (first, _) in enumerate(pieces):
+            for other in range(index + 1, len(pieces)):
+                second = pieces[other][0]
                 if first is None and second is None:
                     continue
-                overlap = gdstk.boolean(grown[first], grown[second], "and", precision=1e-4)
+                overlap = gdstk.boolean(grown[index], grown[other], "and", precision=1e-4)
                 if overlap:
                     (x1, y1), (x2, y2) = overlap[0].bounding_box()
                     found.append(f"{layer} spacing {space} between {first} and {second} near ({x1:.3f}, {y1:.3f})")
@@ -80,7 +83,7 @@ def violations(rects):
                 for second in cuts[index + 1:]:
                     dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
                     dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
-                    if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+                    if math.hypot(dx, dy) < space - 1e-6:
                         found.append(f"{layer} spacing {space} near ({first.x1:.3f}, {first.y1:.3f})")
     for layer, name in WIDTH.items():
         for polygon in merged([rect for rect in rects if rect.layer == layer]):

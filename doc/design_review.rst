@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+The plan was reviewed before design work started, and a second review of the plan followed. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - high
+     - A statetable output written with ``function : "IQ"`` stops ABC in the flow's synthesis ("cannot find var IQ"), so the block never maps.
+     - Statetable outputs carry ``state_function : "IQ"``.
+     - Not built yet. The Liberty writer and its Yosys and ABC mapping test come with c2_1's characterisation at three corners.
+   * - R2
+     - high
+     - A fault that changes only the rules was stopped by the generator's own rule check, so sign-off saw a failed build or stale views.
+     - ``umkeep check`` is its own make target, and no view writer calls it.
+     - ``make check`` runs before sign-off in CI. The faults ``c2_1_pulldown`` (fails logic) and ``c2_1_pulldown_check`` (fails ``make check``) plant a rules-only change and are both caught in ``signoff run``. The ac2p and c2rn swap faults wait for their cells.
+   * - R3
+     - high
+     - ``make`` wrote into the committed folders, so the rebuilt check compared a file with itself.
+     - Views are written under ``build/``, and ``make views`` copies them out.
+     - The ``[[rebuilt]]`` entries for ``cdl/``, ``verilog/`` and ``lef/`` in ``signoff run``. On the first clean-clone CI run they caught a committed CDL that was older than the generator.
+   * - R4
+     - high
+     - The step budgets added up to more than the whole CI allowance on both 8 and 2 cores.
+     - Budgets in CPU-minutes, with the block flow overlapped with the slow and fast characterisation.
+     - Each CI step is timed and the figures are kept in ``doc/runtime.md``. Characterisation and the flow are not built yet.
+   * - R5
+     - high
+     - Characterisation at 7 by 7 with a 1 ps step and one transient per edge cost 221 CPU-minutes.
+     - 5 ps step, both edges in one transient, one model load per deck, 5 by 5 grid.
+     - Not built yet. Comes with c2_1's characterisation.
+   * - R6
+     - high
+     - Skewed corners in the main configuration would need Liberty and every bench at five corners.
+     - The skewed keeper rows run from ``signoff/skew.toml``, of kind analog.
+     - Not built yet. Comes with the keeper bench.
+   * - R7
+     - high
+     - The plan's first sizes lost the pull-up fight at ff_n40C_1v95, and the node stuck at 0.56 V.
+     - Keeper bench on both edges at both skews and cold. Example sizes marked as a starting point.
+     - Partly. With the sizes in ``cells/c2_1.prs``, sign-off's logic check passes c2_1 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the extracted layout. The keeper bench and the sizes that hold at every corner come later.
+   * - R8
+     - high
+     - The n row was allowed up to y = 0.965, past the fixed nsdm edge less nsd.5a, and neither deck flagged it. The gap between the rows could not hold a strap.
+     - n row ends at 0.885, p row starts at 1.485, one strap row with its licon at y = 1.075 to 1.245.
+     - The generator's own ``implant_faults`` check, tested with an n diffusion at 0.895 (fails) and 0.885 (passes), and drc in ``signoff run``.
+   * - R9
+     - high
+     - One li1 track in the channel, adjacent met1 via pads too close, and a retry loop that grew the cell without adding tracks.
+     - Trunks on li1 where free, otherwise met1 with vias kept apart on neighbouring tracks. The router fails with the channel density.
+     - Router tests, including a net set one track over capacity that fails with its density and peak columns, and drc on every drawn cell.
+   * - R10
+     - medium
+     - Every planted fault would rerun characterisation and the block flow in its copy.
+     - A fault's build remakes only the patched cell's GDS, CDL and Verilog.
+     - The ``c2_1_pulldown`` fault's build names only c2_1's views. Its time is in ``doc/runtime.md``.
+   * - R11
+     - medium
+     - nfets from 0.36 um have no model bin, so ngspice stops.
+     - Least width 0.42 um for both device types.
+     - Parser tests at 0.41 um (fails) and 0.42 um (passes).
+   * - R12
+     - medium
+     - The hand estimate of critical charge is off by a factor of 2 to 5, so it cannot catch a factor of two.
+     - The strike bench integrates its own current and strikes 10% under and over.
+     - Not built yet. Comes with dicelat_1 and the strike bench.
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. Each case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - S1
+     - In gglat_1 the guard gate follows the latch. A short upset pulse on D while GATE falls is stored, and one guard delay later both guard inputs agree, so Q takes the wrong value until the next GATE pulse. The guard rows keep GATE high, so they pass.
+     - The guard gate goes before the storage node, fed by D and delayed D, and the guard delay counts in setup. The guard bench gets a case where GATE closes during the pulse.
+     - Not built yet. The rule stands in the gglat_1 and guard bench rows of ``signoff/pending``.
+   * - S2
+     - A model written as plain always blocks holds its value when set or reset is unknown, so c2_1 at Y = 0 with A = 1 and B = x keeps Y = 0, where silicon could rise. A missing reset simulates as clean.
+     - Each model output goes to x wherever some completion of its unknown inputs and held value changes the result.
+     - Fixed. The Verilog writer covers each next value with all its prime implicants, and ``tests/test_verilog.py`` simulates every 0, 1 and x vector from each stored value in Icarus against an enumeration of the behaviour, for c2_1 and for a voter and a latch in ``tests/cases/``.
+   * - S3
+     - Setup found where the stored value is lost lets data that meets it reach Q late, by about the latch's time constant times the log of the remaining margin. Sign-off's own test of the arc passes.
+     - End the bisection where the delay to Q has grown by 10% or the value is lost, whichever comes first.
+     - Not built yet. The rule stands in the setup row of ``signoff/pending``.
+   * - S4
+     - gglat_1's guard node and dicelat_1's write are never simulated at the skewed corners, where a node that switches at ff can stick at sf or fs.
+     - Add both to the keeper bench at every skewed corner, on both edges, held to the same 2.0 ratio in a project test.
+     - Not built yet. The rule stands in the keeper bench row of ``signoff/pending``.

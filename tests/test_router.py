@@ -1,0 +1,127 @@
+import pytest
+
+from umkeep.layout.router import (Channel, Net, RouteError, Terminal, Track, constraints, density, has_cycle,
+                                  route)
+from umkeep.rules import rule
+
+ALL = frozenset({"top", "middle", "bottom"})
+
+
+def channel(count=3):
+    tracks = [Track(name, "met1", y) for name, y in (("top", 2.0), ("middle", 1.5), ("bottom", 1.0))][:count]
+    return Channel(tracks=tracks, lane=0.34, trunk_space=0.4, via_space=0.2)
+
+
+def net(name, *terminals):
+    return Net(name, [Terminal(x, kind, ALL) for x, kind in terminals])
+
+
+def height(result, name):
+    return -[track.name for track in channel().tracks].index(result.track[name])
+
+
+def stacked(count):
+    """`count` nets that all cross the columns from x = `count` to x = 11."""
+    return [net(f"s{index}", (float(index), "strap"), (10.0 + index, "strap")) for index in range(1, count + 1)]
+
+
+# capacity
+
+def test_nets_at_capacity_route():
+    result = route(stacked(3), channel(3))
+    assert len(set(result.track.values())) == 3
+
+
+def test_one_net_over_capacity_names_density_and_peak():
+    with pytest.raises(RouteError) as caught:
+        route(stacked(4), channel(3))
+    assert caught.value.density == 4
+    assert caught.value.peak == (4.0, 11.0)
+    message = str(caught.value)
+    assert "density 4" in message and "3 tracks" in message
+    assert "x = 4.000, 11.000" in message
+
+
+@pytest.mark.parametrize("reach", [frozenset(), frozenset({"nowhere"})], ids=["empty", "unknown"])
+def test_terminal_without_track_fails(reach):
+    lonely = Net("lonely", [Terminal(1.0, "strap", ALL), Terminal(3.0, "strap", reach)])
+    with pytest.raises(RouteError, match="lonely"):
+        route([lonely], channel())
+
+
+# vertical constraints
+
+@pytest.mark.parametrize("starts", [
+    "upper",
+    "lower",
+])
+@pytest.mark.parametrize("reverse", [False, True], ids=["given_upper_lower", "given_lower_upper"])
+def test_p_terminal_puts_its_trunk_above(starts, reverse):
+    # Same lane, but far enough apart in x for vias on neighbouring tracks.
+    upper = net("upper", (0.0 if starts == "upper" else 2.0, "strap"), (1.0, "p"))
+    lower = net("lower", (2.0 if starts == "upper" else 0.0, "strap"), (1.25, "n"))
+    nets = [lower, upper] if reverse else [upper, lower]
+    assert constraints(nets, channel()) == {("upper", "lower")}
+    result = route(nets, channel(2))
+    assert height(result, "upper") > height(result, "lower")
+
+
+@pytest.mark.parametrize("reach", [
+    "rows",
+    "every",
+])
+def test_dogleg_breaks_a_cycle(reach):
+    upper = frozenset({"top", "middle"}) if reach == "rows" else ALL
+    lower = frozenset({"middle", "bottom"}) if reach == "rows" else ALL
+    first = Net("first", [Terminal(1.0, "p", upper), Terminal(2.0, "strap", ALL), Terminal(3.0, "n", lower)])
+    second = Net("second", [Terminal(1.25, "n", lower), Terminal(3.25, "p", upper)])
+    assert has_cycle(constraints([first, second], channel()))
+    result = route([first, second], channel())
+    assert set(result.track) == {"first.0", "first.1", "second"}
+    assert height(result, "first.0") > height(result, "second") > height(result, "first.1")
+
+
+def test_cycle_detection():
+    assert has_cycle({("a", "b"), ("b", "c"), ("c", "a")})
+    assert has_cycle({("a", "a")})
+    assert not has_cycle({("a", "b"), ("b", "c"), ("a", "c")})
+
+
+# density
+
+@pytest.mark.parametrize("mirrored", [False, True], ids=["peak_first", "peak_last"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_density_takes_the_greatest_count(mirrored, reverse):
+    spans = [(0.0, 1.0), (0.0, 1.0), (0.0, 5.0), (4.0, 5.0)]
+    if mirrored:
+        spans = [(5.0 - right, 5.0 - left) for left, right in spans]
+    nets = [net(f"d{index}", (left, "strap"), (right, "strap")) for index, (left, right) in enumerate(spans)]
+    if reverse:
+        nets.reverse()
+    most, peak = density(nets, channel())
+    assert most == 3
+    assert peak == ([4.0, 5.0] if mirrored else [0.0, 1.0])
+
+
+# sharing a track
+
+def test_overlapping_nets_take_different_tracks():
+    result = route([net("a", (0.0, "strap"), (2.0, "strap")), net("b", (1.0, "strap"), (3.0, "strap"))], channel(2))
+    assert result.track["a"] != result.track["b"]
+
+
+def test_trunks_closer_than_trunk_space_take_different_tracks():
+    near = [net("a", (0.0, "strap"), (1.0, "strap")), net("b", (1.3, "strap"), (2.0, "strap"))]
+    result = route(near, channel(2))
+    assert result.track["a"] != result.track["b"]
+    with pytest.raises(RouteError):
+        route(near, channel(1))
+    apart = [near[0], net("b", (1.5, "strap"), (2.0, "strap"))]
+    assert len(set(route(apart, channel(1)).track.values())) == 1
+
+
+def test_vias_exactly_via_space_apart_route():
+    pad = rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")
+    tight = Channel(tracks=channel(2).tracks, lane=0.34, trunk_space=0.5, via_space=2 * pad + rule("met1_space"))
+    nets = [net("a", (0.0, "strap"), (2.0, "strap")), net("b", (0.43, "strap"), (2.43, "strap"))]
+    assert len(set(route(nets, tight).track.values())) == 2
