@@ -33,6 +33,7 @@ def test_reads_every_part():
 FAULTS = [
     ("width_041", 17, "width 0.41 um is below the minimum of 0.42 um"),
     ("length_014", 20, "length 0.14 um is below the minimum of 0.15 um"),
+    ("width_off_grid", 19, "size 0.551 um is off the 0.005 um manufacturing grid"),
     ("undriven_node", 10, "'_N' is never driven"),
     ("no_staticizer", 11, "'_O' is state-holding and has no staticizer"),
     ("fight", 11, "'Y+' and 'Y-' both conduct at A=1 B=0"),

@@ -8,6 +8,7 @@ from pathlib import Path
 
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
+GRID = 0.005
 SECTIONS = ("behaviour", "rules", "sizes")
 EDGES = ("-", "+", "keep-", "keep+")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -355,6 +356,9 @@ def read_sizes(cell, section, path):
             raise PrsError(path, number, f"width {width:g} um is below the minimum of {MIN_WIDTH} um (no nfet_01v8 model bin below it)")
         if length < MIN_LENGTH - 1e-9:
             raise PrsError(path, number, f"length {length:g} um is below the minimum of {MIN_LENGTH} um (poly.1a)")
+        for value in (width, length):
+            if abs(value / GRID - round(value / GRID)) > 1e-6:
+                raise PrsError(path, number, f"size {value:g} um is off the {GRID} um manufacturing grid")
         if (node, edge) in cell.sizes:
             raise PrsError(path, number, f"size of '{node} {edge}' given twice")
         cell.sizes[(node, edge)] = Size(width, length, number)
