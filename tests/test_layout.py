@@ -1,24 +1,10 @@
-from pathlib import Path
-
 import pytest
 
-from umkeep import prs
-from umkeep.layout.cell import edge_faults, generate, implant_faults
+from umkeep.layout.cell import edge_faults, implant_faults
 from umkeep.layout.shapes import Rect, violations
 
-C2_1 = Path(__file__).parent.parent / "cells" / "c2_1.prs"
 RAILS = ("VGND", "VPWR")
 HALF_LI = 0.085
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return prs.read(C2_1)
-
-
-@pytest.fixture(scope="module")
-def layout(cell):
-    return generate(cell)
 
 
 def on_grid(value):

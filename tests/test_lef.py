@@ -1,24 +1,10 @@
-from pathlib import Path
-
 import pytest
 
-from umkeep import cdl, lef, prs
-from umkeep.layout.cell import generate
+from umkeep import cdl, lef
 
-C2_1 = Path(__file__).parent.parent / "cells" / "c2_1.prs"
 RAILS = ("VGND", "VPWR")
 KEYWORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "MACRO", "CLASS", "FOREIGN", "ORIGIN", "SYMMETRY",
             "DIRECTION", "USE", "PORT"}
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return prs.read(C2_1)
-
-
-@pytest.fixture(scope="module")
-def layout(cell):
-    return generate(cell)
 
 
 @pytest.fixture(scope="module")
