@@ -59,29 +59,8 @@ def show(values, names):
     return " ".join(f"{name}={'X' if values[name] is None else values[name]}" for name in names)
 
 
-def structure(cell):
-    """Faults that stop the simulation from starting."""
-    problems = []
-    driven = set(cell.nodes)
-    known = set(cell.inputs) | driven
-    for rule in cell.rules:
-        for name in sorted(prs.variables(rule.guard) - known):
-            problems.append(f"{cell.name}: '{name}' is never driven")
-    for output in cell.outputs:
-        if output not in driven:
-            problems.append(f"{cell.name}: output '{output}' is never driven")
-        entry = cell.behaviour.get(output, {})
-        if "set" not in entry or "reset" not in entry:
-            problems.append(f"{cell.name}: behaviour of '{output}' lacks a set or reset")
-    return list(dict.fromkeys(problems))
-
-
 def compare(cell):
     """Mismatches, and the stored output states that the vectors were applied from."""
-    problems = structure(cell)
-    if problems:
-        return problems, []
-
     rules = {node: (guard(cell, node, "+"), guard(cell, node, "-")) for node in cell.nodes}
     behaviour = {output: (cell.behaviour[output]["set"], cell.behaviour[output]["reset"]) for output in cell.outputs}
     vectors = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]

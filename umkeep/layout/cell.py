@@ -10,7 +10,7 @@ from umkeep.layout import placer, primitives, router, template
 from umkeep.layout.shapes import Label, LayoutError, Rect, violations
 from umkeep.rules import LAYER, rule, template as value
 
-RAILS = ("VGND", "VPWR")
+RAILS = placer.RAILS
 
 
 @dataclass
@@ -144,10 +144,10 @@ def build(cell, columns, devices, ports, widen):
     for index, landing in landings.items():
         channel_items.append((landing.net, landing.x1, landing.x2, landing.y1))
 
-    nets = routing_nets(cell, placement, stubs, through, landings, channel_items)
+    nets = routing_nets(stubs, through, landings, channel_items)
     channel = channel_for(tracks())
     result = router.route(list(nets.values()), channel)
-    rects += draw_routes(result, placement, stubs, through, landings)
+    rects += draw_routes(result, stubs, through, landings)
 
     # pins
     pins = {}
@@ -184,26 +184,21 @@ def pin_straps(cell, columns, devices, ports, crossings):
                 trial = placer.place(columns, devices, ports, crossings, {**pinned, index: (x - slack, x + slack)})
             except ValueError:
                 continue
-            if any(free_lane(contact_xs(trial, row), x) for row in ("n", "p")):
+            if any(lane(contact_xs(trial, row), x) == x for row in ("n", "p")):
                 pinned[index] = (x - slack, x + slack)
                 placement = trial
                 break
     return placement
 
 
-def free_lane(contacts, x):
-    keep = rule("li_width") + rule("li_space")
-    return all(abs(contact - x) >= keep - 1e-6 for contact in contacts)
-
-
 # router terminals
 
-def lane(stubs, row, x):
-    """Centre of a li1 lane over `row` at a strap at `x`, or None where the contacts leave no room."""
+def lane(contacts, x):
+    """Centre of a li1 lane over a row at a strap at `x`, between that row's contact columns, or None."""
     half = rule("li_width") / 2
     keep = rule("li_space") + half
-    left = max((stub.x + half for stub in stubs if stub.row == row and stub.x <= x), default=None)
-    right = min((stub.x - half for stub in stubs if stub.row == row and stub.x > x), default=None)
+    left = max((contact + half for contact in contacts if contact <= x), default=None)
+    right = min((contact - half for contact in contacts if contact > x), default=None)
     low = left + keep if left is not None else x
     high = right - keep if right is not None else x
     if low > high:
@@ -214,15 +209,17 @@ def lane(stubs, row, x):
     return center
 
 
-def routing_nets(cell, placement, stubs, through, landings, channel_items):
+def row_contacts(stubs, row):
+    return [stub.x for stub in stubs.values() if stub.row == row]
+
+
+def routing_nets(stubs, through, landings, channel_items):
     track_list = tracks()
     names = [track.name for track in track_list]
     channel_y = value("channel_y")
     upper = {track.name for track in track_list if track.y > channel_y + rule("li_width")}
     lower = {track.name for track in track_list if track.y < channel_y - rule("li_width")}
     middle = set(names) - upper - lower
-    n_top_reach = {track.name for track in track_list if track.name in lower}
-    all_stubs = list(stubs.values())
     nets = {}
 
     def add(net, terminal):
@@ -267,9 +264,9 @@ def routing_nets(cell, placement, stubs, through, landings, channel_items):
     for index, landing in landings.items():
         reach = set(middle)
         x = (landing.x1 + landing.x2) / 2
-        if lane(all_stubs, "p", x) is not None:
+        if lane(row_contacts(stubs, "p"), x) is not None:
             reach |= upper
-        if lane(all_stubs, "n", x) is not None:
+        if lane(row_contacts(stubs, "n"), x) is not None:
             reach |= lower
         add(landing.net, router.Terminal(x, "strap", frozenset(reach)))
 
@@ -284,14 +281,13 @@ def routing_nets(cell, placement, stubs, through, landings, channel_items):
 
 # drawing the routes
 
-def draw_routes(result, placement, stubs, through, landings):
+def draw_routes(result, stubs, through, landings):
     rects = []
     track_y = {track.name: track.y for track in tracks()}
     half = rule("li_width") / 2
     via = rule("mcon_size") / 2
     pad_x = via + rule("met1_mcon_enclosure_end")
     pad_y = via + rule("met1_mcon_enclosure")
-    all_stubs = list(stubs.values())
     for name, track in result.track.items():
         piece = result.pieces[name]
         net = piece.parent or piece.name
@@ -305,7 +301,7 @@ def draw_routes(result, placement, stubs, through, landings):
                 landing = landing_at(landings, x)
                 if layer == "met1" and not (landing.y1 <= y - via and y + via <= landing.y2):
                     row = "p" if y > value("channel_y") else "n"
-                    center = lane(all_stubs, row, x)
+                    center = lane(row_contacts(stubs, row), x)
                     low, high = (landing.y1, y + via) if row == "p" else (y - via, landing.y2)
                     rects.append(Rect("li1", center - half, low, center + half, high, net))
                     x = center

@@ -104,10 +104,12 @@ def orders(devices, limit=24):
 def schematic_order(cell, devices):
     """Devices in column order of the best path, nfets first, so the schematic reads like the layout."""
     best = orders(devices, limit=1)[0]
-    ordered = [column.n.device for column in best if column.n]
-    ordered += [column.p.device for column in best if column.p]
-    for index, device in enumerate(ordered):
-        device.name = f"M{device.kind.upper()}{index if device.kind == 'n' else index - sum(1 for d in ordered if d.kind == 'n')}"
+    ordered = []
+    for row in ("n", "p"):
+        row_devices = [column.slot(row).device for column in best if column.slot(row)]
+        for index, device in enumerate(row_devices):
+            device.name = f"M{row.upper()}{index}"
+        ordered += row_devices
     return ordered
 
 

@@ -156,7 +156,6 @@ def assign(pieces, edges, channel, order=None):
     classic = order is None
     order = order or [track.name for track in channel.tracks]
     height = {track.name: -index for index, track in enumerate(channel.tracks)}   # larger is higher
-    layer = {track.name: track.layer for track in channel.tracks}
     metal = [track for track in channel.tracks if track.layer == "met1"]
     neighbours = {}
     for upper, lower in zip(metal, metal[1:]):
@@ -177,7 +176,7 @@ def assign(pieces, edges, channel, order=None):
                 continue
             if not classic and not room_left(net, track, waiting, edges, height):
                 continue
-            if not fits(net, track, result, channel, neighbours, layer):
+            if not fits(net, track, result, channel, neighbours):
                 continue
             result.track[net.name] = track
             result.pieces[net.name] = net
@@ -216,7 +215,7 @@ def same_net(first, second):
     return (first.parent or first.name) == (second.parent or second.name)
 
 
-def fits(net, track, result, channel, neighbours, layer):
+def fits(net, track, result, channel, neighbours):
     for other_name, other_track in result.track.items():
         other = result.pieces[other_name]
         if other_track == track and not same_net(net, other):
