@@ -49,6 +49,8 @@ class Cell:
     staticizers: dict = field(default_factory=dict)   # node -> "weak" | "combinational"
     sizes: dict = field(default_factory=dict)         # (node, edge) -> Size
     path: str = ""
+    nearest: str = None    # the kit cell that the datasheet sets beside this one
+    kit: str = None        # the kit library of a cell known by its behaviour only
 
     @property
     def nodes(self):
@@ -76,7 +78,7 @@ class Cell:
 
     @property
     def full_name(self):
-        return "umkeep__" + self.name
+        return f"{self.kit or 'umkeep'}__{self.name}"
 
 
 # expressions
@@ -206,7 +208,15 @@ def read(path):
     return parse(text, str(path))
 
 
-def parse(text, path="<text>"):
+def read_function(path):
+    """A kit cell's header and behaviour, with no rules or sizes, for characterisation beside ours."""
+    path = Path(path)
+    return parse(path.read_text(), str(path), function_only=True)
+
+
+def parse(text, path="<text>", function_only=False):
+    wanted = ("behaviour",) if function_only else SECTIONS
+    optional = ("kit",) if function_only else ("nearest",)
     lines = text.splitlines()
     header = {}
     sections = {}
@@ -216,28 +226,31 @@ def parse(text, path="<text>"):
         if not line:
             continue
         words = line.split()
-        if words[0] in SECTIONS and len(words) == 1:
+        if words[0] in wanted and len(words) == 1:
             if words[0] in sections:
                 raise PrsError(path, number, f"section '{words[0]}' given twice")
             current = words[0]
             sections[current] = (number, [])
             continue
         if current is None:
-            if words[0] in ("cell", "inputs", "outputs"):
+            if words[0] in ("cell", "inputs", "outputs") + optional:
                 if words[0] in header:
                     raise PrsError(path, number, f"'{words[0]}' given twice")
                 if len(words) < 2:
                     raise PrsError(path, number, f"'{words[0]}' names nothing")
                 header[words[0]] = (number, words[1:])
                 continue
-            raise PrsError(path, number, f"cannot read '{line}': expected cell, inputs, outputs or a section")
+            expected = ", ".join(("cell", "inputs", "outputs") + optional)
+            raise PrsError(path, number, f"cannot read '{line}': expected {expected} or a section")
         sections[current][1].append((number, line))
 
     end = len(lines)
     for key in ("cell", "inputs", "outputs"):
         if key not in header:
             raise PrsError(path, end, f"missing header line '{key}'")
-    for section in SECTIONS:
+    if function_only and "kit" not in header:
+        raise PrsError(path, end, "missing header line 'kit'")
+    for section in wanted:
         if section not in sections:
             raise PrsError(path, end, f"missing section '{section}'")
 
@@ -245,6 +258,12 @@ def parse(text, path="<text>"):
     if len(words) != 1 or not NAME.match(words[0]):
         raise PrsError(path, number, "the cell name must be one word")
     cell = Cell(name=words[0], inputs=[], outputs=[], path=path)
+    for key in optional:
+        if key in header:
+            number, names = header[key]
+            if len(names) != 1 or not NAME.match(names[0]):
+                raise PrsError(path, number, f"'{key}' takes one name")
+            setattr(cell, key, names[0])
     for key in ("inputs", "outputs"):
         number, names = header[key]
         for name in names:
@@ -262,6 +281,8 @@ def parse(text, path="<text>"):
                 raise PrsError(path, number, f"port '{name}' holds '__', kept for the nets inside series stacks")
 
     read_behaviour(cell, sections["behaviour"], path)
+    if function_only:
+        return cell
     read_rules(cell, sections["rules"], path)
     read_sizes(cell, sections["sizes"], path)
     check(cell, sections, path)

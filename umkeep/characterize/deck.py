@@ -1,0 +1,153 @@
+"""ngspice decks: one transient deck for each pin group, and one operating-point deck for leakage."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from umkeep.characterize import grid, plan
+
+MAXIMUM_STEP = "5p"
+START = 0.2          # ns of rest before the first event
+LEAD = 0.05          # ns from a window's start to its input ramp
+TAIL = 0.05          # ns past the last window, so it ends inside the run
+
+# time for the output to settle after the ramp; checked in every window
+SETTLE_BASE = 1.0    # ns
+SETTLE_PER_LOAD = 60.0   # ns per pF
+
+
+class DeckError(Exception):
+    """A netlist or corner that no deck can be written for."""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set, so the combined sky130 models cannot be found")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise DeckError(f"no model file at {path}")
+    return path
+
+
+def subcircuit_ports(netlist, name):
+    """Port order of a subcircuit, read from its .subckt line."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.+)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise DeckError(f"{netlist}: no .subckt {name}")
+    return match.group(1).split()
+
+
+def instance(function, netlist, suffix=""):
+    """The cell's instance line; rails and wells go to vpwr and vgnd, signals to nets of their own names."""
+    wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    nets = []
+    for port in subcircuit_ports(netlist, function.name):
+        if port in wiring:
+            nets.append(wiring[port] + suffix)
+        elif port in function.names:
+            nets.append(port.lower() + suffix)
+        else:
+            raise DeckError(f"{netlist}: port '{port}' of {function.name} is neither a pin nor a supply")
+    missing = set(function.names) - set(subcircuit_ports(netlist, function.name))
+    if missing:
+        raise DeckError(f"{netlist}: {function.name} has no port '{sorted(missing)[0]}'")
+    return f"xcell{suffix} {' '.join(nets)} {function.name}"
+
+
+def header(title, corner, netlist):
+    return [
+        f"* {title}",
+        f'.lib "{models()}" {corner.process}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {corner.temp:g}",
+        f"vvpwr vpwr 0 {corner.vdd:g}",
+        "vvgnd vgnd 0 0",
+    ]
+
+
+def window(slew, load):
+    """Length of one event's window, in ns."""
+    return LEAD + grid.ramp(slew) + SETTLE_BASE + grid.ramp(slew) + SETTLE_PER_LOAD * load
+
+
+def schedule(function, events, slew, load):
+    """Window start times, the stop time, and the PWL points of every input."""
+    length = window(slew, load)
+    starts = [START + index * length for index in range(len(events))]
+    stop = round(START + len(events) * length + TAIL, 6)
+    first = plan.values_of(function, events[0].before)
+    points = {pin: [(0.0, first[pin])] for pin in function.inputs}
+    for begin, event in zip(starts, events):
+        old = plan.values_of(function, event.before)[event.pin]
+        new = 1 - old
+        points[event.pin] += [(begin + LEAD, old), (begin + LEAD + grid.ramp(slew), new)]
+    return starts, stop, points
+
+
+def pwl(points, vdd):
+    return " ".join(f"{time * 1e-9:.6e} {level * vdd:g}" for time, level in points)
+
+
+def transient(function, corner, netlist, pin, events):
+    """Deck text for one pin group and what each point writes, for the measurement."""
+    lines = header(f"umkeep characterisation of {function.name}, pin {pin}, at {corner.name}", corner, netlist)
+    starts, stop, points = schedule(function, events, grid.SLEWS[0], grid.LOADS[0])
+    for name in function.inputs:
+        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({pwl(points[name], corner.vdd)})")
+    lines.append(instance(function, netlist))
+    for output in function.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {grid.LOADS[0]}p")
+
+    vectors = [f"v({name.lower()})" for name in function.names]
+    vectors += ["i(vvpwr)"] + [f"i(v{name.lower()})" for name in function.inputs]
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
+    runs = []
+    for slew_index, slew in enumerate(grid.SLEWS):
+        for load_index, load in enumerate(grid.LOADS):
+            starts, stop, points = schedule(function, events, slew, load)
+            data = f"point_{slew_index}_{load_index}.txt"
+            lines.append(f"* slew {slew:g} ns, load {load:g} pF")
+            for output in function.outputs:
+                lines.append(f"alter cload_{output.lower()} = {load:g}p")
+            for name in function.inputs:
+                lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(points[name], corner.vdd)} ]")
+            lines.append(f"tran 1p {stop:.6f}n 0 {MAXIMUM_STEP}")
+            lines.append(f"wrdata {data} {' '.join(vectors)}")
+            lines.append("destroy all")
+            runs.append({"slew_index": slew_index, "load_index": load_index, "slew": slew, "load": load,
+                         "data": data, "starts": starts, "stop": stop, "window": window(slew, load)})
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), runs
+
+
+def leakage(function, corner, netlist, states):
+    """Deck text holding one instance for each state, each on its own supply, solved in one operating point."""
+    lines = header(f"umkeep leakage of {function.name} at {corner.name}", corner, netlist)
+    lines = [line for line in lines if not line.startswith(("vvpwr", "vvgnd"))]
+    vectors = []
+    for index, key in enumerate(states):
+        values = plan.values_of(function, key)
+        suffix = f"_{index}"
+        lines.append(f"vvpwr{suffix} vpwr{suffix} 0 {corner.vdd:g}")
+        lines.append(f"vvgnd{suffix} vgnd{suffix} 0 0")
+        for name in function.inputs:
+            lines.append(f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 {values[name] * corner.vdd:g}")
+        lines.append(instance(function, netlist, suffix))
+        for output in function.outputs:
+            lines.append(f".nodeset v({output.lower()}{suffix})={values[output] * corner.vdd:g}")
+        vectors.append(f"i(vvpwr{suffix})")
+        vectors += [f"v({output.lower()}{suffix})" for output in function.outputs]
+    lines += [".control", "set noaskquit", "set wr_vecnames", "op", f"wrdata leakage.txt {' '.join(vectors)}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
