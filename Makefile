@@ -5,16 +5,30 @@ VENV := .venv
 # the package is run from this tree, so a planted fault in a copy of the project is the code that runs
 UMKEEP := PYTHONPATH=. $(VENV)/bin/python -m umkeep.cli
 CELLS := $(shell cat cells/LIBRARY)
-SOURCES := $(wildcard umkeep/*.py umkeep/layout/*.py)
+READER := umkeep/prs.py umkeep/cli.py umkeep/__init__.py
+DRAWING := $(READER) umkeep/netlist.py umkeep/rules.py umkeep/lef.py $(wildcard umkeep/layout/*.py)
+SCHEMATIC := $(READER) umkeep/netlist.py umkeep/cdl.py
+MODEL := $(READER) umkeep/verilog.py umkeep/liberty.py umkeep/characterize/grid.py
+CHARACTERISER := $(READER) $(wildcard umkeep/characterize/*.py)
+TABLES := $(READER) umkeep/liberty.py
+SHEET := $(READER) umkeep/datasheet.py umkeep/liberty.py
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+TYPICAL := build/lib/umkeep__tt_025C_1v80.lib
+# the kit cells that the datasheets are set beside, characterised at the typical corner only
+NEAREST := $(sort $(foreach cell,$(CELLS),$(shell sed -n 's/^nearest  *//p' cells/$(cell).prs)))
 
 GDS := $(CELLS:%=build/gds/umkeep__%.gds)
 LEF := $(CELLS:%=build/lef/umkeep__%.lef)
 CDL := $(CELLS:%=build/cdl/umkeep__%.cdl)
 VERILOG := $(CELLS:%=build/verilog/umkeep__%.v)
+LIBERTY := $(CORNERS:%=build/lib/umkeep__%.lib)
+RESULTS := $(CELLS:%=build/characterize/umkeep__%.done)
+KIT_RESULTS := $(NEAREST:%=build/characterize/sky130_fd_sc_hd__%.done)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
 .PHONY: all setup check views unit signoff test clean
 
-all: $(GDS) $(LEF) $(CDL) $(VERILOG)
+all: $(GDS) $(LEF) $(CDL) $(VERILOG) $(LIBERTY) $(DATASHEETS)
 
 # environment
 setup: $(VENV)/stamp
@@ -25,28 +39,53 @@ $(VENV)/stamp: pyproject.toml
 	touch $@
 
 # views
-build/gds/umkeep__%.gds build/lef/umkeep__%.lef &: cells/%.prs $(SOURCES) $(VENV)/stamp
+build/gds/umkeep__%.gds build/lef/umkeep__%.lef &: cells/%.prs $(DRAWING) $(VENV)/stamp
 	$(UMKEEP) layout $< --gds build/gds/umkeep__$*.gds --lef build/lef/umkeep__$*.lef
 
-build/cdl/umkeep__%.cdl: cells/%.prs $(SOURCES) $(VENV)/stamp
+build/cdl/umkeep__%.cdl: cells/%.prs $(SCHEMATIC) $(VENV)/stamp
 	$(UMKEEP) cdl $< -o $@
 
-build/verilog/umkeep__%.v: cells/%.prs $(SOURCES) $(VENV)/stamp
-	$(UMKEEP) verilog $< -o $@
+# The typical Liberty is order-only, so a planted fault that remakes one cell's views
+# with make -o on it never starts a characterisation in its copy.
+build/verilog/umkeep__%.v: cells/%.prs $(MODEL) $(VENV)/stamp | $(TYPICAL)
+	$(UMKEEP) verilog $< --liberty $(TYPICAL) -o $@
+
+# netlists that sign-off simulates, and the tables taken on them
+build/extracted/umkeep__%.spice: build/gds/umkeep__%.gds build/cdl/umkeep__%.cdl
+	signoff extract signoff/umkeep.toml umkeep__$*
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/umkeep.toml sky130_fd_sc_hd__$*
+
+build/characterize/umkeep__%.done: build/extracted/umkeep__%.spice cells/%.prs $(CHARACTERISER) $(VENV)/stamp
+	$(UMKEEP) characterize cells/$*.prs $(CORNERS:%=--corner %)
+	touch $@
+
+build/characterize/sky130_fd_sc_hd__%.done: build/extracted/sky130_fd_sc_hd__%.spice cells/kit/%.prs $(CHARACTERISER) $(VENV)/stamp
+	$(UMKEEP) characterize cells/kit/$*.prs --corner tt_025C_1v80
+	touch $@
+
+build/lib/umkeep__%.lib: $(RESULTS) $(LEF) $(TABLES)
+	$(UMKEEP) liberty $(CELLS:%=cells/%.prs) --corner $* -o $@
+
+build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%.gds $(SHEET)
+	$(UMKEEP) datasheet $< --out build/datasheets
 
 # committed copies, compared with build/ by sign-off's rebuilt check
 views: all
-	mkdir -p cdl verilog lef
+	mkdir -p cdl verilog lef lib doc/datasheets
 	cp $(CDL) cdl/
 	cp $(VERILOG) verilog/
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp build/datasheets/* doc/datasheets/
 
 # checks
 check: $(VENV)/stamp
 	$(UMKEEP) check
 
 unit: $(VENV)/stamp
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -rxX tests
 
 signoff: all
 	signoff run signoff/umkeep.toml

@@ -19,7 +19,7 @@ First review
      - high
      - A statetable output written with ``function : "IQ"`` stops ABC in the flow's synthesis ("cannot find var IQ"), so the block never maps.
      - Statetable outputs carry ``state_function : "IQ"``.
-     - Not built yet. The Liberty writer and its Yosys and ABC mapping test come with c2_1's characterisation at three corners.
+     - The Liberty writer gives c2_1's Y ``state_function : "IQ"``, and ``tests/test_mapping.py`` maps a small module through Yosys and ABC against our typical Liberty and the kit's, with the flow's own read options. Its second case, a copy with ``function : "IQ"``, is a listed miss: Yosys 0.69 maps it without an error, because its ABC reads the declared internal pin IQ as a third input. The stop seen in review needs the internal pin to be missing as well.
    * - R2
      - high
      - A fault that changes only the rules was stopped by the generator's own rule check, so sign-off saw a failed build or stale views.
@@ -34,12 +34,12 @@ First review
      - high
      - The step budgets added up to more than the whole CI allowance on both 8 and 2 cores.
      - Budgets in CPU-minutes, with the block flow overlapped with the slow and fast characterisation.
-     - Each CI step is timed and the figures are kept in ``doc/runtime.md``. Characterisation and the flow are not built yet.
+     - Each CI step is timed and the figures are kept in ``doc/runtime.md``, characterisation included. The block flow is not built yet.
    * - R5
      - high
      - Characterisation at 7 by 7 with a 1 ps step and one transient per edge cost 221 CPU-minutes.
      - 5 ps step, both edges in one transient, one model load per deck, 5 by 5 grid.
-     - Not built yet. Comes with c2_1's characterisation.
+     - ``umkeep characterize`` runs one deck a pin with the whole 5 by 5 grid in its control block, both edges and the hidden transitions in one transient, a 5 ps maximum step, and one ngspice a core. Its CPU time is printed on every run and kept in ``doc/runtime.md``.
    * - R6
      - high
      - Skewed corners in the main configuration would need Liberty and every bench at five corners.
@@ -49,7 +49,7 @@ First review
      - high
      - The plan's first sizes lost the pull-up fight at ff_n40C_1v95, and the node stuck at 0.56 V.
      - Keeper bench on both edges at both skews and cold. Example sizes marked as a starting point.
-     - Partly. With the sizes in ``cells/c2_1.prs``, sign-off's logic check passes c2_1 at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 on the extracted layout. The keeper bench and the sizes that hold at every corner come later.
+     - Partly. With the sizes in ``cells/c2_1.prs`` (pull-up 1.00/0.15, keeper nfet 0.42/1.50), every window of the characterisation settles at the value the behaviour gives, on both edges from both inputs, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and a window that does not stops the build. Sign-off's logic and arcs checks pass at all three corners. The 2.0 current ratio at the skewed and cold corners is the keeper bench's, which is not built yet.
    * - R8
      - high
      - The n row was allowed up to y = 0.965, past the fixed nsdm edge less nsd.5a, and neither deck flagged it. The gap between the rows could not hold a strap.

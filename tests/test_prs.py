@@ -5,6 +5,7 @@ import pytest
 from umkeep import prs
 
 CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parent.parent / "cells"
 
 
 def case(name):
@@ -70,3 +71,39 @@ def test_nan_width_fails():
 def test_supply_name_as_internal_node_fails():
     with pytest.raises(prs.PrsError, match="supply name"):
         prs.read(case("supply_node"))
+
+
+# kit cells known by their behaviour, and the nearest kit cell
+
+KIT_CELL = """
+cell maj3_1
+kit sky130_fd_sc_hd
+inputs A B C
+outputs X
+behaviour
+  X set   A & B | A & C | B & C
+  X reset ~A & ~B | ~A & ~C | ~B & ~C
+"""
+
+
+def test_kit_cell_by_its_behaviour():
+    cell = prs.parse(KIT_CELL, "maj3_1.prs", function_only=True)
+    assert cell.full_name == "sky130_fd_sc_hd__maj3_1"
+    assert not cell.rules and not cell.sizes
+
+
+def test_kit_cell_without_its_kit_fails():
+    with pytest.raises(prs.PrsError, match="missing header line 'kit'"):
+        prs.parse(KIT_CELL.replace("kit sky130_fd_sc_hd\n", ""), "maj3_1.prs", function_only=True)
+
+
+def test_kit_line_in_a_library_cell_fails():
+    text = (CELLS / "c2_1.prs").read_text().replace("nearest maj3_1", "kit nokit")
+    with pytest.raises(prs.PrsError, match="cannot read 'kit nokit'"):
+        prs.parse(text, "c2_1.prs")
+
+
+def test_nearest_takes_one_name():
+    text = (CELLS / "c2_1.prs").read_text().replace("nearest maj3_1", "nearest maj3_1 maj3_2")
+    with pytest.raises(prs.PrsError, match="'nearest' takes one name"):
+        prs.parse(text, "c2_1.prs")

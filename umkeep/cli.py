@@ -1,10 +1,12 @@
-"""Command line: umkeep check | cdl | verilog | layout."""
+"""Command line: umkeep check | cdl | verilog | layout | characterize | liberty | datasheet."""
 
 import argparse
+import json
+import re
 import sys
 from pathlib import Path
 
-from umkeep import cdl, check, lef, prs, verilog
+from umkeep import cdl, characterize, check, datasheet, lef, liberty, prs, verilog
 from umkeep.layout import cell as layout_cell
 from umkeep.layout.router import RouteError
 from umkeep.layout.shapes import LayoutError
@@ -16,6 +18,55 @@ def write_text(path, text):
     path.write_text(text)
 
 
+def source(path):
+    """A library cell, or a kit cell known by its behaviour only."""
+    text = Path(path).read_text()
+    if any(line.split()[:1] == ["kit"] for line in text.splitlines()):
+        return prs.read_function(path)
+    return prs.read(path)
+
+
+def area(lef_path):
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef_path).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{lef_path}: no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def characterize_command(arguments):
+    cells = []
+    for path in arguments.sources:
+        function = characterize.plan.Function.of(source(path))
+        netlist = Path(arguments.netlists) / f"{function.name}.spice"
+        if not netlist.is_file():
+            raise OSError(f"{netlist}: no extracted netlist; run signoff extract first")
+        cells.append((function, netlist))
+    chosen = characterize.corners(arguments.limits, arguments.corner)
+    characterize.characterize(cells, chosen, arguments.out)
+    return 0
+
+
+def liberty_command(arguments):
+    entries = []
+    corner = None
+    for path in arguments.sources:
+        cell = prs.read(path)
+        result_path = Path(arguments.results) / arguments.corner / f"{cell.full_name}.json"
+        result = json.loads(result_path.read_text())
+        corner = result["corner"]
+        entries.append((cell, result, area(Path(arguments.lef) / f"{cell.full_name}.lef")))
+    library = Path(arguments.output).stem
+    write_text(arguments.output, liberty.write(library, corner, entries))
+    return 0
+
+
+def datasheet_command(arguments):
+    cell = prs.read(arguments.source)
+    datasheet.write(cell, arguments.results, Path(arguments.lef) / f"{cell.full_name}.lef",
+                    Path(arguments.gds) / f"{cell.full_name}.gds", arguments.out)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="umkeep")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -23,19 +74,52 @@ def main(argv=None):
     checking = commands.add_parser("check", help="rules against behaviour at switch level")
     checking.add_argument("sources", nargs="*", help="cell sources (default: every cell in cells/LIBRARY)")
 
-    for name, text in (("cdl", "CDL schematic"), ("verilog", "Verilog model")):
-        view = commands.add_parser(name, help=f"write the {text}")
-        view.add_argument("source")
-        view.add_argument("-o", "--output", required=True)
+    view = commands.add_parser("cdl", help="write the CDL schematic")
+    view.add_argument("source")
+    view.add_argument("-o", "--output", required=True)
+
+    view = commands.add_parser("verilog", help="write the Verilog model")
+    view.add_argument("source")
+    view.add_argument("--liberty", help="typical Liberty, for the specify block")
+    view.add_argument("-o", "--output", required=True)
+
+    running = commands.add_parser("characterize", help="run ngspice on the extracted netlists and write the tables")
+    running.add_argument("sources", nargs="+", help="cell sources; those under a kit header are read for their behaviour only")
+    running.add_argument("--corner", action="append", required=True)
+    running.add_argument("--limits", default="signoff/umkeep.limits.toml")
+    running.add_argument("--netlists", default="build/extracted")
+    running.add_argument("--out", default="build/characterize")
+
+    writing = commands.add_parser("liberty", help="write one corner's Liberty from the tables")
+    writing.add_argument("sources", nargs="+")
+    writing.add_argument("--corner", required=True)
+    writing.add_argument("--results", default="build/characterize")
+    writing.add_argument("--lef", default="build/lef")
+    writing.add_argument("-o", "--output", required=True)
 
     drawing = commands.add_parser("layout", help="write the GDS layout and the LEF abstract")
     drawing.add_argument("source")
     drawing.add_argument("--gds", required=True)
     drawing.add_argument("--lef", required=True)
 
+    sheet = commands.add_parser("datasheet", help="write a cell's datasheet beside its nearest kit cell")
+    sheet.add_argument("source")
+    sheet.add_argument("--results", default="build/characterize")
+    sheet.add_argument("--lef", default="build/lef")
+    sheet.add_argument("--gds", default="build/gds")
+    sheet.add_argument("--out", default="build/datasheets")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "check":
         return check.main(arguments.sources or None)
+    if arguments.command in ("characterize", "liberty", "datasheet"):
+        try:
+            return globals()[arguments.command + "_command"](arguments)
+        except (prs.PrsError, OSError, characterize.CharacterizeError, characterize.plan.PlanError,
+                characterize.deck.DeckError, liberty.LibertyError, datasheet.DatasheetError, KeyError,
+                ValueError) as error:
+            print(f"umkeep: {error}", file=sys.stderr)
+            return 1
 
     try:
         cell = prs.read(arguments.source)
@@ -46,7 +130,12 @@ def main(argv=None):
     if arguments.command == "cdl":
         write_text(arguments.output, cdl.write(cell))
     elif arguments.command == "verilog":
-        write_text(arguments.output, verilog.write(cell))
+        try:
+            text = Path(arguments.liberty).read_text() if arguments.liberty else None
+            write_text(arguments.output, verilog.write(cell, text))
+        except (OSError, liberty.LibertyError) as error:
+            print(f"umkeep: {error}", file=sys.stderr)
+            return 1
     else:
         try:
             layout = layout_cell.generate(cell)

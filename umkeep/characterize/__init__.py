@@ -5,7 +5,9 @@ whole grid after loading the models once, and one leakage deck. Every deck runs 
 own folder in a pool, and the measured windows are assembled into Liberty tables."""
 
 import json
+import resource
 import shutil
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -81,11 +83,19 @@ def work(task):
 
 def characterize(cells, chosen, out):
     """cells: (Function, netlist path) pairs. Writes out/CORNER/CELL.json; returns the results."""
+    begin = time.monotonic()
     tasks = []
     for corner in chosen:
         for function, netlist in cells:
             tasks += prepare(function, corner, netlist, out)
     done = pool.run(tasks, work)
+
+    # the pool's workers have been reaped, so their CPU time and their ngspice runs' count here
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
+    print(f"characterised {len(cells)} cells at {len(chosen)} corners: {len(tasks)} decks, "
+          f"{cpu / 60:.2f} CPU-minutes, {time.monotonic() - begin:.1f} s wall, {pool.workers()} workers")
 
     results = []
     for corner in chosen:

@@ -49,11 +49,12 @@ def value_at(time, values, when):
 
 def crossing(time, values, level, rising, begin, end):
     """First time in [begin, end] that `values` passes `level` in the given sense, interpolated."""
-    inside = numpy.nonzero((time >= begin) & (time <= end))[0]
-    if len(inside) < 2:
-        raise MeasureError(f"no samples between {begin:.4g} and {end:.4g} s")
-    span = numpy.concatenate(([max(inside[0] - 1, 0)], inside))
-    for previous, current in zip(span[:-1], span[1:]):
+    first = max(int(numpy.searchsorted(time, begin, side="right")) - 1, 0)
+    last = min(int(numpy.searchsorted(time, end, side="left")), len(time) - 1)
+    if last <= first:
+        raise MeasureError(f"no samples around {begin:.4g} to {end:.4g} s")
+    for previous in range(first, last):
+        current = previous + 1
         low, high = values[previous], values[current]
         if rising and low < level <= high or not rising and low > level >= high:
             share = (level - low) / (high - low)
@@ -122,7 +123,7 @@ def point(function, events, run, folder, vdd):
     path = f"{folder}/{run['data']}"
     waves = read_waveforms(path, names)
     stop = run["stop"] * 1e-9
-    if waves["time"][-1] < stop - END_TOLERANCE:
+    if waves["time"][-1] < stop - END_TOLERANCE * (1 + 1e-6):
         raise MeasureError(f"{path}: the run stops at {waves['time'][-1]:.4g} s, short of {stop:.4g} s")
     windows = []
     for index, (event, start) in enumerate(zip(events, run["starts"])):

@@ -35,6 +35,16 @@ def filled(table, name):
     return table
 
 
+def sense(arc):
+    """Liberty timing sense from the input edges that give each output edge."""
+    pairs = {(entry, edge) for edge in ("rise", "fall") if edge in arc for entry in arc[edge]["inputs"]}
+    if pairs <= {("rise", "rise"), ("fall", "fall")}:
+        return "positive_unate"
+    if pairs <= {("fall", "rise"), ("rise", "fall")}:
+        return "negative_unate"
+    return "non_unate"
+
+
 def assemble(function, corner, groups, leakage):
     """groups: pin -> (events, {(slew index, load index): windows}); leakage: power per reachable state."""
     states = plan.leakage_states(function)
@@ -59,7 +69,7 @@ def assemble(function, corner, groups, leakage):
                         quiet.setdefault((edge, slew_index), []).append(energy)
                     continue
                 for output, measured in figures["outputs"].items():
-                    entry = dict(measured, energy=energy, state=plan.when(function, event.before))
+                    entry = dict(measured, energy=energy, state=plan.when(function, event.before), input=edge)
                     candidates.setdefault((output, measured["edge"], slew_index, load_index), []).append(entry)
 
         for output in function.outputs:
@@ -67,6 +77,7 @@ def assemble(function, corner, groups, leakage):
             for edge in ("rise", "fall"):
                 tables = {"delay": empty(), "slew": empty(), "energy": empty()}
                 states_used = set()
+                inputs_used = set()
                 for slew_index in range(len(grid.SLEWS)):
                     for load_index in range(len(grid.LOADS)):
                         found = candidates.get((output, edge, slew_index, load_index))
@@ -76,11 +87,13 @@ def assemble(function, corner, groups, leakage):
                         for name in tables:
                             tables[name][slew_index][load_index] = chosen[name]
                         states_used.add(chosen["state"])
+                        inputs_used.update(entry["input"] for entry in found)
                 if states_used:
                     for name, table in tables.items():
                         filled(table, f"{function.name} {pin} to {output} {edge} {name}")
-                    arc[edge] = dict(tables, states=sorted(states_used))
+                    arc[edge] = dict(tables, states=sorted(states_used), inputs=sorted(inputs_used))
             if arc:
+                arc["sense"] = sense(arc)
                 arcs[(pin, output)] = arc
 
         for edge in ("rise", "fall"):

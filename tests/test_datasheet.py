@@ -1,0 +1,105 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from umkeep import datasheet, liberty, prs
+from umkeep.characterize import grid
+
+ROOT = Path(__file__).parent.parent
+VDD = 1.8
+
+
+def flat(value):
+    return [[value] * len(grid.LOADS) for _ in grid.SLEWS]
+
+
+def arc(pin, delay, energy=0.03):
+    return {"pin": pin, "output": "Y",
+            "rise": {"delay": flat(delay), "slew": flat(delay / 2), "energy": flat(energy)},
+            "fall": {"delay": flat(delay + 0.1), "slew": flat(0.05), "energy": flat(energy)}}
+
+
+def result(first, second):
+    return {
+        "cell": "umkeep__test",
+        "arcs": [arc("A", first), arc("B", second)],
+        "capacitance": {"A": {"both": 0.002}, "B": {"both": 0.003}},
+        "leakage": [{"power": 0.01}, {"power": 0.03}],
+    }
+
+
+# slowest input, in both orders
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_summary_takes_the_slower_input(first, second):
+    figures = datasheet.summary(result(first, second), VDD)
+    assert figures["delay"]["rise"] == pytest.approx(300.0)
+    assert figures["delay"]["fall"] == pytest.approx(400.0)
+    assert figures["slew"]["rise"] == pytest.approx(150.0)
+
+
+def test_load_charge_counts_on_the_rising_edge_only():
+    figures = datasheet.summary(result(0.2, 0.3), VDD)
+    load = grid.LOADS[grid.MIDDLE[1]]
+    assert figures["drawn"]["rise"] == pytest.approx((0.03 + load * VDD * VDD) * 1e3)
+    assert figures["drawn"]["fall"] == pytest.approx(0.03 * 1e3)
+
+
+def test_leakage_and_capacitance_figures():
+    figures = datasheet.summary(result(0.2, 0.3), VDD)
+    assert figures["leakage_mean"] == pytest.approx(20.0)
+    assert figures["leakage_range"] == pytest.approx((10.0, 30.0))
+    assert figures["capacitance"] == pytest.approx(3.0)
+
+
+def test_input_without_an_arc_fails():
+    broken = result(0.2, 0.3)
+    broken["arcs"] = broken["arcs"][:1]
+    with pytest.raises(datasheet.DatasheetError, match="no arc from B"):
+        datasheet.summary(broken, VDD)
+
+
+# function and missing inputs
+
+def test_c2_1_function_table():
+    cell = prs.read(ROOT / "cells" / "c2_1.prs")
+    assert datasheet.function_table(cell)[2:] == ["| 0 | 0 | 0 |", "| 0 | 1 | holds |", "| 1 | 0 | holds |", "| 1 | 1 | 1 |"]
+
+
+def test_cell_without_a_nearest_kit_cell_fails(tmp_path):
+    text = (ROOT / "cells" / "c2_1.prs").read_text().replace("nearest maj3_1\n", "")
+    cell = prs.parse(text, "c2_1.prs")
+    with pytest.raises(datasheet.DatasheetError, match="no 'nearest' line"):
+        datasheet.write(cell, tmp_path, tmp_path / "a.lef", tmp_path / "a.gds", tmp_path)
+
+
+def test_missing_tables_fail(tmp_path):
+    cell = prs.read(ROOT / "cells" / "c2_1.prs")
+    with pytest.raises(datasheet.DatasheetError, match="umkeep__c2_1.json"):
+        datasheet.write(cell, tmp_path, tmp_path / "a.lef", tmp_path / "a.gds", tmp_path)
+
+
+def test_lef_without_the_macro_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no SIZE for umkeep__nothing"):
+        datasheet.lef_size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__nothing")
+
+
+def test_picture_holds_the_drawing_layers_only(tmp_path, layout):
+    gds = tmp_path / "cell.gds"
+    layout.write(gds)
+    datasheet.picture(gds, tmp_path / "cell.svg")
+    classes = set(re.findall(r'class="(l\d+d\d+)"', (tmp_path / "cell.svg").read_text()))
+    assert classes == {f"l{layer}d{datatype}" for (layer, datatype), _, _ in datasheet.PICTURE}
+
+
+# the committed datasheet against the committed typical Liberty
+
+def test_committed_datasheet_delays_are_the_liberty_middle():
+    text = (ROOT / "lib" / "umkeep__tt_025C_1v80.lib").read_text()
+    sheet = (ROOT / "doc" / "datasheets" / "c2_1.md").read_text()
+    found = liberty.delays(text, "umkeep__c2_1")
+    for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        slowest = max(tables[name][2][grid.MIDDLE[0]][grid.MIDDLE[1]] for tables in found.values())
+        shown = float(re.search(rf"\| Delay, output {edge} \(ps\) \| ([\d.]+) \|", sheet).group(1))
+        assert shown == pytest.approx(slowest * 1e3, abs=0.05)

@@ -1,0 +1,206 @@
+"""One-page datasheet of a library cell beside its nearest kit cell, from the typical corner's tables."""
+
+import itertools
+import json
+import os
+import re
+from pathlib import Path
+
+import gdstk
+
+from umkeep import prs, rules
+from umkeep.characterize import grid
+
+CORNER = "tt_025C_1v80"
+SITE = rules.template("site")
+
+# layers drawn in the picture, bottom first
+PICTURE = (
+    ((64, 20), "nwell", "#d8d8a0"),
+    ((65, 20), "diff", "#40a040"),
+    ((66, 20), "poly", "#c03030"),
+    ((66, 44), "licon", "#202020"),
+    ((67, 20), "li1", "#6060d0"),
+    ((67, 44), "mcon", "#101010"),
+    ((68, 20), "met1", "#30a0c0"),
+)
+
+
+class DatasheetError(Exception):
+    """A figure that the datasheet needs and cannot find."""
+
+
+def load(results, name):
+    path = Path(results) / CORNER / f"{name}.json"
+    try:
+        return json.loads(path.read_text()), path
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def lef_size(path, macro):
+    text = Path(path).read_text()
+    match = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
+    if not match:
+        raise DatasheetError(f"{path}: no SIZE for {macro}")
+    return float(match.group(1)), float(match.group(2))
+
+
+def kit_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's LEF cannot be found")
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+
+
+def entry(table, where=grid.MIDDLE):
+    return table[where[0]][where[1]]
+
+
+def pin_figures(result, pin):
+    """Worst delay, slew and energy of each output edge from one input, at the middle point."""
+    figures = {}
+    for arc in result["arcs"]:
+        if arc["pin"] != pin:
+            continue
+        for edge in ("rise", "fall"):
+            if edge in arc:
+                figures[edge] = {name: entry(arc[edge][name]) for name in ("delay", "slew", "energy")}
+    if not figures:
+        raise DatasheetError(f"{result['cell']}: no arc from {pin}")
+    return figures
+
+
+def summary(result, vdd):
+    """Figures of a cell over all its inputs: the slowest delays, and energy drawn from VPWR per output edge."""
+    load = grid.LOADS[grid.MIDDLE[1]]
+    found = {}
+    for pin in result["capacitance"]:
+        for edge, figures in pin_figures(result, pin).items():
+            drawn = figures["energy"] + (load * vdd * vdd if edge == "rise" else 0.0)
+            current = found.get(edge)
+            if current is None or figures["delay"] > current["delay"]:
+                found[edge] = dict(figures, drawn=drawn, pin=pin)
+    leakage = [state["power"] for state in result["leakage"]]
+    return {
+        "delay": {edge: found[edge]["delay"] * 1e3 for edge in found},
+        "slew": {edge: found[edge]["slew"] * 1e3 for edge in found},
+        "drawn": {edge: found[edge]["drawn"] * 1e3 for edge in found},
+        "capacitance": max(value["both"] for value in result["capacitance"].values()) * 1e3,
+        "leakage_mean": sum(leakage) / len(leakage) * 1e3,
+        "leakage_range": (min(leakage) * 1e3, max(leakage) * 1e3),
+    }
+
+
+def function_table(cell):
+    lines = ["| " + " | ".join(cell.inputs) + " | " + " | ".join(f"{output} next" for output in cell.outputs) + " |",
+             "|" + "---|" * (len(cell.inputs) + len(cell.outputs))]
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, values))
+        columns = [str(value) for value in values]
+        for output in cell.outputs:
+            entry_ = cell.behaviour[output]
+            outcomes = set()
+            for held in (0, 1):
+                step = dict(state, **{output: held})
+                outcomes.add(1 if prs.evaluate(entry_["set"], step) else 0 if prs.evaluate(entry_["reset"], step) else held)
+            columns.append(str(outcomes.pop()) if len(outcomes) == 1 else "holds")
+        lines.append("| " + " | ".join(columns) + " |")
+    return lines
+
+
+def picture(gds, svg):
+    """The layout's drawing layers as an SVG, from the GDS."""
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()
+    if len(top) != 1:
+        raise DatasheetError(f"{gds}: expected one top cell, found {len(top)}")
+    shown = gdstk.Cell(top[0].name)
+    styles = {}
+    for (layer, datatype), _, colour in PICTURE:
+        shown.add(*(polygon for polygon in top[0].polygons if (polygon.layer, polygon.datatype) == (layer, datatype)))
+        styles[(layer, datatype)] = {"fill": colour, "fill-opacity": "0.55", "stroke": colour, "stroke-width": "0.5"}
+    shown.write_svg(str(svg), scaling=100, shape_style=styles, background="#ffffff", pad="4%")
+
+
+def write(cell, results, lef, gds, out):
+    """Write out/NAME.md and out/NAME.svg for one library cell."""
+    if not cell.nearest:
+        raise DatasheetError(f"{cell.path}: no 'nearest' line names the kit cell to compare with")
+    kit_name = f"sky130_fd_sc_hd__{cell.nearest}"
+    ours, ours_path = load(results, cell.full_name)
+    kit, kit_path = load(results, kit_name)
+    vdd = ours["corner"]["vdd"]
+    mine = summary(ours, vdd)
+    theirs = summary(kit, vdd)
+    width, height = lef_size(lef, cell.full_name)
+    kit_width, kit_height = lef_size(kit_lef(), kit_name)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    picture(gds, out / f"{cell.name}.svg")
+
+    slew = grid.SLEWS[grid.MIDDLE[0]] * 1e3
+    load_ff = grid.LOADS[grid.MIDDLE[1]] * 1e3
+    title = Path(cell.path).read_text().splitlines()[0].lstrip("# ").strip()
+    lines = [
+        f"<!-- Generated by umkeep datasheet from cells/{cell.name}.prs and the tables of umkeep characterize; do not edit by hand. -->",
+        f"# {cell.name}",
+        "",
+        f"{title} (`{cell.full_name}`). Its nearest kit cell is {cell.nearest}, which is set beside it below, "
+        "measured by the same characteriser on its own extracted netlist.",
+        "",
+        "## Function",
+        "",
+    ]
+    for output in cell.outputs:
+        behaviour = cell.behaviour[output]
+        lines.append(f"{output} is set by `{prs.to_text(behaviour['set'])}` and reset by `{prs.to_text(behaviour['reset'])}`. "
+                     "Between the two it holds its value, and it powers up in either state.")
+    lines += [""] + function_table(cell) + ["", "## Pins", "", "| Pin | Direction | Capacitance at tt (fF) |", "|---|---|---|"]
+    for pin in cell.inputs:
+        lines.append(f"| {pin} | input | {ours['capacitance'][pin]['both'] * 1e3:.2f} |")
+    for output in cell.outputs:
+        lines.append(f"| {output} | output | |")
+    lines += [
+        "",
+        "## Layout",
+        "",
+        f"![{cell.name} layout]({cell.name}.svg)",
+        "",
+        f"The cell is {width:.2f} by {height:.2f} um, {round(width / SITE)} sites of the unithd row.",
+        "",
+        f"## Figures at {CORNER}",
+        "",
+        f"Each delay is the slowest over the inputs and side states, at an input slew of {slew:.1f} ps and a load of {load_ff:.2f} fF, "
+        "the middle of the tables. Energy is what VPWR gives over one output edge, the load's charge included.",
+        "",
+        f"| Figure | {cell.name} | {cell.nearest} |",
+        "|---|---|---|",
+        f"| Area (um2) | {width * height:.3f} | {kit_width * kit_height:.3f} |",
+        f"| Width (sites) | {round(width / SITE)} | {round(kit_width / SITE)} |",
+        f"| Largest input capacitance (fF) | {mine['capacitance']:.2f} | {theirs['capacitance']:.2f} |",
+    ]
+    for edge in ("rise", "fall"):
+        lines.append(f"| Delay, output {edge} (ps) | {mine['delay'][edge]:.1f} | {theirs['delay'][edge]:.1f} |")
+    for edge in ("rise", "fall"):
+        lines.append(f"| Output slew, {edge} (ps) | {mine['slew'][edge]:.1f} | {theirs['slew'][edge]:.1f} |")
+    for edge in ("rise", "fall"):
+        lines.append(f"| Energy from VPWR, output {edge} (fJ) | {mine['drawn'][edge]:.2f} | {theirs['drawn'][edge]:.2f} |")
+    mine_cycle = mine["drawn"]["rise"] + mine["drawn"]["fall"]
+    theirs_cycle = theirs["drawn"]["rise"] + theirs["drawn"]["fall"]
+    lines += [
+        f"| Energy from VPWR, full output cycle (fJ) | {mine_cycle:.2f} | {theirs_cycle:.2f} |",
+        f"| Leakage, mean of the states (pW) | {mine['leakage_mean']:.2f} | {theirs['leakage_mean']:.2f} |",
+        f"| Leakage, least to greatest state (pW) | {mine['leakage_range'][0]:.2f} to {mine['leakage_range'][1]:.2f} "
+        f"| {theirs['leakage_range'][0]:.2f} to {theirs['leakage_range'][1]:.2f} |",
+        "",
+        "## Where the figures come from",
+        "",
+        f"Both columns were made by `umkeep characterize` at {CORNER} on the netlists that `signoff extract signoff/umkeep.toml` "
+        f"writes, `build/extracted/{cell.full_name}.spice` and `build/extracted/{kit_name}.spice`, with the combined sky130 models. "
+        f"The tables are `{ours_path}` and `{kit_path}`, and the decks sit beside them, one folder for each input pin and one for leakage. "
+        f"The areas are the SIZE lines of `{lef}` and of the kit's LEF. "
+        "The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.",
+        "",
+    ]
+    (out / f"{cell.name}.md").write_text("\n".join(lines))

@@ -1,6 +1,6 @@
 # Umkeep
 
-Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
+Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract, Liberty at three corners from our own ngspice runs, and a one-page datasheet beside the nearest kit cell. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
 
 Today the library holds one cell, `umkeep__c2_1`, a C-element with a weak-feedback staticizer. `cells/LIBRARY` lists the cells in build order.
 
@@ -10,10 +10,16 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/` |
+| `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/`, characterisation included |
 | `make test` | runs the unit tests, `umkeep check` and `signoff run signoff/umkeep.toml` |
 
-`make views` copies the built CDL, Verilog and LEF over the committed `cdl/`, `verilog/` and `lef/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
+`make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
+
+## Characterisation
+
+`signoff extract` writes the netlist that sign-off itself simulates, and `umkeep characterize` runs ngspice on exactly that netlist at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Each input pin gets one deck, which loads the models once and steps through a 5 by 5 grid of input slews and loads taken from the kit's own table index. In one transient the pin moves the output up and down and also moves once with the output still, so the delay, slew and energy of both edges and the hidden energy come from one run. The decks run in a pool with one single-threaded ngspice a core, and a run that fails, or an output that does not settle at the value the behaviour gives, stops the build with the deck's path. `umkeep liberty` writes one file a corner in the kit's units and thresholds, with a statetable and `state_function` for a state-holding output, and the Verilog model takes its specify delays from the middle of the typical tables.
+
+The nearest kit cell named in a cell source (`nearest maj3_1`) is characterised the same way at the typical corner, from a file in `cells/kit/` that gives its behaviour only, and `umkeep datasheet` sets the two side by side in `doc/datasheets/`.
 
 The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, KLayout, Yosys and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the rest.
 
@@ -29,6 +35,7 @@ The specification's limits are in `signoff/umkeep.limits.toml` and `signoff/skew
 cell c2_1
 inputs A B
 outputs Y
+nearest maj3_1
 
 behaviour
   Y set   A & B
