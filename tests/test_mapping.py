@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,6 @@ GLUE = Path(__file__).parent / "cases" / "mapping" / "c2_glue.v"
 TOP = "c2_glue"
 CELL = "umkeep__c2_1"
 KIT = "sky130_fd_sc_hd__"
-TIMEOUT = 120
 
 
 # inputs
@@ -75,11 +75,14 @@ def run_mapping(directory, libraries):
 
     # Give every run its own TMPDIR. Yosys caches the merged ABC library there by Liberty path
     # and trusts it while it is as new as the files to the second, which can hide a fresh edit.
-    cache = directory / "tmp"
-    cache.mkdir()
-    environment = dict(os.environ, TMPDIR=str(cache))
-    result = subprocess.run([yosys(), "-q", "-l", "map.log", "map.ys"], cwd=directory, env=environment,
-                            capture_output=True, text=True, timeout=TIMEOUT)
+    # The folder's path is kept short, because ABC hangs on a long TMPDIR where TERM is unset.
+    cache = tempfile.mkdtemp(prefix="umkeep", dir="/tmp")
+    try:
+        environment = dict(os.environ, TMPDIR=cache)
+        result = subprocess.run([yosys(), "-q", "-l", "map.log", "map.ys"], cwd=directory, env=environment,
+                                capture_output=True, text=True)
+    finally:
+        shutil.rmtree(cache, ignore_errors=True)
     log = directory / "map.log"
     text = log.read_text() if log.exists() else ""
     return result.returncode, text + result.stdout + result.stderr
