@@ -85,6 +85,14 @@ def test_lef_without_the_macro_fails():
         datasheet.lef_size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__nothing")
 
 
+def test_picture_is_the_same_on_every_run(tmp_path, layout):
+    gds = tmp_path / "cell.gds"
+    layout.write(gds)
+    datasheet.picture(gds, tmp_path / "first.svg")
+    datasheet.picture(gds, tmp_path / "second.svg")
+    assert (tmp_path / "first.svg").read_text() == (tmp_path / "second.svg").read_text()
+
+
 def test_picture_holds_the_drawing_layers_only(tmp_path, layout):
     gds = tmp_path / "cell.gds"
     layout.write(gds)

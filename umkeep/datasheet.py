@@ -122,6 +122,10 @@ def picture(gds, svg):
         styles[(layer, datatype)] = {"fill": colour, "fill-opacity": "0.55", "stroke": colour, "stroke-width": "0.5"}
     shown.write_svg(str(svg), scaling=100, shape_style=styles, background="#ffffff", pad="4%")
 
+    # gdstk names each shape by its memory address, which would change the file on every run
+    text = Path(svg).read_text()
+    Path(svg).write_text(re.sub(r' id="0x[0-9a-f]+"', "", text))
+
 
 def write(cell, results, lef, gds, out):
     """Write out/NAME.md and out/NAME.svg for one library cell."""
