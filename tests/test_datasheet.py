@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from umkeep import datasheet, liberty, prs
@@ -89,7 +90,15 @@ def test_picture_is_the_same_on_every_run(tmp_path, layout):
     gds = tmp_path / "cell.gds"
     layout.write(gds)
     datasheet.picture(gds, tmp_path / "first.svg")
-    datasheet.picture(gds, tmp_path / "second.svg")
+
+    # the same shapes written in the reverse order
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0]
+    shapes = list(top.polygons)
+    top.remove(*shapes)
+    top.add(*reversed(shapes))
+    library.write_gds(str(tmp_path / "reversed.gds"))
+    datasheet.picture(tmp_path / "reversed.gds", tmp_path / "second.svg")
     assert (tmp_path / "first.svg").read_text() == (tmp_path / "second.svg").read_text()
 
 

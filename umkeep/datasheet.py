@@ -118,7 +118,9 @@ def picture(gds, svg):
     shown = gdstk.Cell(top[0].name)
     styles = {}
     for (layer, datatype), _, colour in PICTURE:
-        shown.add(*(polygon for polygon in top[0].polygons if (polygon.layer, polygon.datatype) == (layer, datatype)))
+        # in order of their points, as the GDS's own order may differ between runs
+        chosen = [polygon for polygon in top[0].polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+        shown.add(*sorted(chosen, key=lambda polygon: polygon.points.round(4).tolist()))
         styles[(layer, datatype)] = {"fill": colour, "fill-opacity": "0.55", "stroke": colour, "stroke-width": "0.5"}
     shown.write_svg(str(svg), scaling=100, shape_style=styles, background="#ffffff", pad="4%")
 
