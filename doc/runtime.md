@@ -6,7 +6,7 @@ Each CI step prints its wall time as a `ci-time:` line, and each characterisatio
 |---|---|---|---|
 | apt | `apt-get install make iverilog python3-venv` | 3 s | |
 | setup | virtual environment and `pip install -e .[test]` (gdstk, numpy, pytest) | 19 s | 3 min with the unit tests |
-| unit | 230 pytest tests, one of them a listed miss | 18 s | |
+| unit | 231 pytest tests, 230 passing and one a listed miss | 18 s | |
 | check | `umkeep check` on c2_1 | under 1 s | |
 | views | GDS, LEF, CDL, extraction, characterisation, Liberty, Verilog and the datasheet of c2_1, and maj3_1's characterisation for the datasheet | 57 s | |
 | signoff | `signoff run signoff/umkeep.toml`, whole | 17 s | 20 min on 8 cores with both configurations |
