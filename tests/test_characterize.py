@@ -420,3 +420,33 @@ def test_c2_sequence_covers_the_arcs_and_hidden_events_of_a():
     assert ("fall", (("Y", "fall"),)) in seen
     assert ("rise", ()) in seen
     assert ("fall", ()) in seen
+
+
+def c2_groups(capacitance, energy):
+    """c2_1's pin groups with A's hidden rise run twice, figures from capacitance(index) and energy(index)."""
+    groups = {}
+    for pin in C2.inputs:
+        events = plan.sequence(C2, pin)
+        if pin == "A":
+            events = events[:2] + events[:2] + events[2:]
+        windows = []
+        for index, event in enumerate(events):
+            outputs = {output: {"edge": edge, "delay": 0.2, "slew": 0.1} for output, edge in plan.changes(C2, event)}
+            windows.append({"outputs": outputs, "energy": energy(index), "capacitance": capacitance(index), "duration": 1.0})
+        points = {(slew_index, load_index): windows
+                  for slew_index in range(len(grid.SLEWS)) for load_index in range(len(grid.LOADS))}
+        groups[pin] = (events, points)
+    return groups
+
+
+@pytest.mark.parametrize("larger", [0, 2], ids=["first_larger", "second_larger"])
+def test_assemble_takes_the_larger_capacitance_and_hidden_energy(larger):
+    def pick(index):
+        return 0.003 if index == larger else 0.002
+
+    corner = Corner("typical", "tt", VDD, 25.0)
+    leakage = [0.0] * len(plan.leakage_states(C2))
+    result = tables.assemble(C2, corner, c2_groups(pick, pick), leakage)
+    assert result["capacitance"]["A"]["rise"] == 0.003
+    hidden = next(entry for entry in result["hidden"] if entry["pin"] == "A" and entry["edge"] == "rise")
+    assert hidden["energy"] == [pytest.approx(0.003)] * len(grid.SLEWS)

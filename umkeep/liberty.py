@@ -46,14 +46,7 @@ def table(name, template, values, indent):
 
 def expression(tree):
     """Liberty text of a behaviour expression."""
-    kind = tree[0]
-    if kind == "var":
-        return tree[1]
-    if kind == "not":
-        inner = expression(tree[1])
-        return "!" + (inner if tree[1][0] == "var" else f"({inner})")
-    joiner = "&" if kind == "and" else " | "
-    return joiner.join(expression(child) if child[0] != "or" else f"({expression(child)})" for child in tree[1])
+    return prs.to_text(tree, negation="!", conjunction="&")
 
 
 def combinational(cell, output):

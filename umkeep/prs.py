@@ -183,17 +183,18 @@ def literals(tree):
     return found
 
 
-def to_text(tree):
+def to_text(tree, negation="~", conjunction=" & ", disjunction=" | "):
+    """Text of an expression; Liberty writes the same tree with '!' and '&'."""
     kind = tree[0]
     if kind == "var":
         return tree[1]
     if kind == "not":
-        inner = to_text(tree[1])
-        return "~" + (inner if tree[1][0] in ("var", "not") else f"({inner})")
-    joiner = " & " if kind == "and" else " | "
+        inner = to_text(tree[1], negation, conjunction, disjunction)
+        return negation + (inner if tree[1][0] in ("var", "not") else f"({inner})")
+    joiner = conjunction if kind == "and" else disjunction
     parts = []
     for child in tree[1]:
-        text = to_text(child)
+        text = to_text(child, negation, conjunction, disjunction)
         if child[0] == "or" and kind == "and":
             text = f"({text})"
         parts.append(text)
