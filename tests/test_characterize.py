@@ -450,3 +450,11 @@ def test_assemble_takes_the_larger_capacitance_and_hidden_energy(larger):
     assert result["capacitance"]["A"]["rise"] == 0.003
     hidden = next(entry for entry in result["hidden"] if entry["pin"] == "A" and entry["edge"] == "rise")
     assert hidden["energy"] == [pytest.approx(0.003)] * len(grid.SLEWS)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.002])
+def test_assemble_refuses_an_input_that_draws_no_charge(value):
+    corner = Corner("typical", "tt", VDD, 25.0)
+    leakage = [0.0] * len(plan.leakage_states(C2))
+    with pytest.raises(tables.TableError, match="gives no charge"):
+        tables.assemble(C2, corner, c2_groups(lambda index: value, lambda index: 0.002), leakage)

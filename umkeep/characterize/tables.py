@@ -106,6 +106,9 @@ def assemble(function, corner, groups, leakage):
             raise TableError(f"{function.name} {pin}: no window at the middle point to read its capacitance from")
         rise = max(charges["rise"])
         fall = max(charges["fall"])
+        if rise <= 0 or fall <= 0:
+            raise TableError(f"{function.name} {pin}: the input source gives no charge on an edge "
+                             f"({rise:.3g} pF rising, {fall:.3g} pF falling)")
         capacitance[pin] = {"rise": rise, "fall": fall, "both": (rise + fall) / 2}
 
     for pin in function.inputs:
