@@ -10,8 +10,8 @@ DRAWING := $(READER) umkeep/netlist.py umkeep/rules.py umkeep/lef.py $(wildcard 
 SCHEMATIC := $(READER) umkeep/netlist.py umkeep/cdl.py
 MODEL := $(READER) umkeep/verilog.py umkeep/liberty.py umkeep/characterize/grid.py
 CHARACTERISER := $(READER) $(wildcard umkeep/characterize/*.py)
-TABLES := $(READER) umkeep/liberty.py
-SHEET := $(READER) umkeep/datasheet.py umkeep/liberty.py
+TABLES := $(READER) umkeep/liberty.py umkeep/lef.py umkeep/characterize/grid.py
+SHEET := $(READER) umkeep/datasheet.py umkeep/lef.py umkeep/characterize/grid.py
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := build/lib/umkeep__tt_025C_1v80.lib
 # the kit cells that the datasheets are set beside, characterised at the typical corner only

@@ -1,10 +1,11 @@
+import json
 import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from umkeep import datasheet, liberty, prs
+from umkeep import datasheet, lef, liberty, prs
 from umkeep.characterize import grid
 
 ROOT = Path(__file__).parent.parent
@@ -82,8 +83,12 @@ def test_missing_tables_fail(tmp_path):
 
 
 def test_lef_without_the_macro_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no SIZE for umkeep__nothing"):
-        datasheet.lef_size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__nothing")
+    with pytest.raises(lef.LefError, match="no SIZE for umkeep__nothing"):
+        lef.size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__nothing")
+
+
+def test_lef_size_of_c2_1():
+    assert lef.size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__c2_1") == pytest.approx((4.6, 2.72))
 
 
 def test_picture_is_the_same_on_every_run(tmp_path, layout):
@@ -120,3 +125,23 @@ def test_committed_datasheet_delays_are_the_liberty_middle():
         slowest = max(tables[name][2][grid.MIDDLE[0]][grid.MIDDLE[1]] for tables in found.values())
         shown = float(re.search(rf"\| Delay, output {edge} \(ps\) \| ([\d.]+) \|", sheet).group(1))
         assert shown == pytest.approx(slowest * 1e3, abs=0.05)
+
+
+def test_whole_datasheet_from_tables(tmp_path, layout):
+    ours = dict(result(0.2, 0.3), cell="umkeep__c2_1", corner={"vdd": VDD})
+    kit = dict(result(0.25, 0.35), cell="sky130_fd_sc_hd__maj3_1", corner={"vdd": VDD})
+    kit["arcs"].append(arc("C", 0.1))
+    kit["capacitance"]["C"] = {"both": 0.001}
+    folder = tmp_path / "results" / datasheet.CORNER
+    folder.mkdir(parents=True)
+    for name, tables in (("umkeep__c2_1", ours), ("sky130_fd_sc_hd__maj3_1", kit)):
+        (folder / f"{name}.json").write_text(json.dumps(tables))
+    gds = tmp_path / "umkeep__c2_1.gds"
+    layout.write(gds)
+
+    cell = prs.read(ROOT / "cells" / "c2_1.prs")
+    datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets")
+    sheet = (tmp_path / "sheets" / "c2_1.md").read_text()
+    assert "| Area (um2) | 12.512 | 10.010 |" in sheet
+    assert "| Delay, output rise (ps) | 300.0 | 350.0 |" in sheet
+    assert (tmp_path / "sheets" / "c2_1.svg").is_file()

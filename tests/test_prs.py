@@ -107,3 +107,21 @@ def test_nearest_takes_one_name():
     text = (CELLS / "c2_1.prs").read_text().replace("nearest maj3_1", "nearest maj3_1 maj3_2")
     with pytest.raises(prs.PrsError, match="'nearest' takes one name"):
         prs.parse(text, "c2_1.prs")
+
+
+# next value from the behaviour
+
+@pytest.mark.parametrize("values, expected", [
+    ({"A": 1, "B": 1, "Y": 0}, 1),
+    ({"A": 0, "B": 0, "Y": 1}, 0),
+    ({"A": 1, "B": 0, "Y": 0}, 0),
+    ({"A": 1, "B": 0, "Y": 1}, 1),
+])
+def test_next_value_sets_resets_and_holds(values, expected):
+    cell = prs.read(CELLS / "c2_1.prs")
+    assert prs.next_value(cell.behaviour, "Y", values) == expected
+
+
+def test_next_value_where_set_and_reset_meet():
+    behaviour = {"Y": {"set": ("var", "A"), "reset": ("var", "B")}}
+    assert prs.next_value(behaviour, "Y", {"A": 1, "B": 1, "Y": 0}) is None

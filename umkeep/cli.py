@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -26,13 +25,6 @@ def source(path):
     return prs.read(path)
 
 
-def area(lef_path):
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef_path).read_text(), re.MULTILINE)
-    if not match:
-        raise ValueError(f"{lef_path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
-
-
 def characterize_command(arguments):
     cells = []
     for path in arguments.sources:
@@ -54,7 +46,8 @@ def liberty_command(arguments):
         result_path = Path(arguments.results) / arguments.corner / f"{cell.full_name}.json"
         result = json.loads(result_path.read_text())
         corner = result["corner"]
-        entries.append((cell, result, area(Path(arguments.lef) / f"{cell.full_name}.lef")))
+        width, height = lef.size(Path(arguments.lef) / f"{cell.full_name}.lef", cell.full_name)
+        entries.append((cell, result, width * height))
     library = Path(arguments.output).stem
     write_text(arguments.output, liberty.write(library, corner, entries))
     return 0
@@ -116,7 +109,7 @@ def main(argv=None):
         try:
             return globals()[arguments.command + "_command"](arguments)
         except (prs.PrsError, OSError, characterize.CharacterizeError, characterize.plan.PlanError,
-                characterize.deck.DeckError, liberty.LibertyError, datasheet.DatasheetError, KeyError,
+                characterize.deck.DeckError, liberty.LibertyError, datasheet.DatasheetError, lef.LefError, KeyError,
                 ValueError) as error:
             print(f"umkeep: {error}", file=sys.stderr)
             return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from umkeep import prs, rules
+from umkeep import lef, prs, rules
 from umkeep.characterize import grid
 
 CORNER = "tt_025C_1v80"
@@ -36,14 +36,6 @@ def load(results, name):
         return json.loads(path.read_text()), path
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{path}: {error}") from None
-
-
-def lef_size(path, macro):
-    text = Path(path).read_text()
-    match = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
-    if not match:
-        raise DatasheetError(f"{path}: no SIZE for {macro}")
-    return float(match.group(1)), float(match.group(2))
 
 
 def kit_lef():
@@ -99,11 +91,9 @@ def function_table(cell):
         state = dict(zip(cell.inputs, values))
         columns = [str(value) for value in values]
         for output in cell.outputs:
-            entry_ = cell.behaviour[output]
-            outcomes = set()
-            for held in (0, 1):
-                step = dict(state, **{output: held})
-                outcomes.add(1 if prs.evaluate(entry_["set"], step) else 0 if prs.evaluate(entry_["reset"], step) else held)
+            outcomes = {prs.next_value(cell.behaviour, output, dict(state, **{output: held})) for held in (0, 1)}
+            if None in outcomes:
+                raise DatasheetError(f"{cell.name}: '{output}' is set and reset at once at {state}")
             columns.append(str(outcomes.pop()) if len(outcomes) == 1 else "holds")
         lines.append("| " + " | ".join(columns) + " |")
     return lines
@@ -129,7 +119,7 @@ def picture(gds, svg):
     Path(svg).write_text(re.sub(r' id="0x[0-9a-f]+"', "", text))
 
 
-def write(cell, results, lef, gds, out):
+def write(cell, results, lef_path, gds, out):
     """Write out/NAME.md and out/NAME.svg for one library cell."""
     if not cell.nearest:
         raise DatasheetError(f"{cell.path}: no 'nearest' line names the kit cell to compare with")
@@ -139,8 +129,8 @@ def write(cell, results, lef, gds, out):
     vdd = ours["corner"]["vdd"]
     mine = summary(ours, vdd)
     theirs = summary(kit, vdd)
-    width, height = lef_size(lef, cell.full_name)
-    kit_width, kit_height = lef_size(kit_lef(), kit_name)
+    width, height = lef.size(lef_path, cell.full_name)
+    kit_width, kit_height = lef.size(kit_lef(), kit_name)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     picture(gds, out / f"{cell.name}.svg")
@@ -205,7 +195,7 @@ def write(cell, results, lef, gds, out):
         f"Both columns were made by `umkeep characterize` at {CORNER} on the netlists that `signoff extract signoff/umkeep.toml` "
         f"writes, `build/extracted/{cell.full_name}.spice` and `build/extracted/{kit_name}.spice`, with the combined sky130 models. "
         f"The tables are `{ours_path}` and `{kit_path}`, and the decks sit beside them, one folder for each input pin and one for leakage. "
-        f"The areas are the SIZE lines of `{lef}` and of the kit's LEF. "
+        f"The areas are the SIZE lines of `{lef_path}` and of the kit's LEF. "
         "The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.",
         "",
     ]

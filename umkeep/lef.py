@@ -1,5 +1,8 @@
 """LEF abstract of a cell, from the same geometry as its layout."""
 
+import re
+from pathlib import Path
+
 from umkeep import netlist
 from umkeep.rules import template
 
@@ -9,6 +12,10 @@ SUPPLY_PINS = (
     ("VPB", "INOUT", "POWER"),
     ("VPWR", "INOUT", "POWER"),
 )
+
+
+class LefError(Exception):
+    """A LEF file that does not hold what is read from it."""
 
 
 def gate_areas(cell):
@@ -92,3 +99,12 @@ def write(cell, layout):
             lines += [rect_line(rect) for rect in unique(shapes)]
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def size(path, macro):
+    """Width and height of a macro, from its SIZE line in a LEF file."""
+    text = Path(path).read_text()
+    match = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
+    if not match:
+        raise LefError(f"{path}: no SIZE for {macro}")
+    return float(match.group(1)), float(match.group(2))

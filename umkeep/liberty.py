@@ -78,12 +78,9 @@ def statetable(cell, output):
     rows = []
     for values in itertools.product((0, 1), repeat=len(inputs)):
         state = dict(zip(inputs, values))
-        outcomes = []
-        for held in (0, 1):
-            step = dict(state, **{output: held})
-            setting = prs.evaluate(entry["set"], step)
-            resetting = prs.evaluate(entry["reset"], step)
-            outcomes.append(1 if setting else 0 if resetting else held)
+        outcomes = [prs.next_value(cell.behaviour, output, dict(state, **{output: held})) for held in (0, 1)]
+        if None in outcomes:
+            raise LibertyError(f"{cell.name}: '{output}' is set and reset at once, which no statetable can hold")
         levels = " ".join("H" if value else "L" for value in values)
         if outcomes == [1, 1]:
             rows.append(f"{levels} : - : H")

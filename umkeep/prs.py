@@ -165,6 +165,20 @@ def evaluate(tree, values):
     return None if None in results else 0
 
 
+def next_value(behaviour, output, values):
+    """1 on set, 0 on reset, the held value otherwise; None where set and reset meet."""
+    entry = behaviour[output]
+    setting = evaluate(entry["set"], values)
+    resetting = evaluate(entry["reset"], values)
+    if setting and resetting:
+        return None
+    if setting:
+        return 1
+    if resetting:
+        return 0
+    return values[output]
+
+
 def literals(tree):
     """(name, positive) for every literal; None where a negation covers more than a name."""
     kind = tree[0]

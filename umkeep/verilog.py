@@ -21,20 +21,6 @@ def support(cell, output):
     return names + [output]
 
 
-def next_value(cell, output, values):
-    """1 on set, 0 on reset, the held value otherwise; None where set and reset meet."""
-    entry = cell.behaviour[output]
-    setting = prs.evaluate(entry["set"], values)
-    resetting = prs.evaluate(entry["reset"], values)
-    if setting and resetting:
-        return None
-    if setting:
-        return 1
-    if resetting:
-        return 0
-    return values[output]
-
-
 def primes(width, points):
     """Prime cubes of a set of binary points; a cube holds 0, 1 or None (free) per position."""
 
@@ -73,7 +59,7 @@ def equations(cell, output):
     names = support(cell, output)
     ones, zeros = set(), set()
     for point in itertools.product((0, 1), repeat=len(names)):
-        value = next_value(cell, output, dict(zip(names, point)))
+        value = prs.next_value(cell.behaviour, output, dict(zip(names, point)))
         if value == 1:
             ones.add(point)
         elif value == 0:

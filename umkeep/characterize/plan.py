@@ -48,15 +48,9 @@ def next_values(function, values):
     """Outputs after one step from `values`; None where set and reset meet."""
     result = dict(values)
     for output in function.outputs:
-        entry = function.behaviour[output]
-        setting = prs.evaluate(entry["set"], values)
-        resetting = prs.evaluate(entry["reset"], values)
-        if setting and resetting:
+        result[output] = prs.next_value(function.behaviour, output, values)
+        if result[output] is None:
             raise PlanError(f"{function.name}: '{output}' is set and reset at {show(function, values)}")
-        if setting:
-            result[output] = 1
-        elif resetting:
-            result[output] = 0
     return result
 
 
