@@ -22,11 +22,14 @@ LEF := $(CELLS:%=build/lef/umkeep__%.lef)
 CDL := $(CELLS:%=build/cdl/umkeep__%.cdl)
 VERILOG := $(CELLS:%=build/verilog/umkeep__%.v)
 LIBERTY := $(CORNERS:%=build/lib/umkeep__%.lib)
-RESULTS := $(CELLS:%=build/characterize/umkeep__%.done)
-KIT_RESULTS := $(NEAREST:%=build/characterize/sky130_fd_sc_hd__%.done)
+KIT_RESULTS := $(NEAREST:%=build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.done)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+include block/block.mk
 
 .PHONY: all setup check views unit signoff test clean
+
+# extracted netlists and characterisation stamps are kept, though only pattern rules name them
+.SECONDARY:
 
 all: $(GDS) $(LEF) $(CDL) $(VERILOG) $(LIBERTY) $(DATASHEETS)
 
@@ -57,15 +60,20 @@ build/extracted/umkeep__%.spice: build/gds/umkeep__%.gds build/cdl/umkeep__%.cdl
 build/extracted/sky130_fd_sc_hd__%.spice:
 	signoff extract signoff/umkeep.toml sky130_fd_sc_hd__$*
 
-build/characterize/umkeep__%.done: build/extracted/umkeep__%.spice cells/%.prs $(CHARACTERISER) $(VENV)/stamp
-	$(UMKEEP) characterize cells/$*.prs $(CORNERS:%=--corner %)
-	touch $@
+# One stamp a cell and corner, so that the block's flow, which needs only the typical
+# Liberty, runs while the slow and fast corners are characterised (make -j).
+define characterisation
+build/characterize/$(1)/umkeep__%.done: build/extracted/umkeep__%.spice cells/%.prs $$(CHARACTERISER) $$(VENV)/stamp
+	$$(UMKEEP) characterize cells/$$*.prs --corner $(1)
+	touch $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call characterisation,$(corner))))
 
-build/characterize/sky130_fd_sc_hd__%.done: build/extracted/sky130_fd_sc_hd__%.spice cells/kit/%.prs $(CHARACTERISER) $(VENV)/stamp
+build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.done: build/extracted/sky130_fd_sc_hd__%.spice cells/kit/%.prs $(CHARACTERISER) $(VENV)/stamp
 	$(UMKEEP) characterize cells/kit/$*.prs --corner tt_025C_1v80
 	touch $@
 
-build/lib/umkeep__%.lib: $(RESULTS) $(LEF) $(TABLES)
+build/lib/umkeep__%.lib: $(CELLS:%=build/characterize/\%/umkeep__%.done) $(LEF) $(TABLES)
 	$(UMKEEP) liberty $(CELLS:%=cells/%.prs) --corner $* -o $@
 
 build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%.gds $(SHEET)
@@ -87,7 +95,7 @@ check: $(VENV)/stamp
 unit: $(VENV)/stamp
 	$(VENV)/bin/python -m pytest -q -rxX tests
 
-signoff: all
+signoff: all build/block/6_final.odb
 	signoff run signoff/umkeep.toml
 
 test: unit check signoff

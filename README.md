@@ -11,7 +11,8 @@ On a fresh machine of the project's kind, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/`, characterisation included |
-| `make test` | runs the unit tests, `umkeep check` and `signoff run signoff/umkeep.toml` |
+| `make block` | places and routes the block in `block/` with the OpenROAD flow scripts, into `build/block/` |
+| `make test` | runs the unit tests, `umkeep check` and `signoff run signoff/umkeep.toml`, the block's flow included |
 
 `make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
 
@@ -22,6 +23,12 @@ On a fresh machine of the project's kind, from the repository's root:
 The nearest kit cell named in a cell source (`nearest maj3_1`) is characterised the same way at the typical corner, from a file in `cells/kit/` that gives its behaviour only, and `umkeep datasheet` sets the two side by side in `doc/datasheets/`.
 
 The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, KLayout, Yosys and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the rest.
+
+## Block and benches
+
+The block in `block/` is where our cells meet the kit's in a routed design. Today it holds a four-stage 1-bit dual-rail WCHB pipeline of c2_1 and the kit's nor2_1, placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it (`block/README.md`).
+
+The benches in `benches/` run the same pipeline in ngspice on the extracted cells. The wchb bench traces the pipeline's critical cycle, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. `doc/benches.md` describes both and their results.
 
 ## Sign-off
 

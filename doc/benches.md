@@ -1,0 +1,61 @@
+# Benches
+
+The benches are plain ngspice decks in `benches/`. `signoff run` runs each one at every corner of `signoff/umkeep.toml` on the netlists that `signoff extract` writes, and a post step in Python (`python -m umkeep.analysis`) reads the waveforms that the deck wrote and prints the figures that the specification's rows judge.
+
+## wchb
+
+The wchb bench is a four-stage 1-bit dual-rail WCHB pipeline with an eager environment. Each stage has a `umkeep__c2_1` on each rail and a kit `sky130_fd_sc_hd__nor2_1` for its enable, wired as in the block (`block/README.md`). Nets follow one rule so that the analysis can group them: the rails of channel k are `dk_t` and `dk_f`, and the enable of stage k is `ek`.
+
+| Part | Cells | What it does |
+|---|---|---|
+| source | two and3_1, two inv_1, dfxtp_1 | sends a token as soon as stage 1 is empty (e1 high) and withdraws it once stage 1 has taken it (e1 low). The flip-flop toggles on each falling e1, so the tokens alternate between true and false |
+| stages 1 to 4 | eight c2_1, four nor2_1 | the pipeline |
+| sink | nor2_1 | acknowledges every token at once (e5) |
+
+A start signal holds the source off for the first 200 ps, and `.ic` starts every rail low. The run is 50 ns long with a 5 ps largest step, and the deck writes every node with `wrdata`, the inner node `_O` of each C-element included (`xd1_t.o`, as the extraction names it).
+
+The post step turns each waveform into events where it crosses half the supply, and takes each node's fan-in from the deck's instance lines: a kit cell's output is driven by all of its inputs, and one of our cells adds its inner nodes, driven by the variables of their rules. A C-element therefore counts as two transitions (`_O`, then Y), and a nor2 as one. From the last event of the run, the tracer follows each event back to its last-arriving input until the chain repeats, and the repeating part is the critical cycle. Both rails of a channel stand for one signal, so a cycle that passes the true rail on one token and the false rail on the next is one cycle and not two.
+
+| Figure | Meaning |
+|---|---|
+| `cycle_transitions` | transitions on the traced critical cycle |
+| `cycle_summed_ps` | the delays along it, added up |
+| `cycle_time_ps` | the cycle time measured at the sink, the mean of the last four periods of e5 rising |
+| `cycle_error_pct` | the difference of the two, in percent of the cycle time |
+
+The reference (Quasi-delay-insensitive circuit, section "Weak condition half buffer (WCHB)") gives a WCHB pipeline cycle of 10 transitions. The tracer's own tests check this count on the reference's dataless reshuffling, simulated at gate level with equal delays. At tt_025C_1v80 the bench traces this cycle between stages 2 to 4:
+
+| Step | Transition | Delay (ps) |
+|---|---|---|
+| stage 4 false rail resets | `xd4_f.o+`, `d4_f-` | 226, 163 |
+| stage 4 enable rises | `e4+` | 149 |
+| stage 3 true rail sets | `xd3_t.o-`, `d3_t+` | 92, 170 |
+| stage 3 enable falls | `e3-` | 75 |
+| stage 2 true rail resets | `xd2_t.o+`, `d2_t-` | 209, 161 |
+| stage 3 true rail resets | `xd3_t.o+`, `d3_t-` | 223, 161 |
+| cycle | 10 transitions | 1628 |
+
+This is the hand count's cycle: three C-element resets, one set and the two enable edges between them. As a second calculation, the same cycle from the typical Liberty, taken at the bench's loads (4.4 fF on a rail, which drives a C-element's A and its own NOR, and 4.5 fF on an enable, which drives two B pins), gives 392 ps for each reset (A to Y falling), 236 ps for the set (B to Y rising), and 145 ps and 81 ps for the NOR's rise and fall from the kit's own table, 1638 ps in all, against 1630 ps measured.
+
+## ring
+
+The ring bench closes the same stages into rings of four and of six. Stage 1 takes its true rail from an or2 of the last stage's true rail and an injector, an and2 that offers a true token whenever stage 1 is empty. The last stage's enable is stage 1's, through an and2 with a close signal. Until 20 ns that signal holds the last stage off, so the injector fills the ring through stage 1 until stage 1 stays full and the injector stalls. The link is then closed, and the full ring must stay where it is.
+
+The post step counts the stages that hold a token at the end of the 30 ns run, a stage holding one when either rail is above half the supply. It refuses a ring in which any node still moves in the last quarter of the run, and a stage with both rails high. A WCHB ring of N stages holds N/2 tokens, because every token needs an empty stage behind it (the same reference section), so the figures must be 2 and 3.
+
+| Figure | Meaning |
+|---|---|
+| `tokens_4` | tokens held by the ring of four |
+| `tokens_6` | tokens held by the ring of six |
+
+Note that the injector and the last stage never compete for stage 1. An injector that offers a token while the last stage can also deliver one lets the two merge on the or2, and in a first version of this bench, with the link closed from the start, the ring of four settled with one token that circulated and met every new offer.
+
+## Results
+
+The figures were made by `signoff run signoff/umkeep.toml --only spec` on the working tree before the commit that added the benches, and they hold at every corner.
+
+| Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 10 | 1630 | 0.092 | 2 | 3 |
+| ss_100C_1v60 | 10 | 2388 | 0.082 | 2 | 3 |
+| ff_n40C_1v95 | 10 | 1449 | 0.113 | 2 | 3 |
