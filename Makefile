@@ -28,8 +28,9 @@ include block/block.mk
 
 .PHONY: all setup check views unit signoff test clean
 
-# extracted netlists and characterisation stamps are kept, though only pattern rules name them
-.SECONDARY:
+# Extracted netlists and characterisation stamps are kept, but stay intermediate, so a
+# planted fault that holds the typical Liberty with make -o never starts a characterisation.
+.PRECIOUS: build/extracted/%.spice build/characterize/%.done
 
 all: $(GDS) $(LEF) $(CDL) $(VERILOG) $(LIBERTY) $(DATASHEETS)
 

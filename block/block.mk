@@ -1,6 +1,6 @@
 # Routed block, through the OpenROAD flow scripts (included by the project Makefile)
 
-BLOCK_SOURCES := block/umkeep_block.v block/config.mk block/constraint.sdc
+BLOCK_SOURCES := block/umkeep_block.v block/config.mk block/constraint.sdc block/block.mk
 BLOCK_FLOW := build/block/flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/umkeep_block/base
 BLOCK_CORES ?= $(shell nproc)
@@ -16,8 +16,11 @@ block: build/block/6_final.odb
 # (-j1), because under our make -j it asks for a floorplan file before any rule has made it.
 build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_SOURCES) $(TYPICAL) $(LEF) $(GDS)
 	rm -rf $(BLOCK_FLOW)
+	mkdir -p $(BLOCK_FLOW)
 	TMPDIR=/tmp $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
-	    WORK_HOME=$(abspath $(BLOCK_FLOW)) NUM_CORES=$(BLOCK_CORES) finish
+	    WORK_HOME=$(abspath $(BLOCK_FLOW)) NUM_CORES=$(BLOCK_CORES) finish > $(BLOCK_FLOW)/flow.log 2>&1 \
+	    || { tail -n 40 $(BLOCK_FLOW)/flow.log; exit 1; }
+	tail -n 12 $(BLOCK_FLOW)/flow.log
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 # the including Makefile keeps its own first target as the default
