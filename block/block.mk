@@ -17,10 +17,12 @@ block: build/block/6_final.odb
 build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_SOURCES) $(TYPICAL) $(LEF) $(GDS)
 	rm -rf $(BLOCK_FLOW)
 	mkdir -p $(BLOCK_FLOW)
+	start=$$(date +%s); \
 	TMPDIR=/tmp $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 	    WORK_HOME=$(abspath $(BLOCK_FLOW)) NUM_CORES=$(BLOCK_CORES) finish > $(BLOCK_FLOW)/flow.log 2>&1 \
-	    || { tail -n 40 $(BLOCK_FLOW)/flow.log; exit 1; }
-	tail -n 12 $(BLOCK_FLOW)/flow.log
+	    || { tail -n 40 $(BLOCK_FLOW)/flow.log; exit 1; }; \
+	tail -n 12 $(BLOCK_FLOW)/flow.log; \
+	echo "block flow: $$(($$(date +%s) - start)) s wall on $(BLOCK_CORES) cores"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
 # the including Makefile keeps its own first target as the default

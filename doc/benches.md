@@ -23,7 +23,7 @@ The post step turns each waveform into events where it crosses half the supply, 
 | `cycle_time_ps` | the cycle time measured at the sink, the mean of the last four periods of e5 rising |
 | `cycle_error_pct` | the difference of the two, in percent of the cycle time |
 
-The reference (Quasi-delay-insensitive circuit, section "Weak condition half buffer (WCHB)") gives a WCHB pipeline cycle of 10 transitions. The tracer's own tests check this count on the reference's dataless reshuffling, simulated at gate level with equal delays. At tt_025C_1v80 the bench traces this cycle between stages 2 to 4:
+The reference (Quasi-delay-insensitive circuit, section "Weak condition half buffer (WCHB)") gives a WCHB pipeline cycle of 10 transitions. The tracer's own tests check this count on the reference's dataless reshuffling, simulated at gate level with equal delays. In that run at tt_025C_1v80 the bench traces this cycle through stages 2 to 4:
 
 | Step | Transition | Delay (ps) |
 |---|---|---|
@@ -52,7 +52,7 @@ Note that the injector and the last stage never compete for stage 1. An injector
 
 ## Results
 
-The figures were made by `signoff run signoff/umkeep.toml --only spec` on the working tree before the commit that added the benches, and they hold at every corner.
+The figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 7acc646, and the same figures came from a `--only spec` run on the working tree before the benches were committed. Every row holds at every corner.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
