@@ -1,6 +1,6 @@
 """Node events of a bench run: where each probed node crosses half the supply, and what drives it.
 
-The fan-in of every node comes from the deck's instance lines. A kit cell is one node a
+The fan-in of every node comes from the deck's instance lines. A kit cell gives one node for each
 output, driven by all of its inputs. One of our cells adds its inner nodes, driven by the
 variables of their rules, so a C-element counts as two transitions (_O and Y). The rails of
 a dual-rail channel are named CHANNEL_t and CHANNEL_f, and both stand for the signal CHANNEL."""
