@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from umkeep.analysis import events
-from umkeep.analysis.__main__ import QUIET_SHARE, tokens
+from umkeep.analysis.ring import QUIET_SHARE, tokens
 
 CASES = Path(__file__).parent / "cases" / "analysis"
 STAGE = str(CASES / "stage.sp")
@@ -176,3 +176,18 @@ def test_truncated_waveforms_fail(tmp_path):
     Path(path).write_text("\n".join(text[:1]) + "\n")
     with pytest.raises(events.EventError, match="at least two rows"):
         tokens(path, 1.8)
+
+
+# the benches' post command
+
+def test_tokens_command_prints_figures(tmp_path, capsys):
+    from umkeep.analysis.__main__ import main
+    path = write_waves(tmp_path / "ring.txt", *ring_waves({1, 3}, 5e-9))
+    assert main(["tokens", path, "--vdd", "1.8"]) == 0
+    assert capsys.readouterr().out == "tokens_4 = 2\n"
+
+
+def test_cycle_command_fails_on_missing_waveforms(tmp_path, capsys):
+    from umkeep.analysis.__main__ import main
+    assert main(["cycle", STAGE, str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
+    assert "No such file" in capsys.readouterr().err

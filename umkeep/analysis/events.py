@@ -14,7 +14,6 @@ from umkeep import prs
 from umkeep.analysis import cycle
 from umkeep.characterize import measure
 
-SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 KIT = "sky130_fd_sc_hd"
 OURS = "umkeep"
 RAIL = re.compile(r"^(.*)_[tf]$")
@@ -123,7 +122,7 @@ def graph(deck, probed, cells="cells", cdl="cdl"):
         if len(nets) != len(ports):
             raise EventError(f"{deck}: {instance} has {len(nets)} nets for {len(ports)} ports of {cell}")
         connection = dict(zip(ports, nets))
-        supplies.update(connection[port] for port in ports if port in SUPPLY_PORTS)
+        supplies.update(connection[port] for port in ports if port in prs.SUPPLIES)
         if cell in ours:
             source = prs.read(os.path.join(cells, cell.split("__", 1)[1] + ".prs"))
             output = connection[source.outputs[0]]
@@ -143,7 +142,7 @@ def graph(deck, probed, cells="cells", cdl="cdl"):
                 signals[key] = signal(key) if node in connection else f"{signal(output)}.{node}"
         else:
             driven = tuple(sorted(connection[port] for port in ports
-                                  if directions[port] == "I" and port not in SUPPLY_PORTS))
+                                  if directions[port] == "I" and port not in prs.SUPPLIES))
             for port in ports:
                 if directions[port] == "O":
                     inputs[connection[port]] = driven
