@@ -26,11 +26,13 @@ KIT_RESULTS := $(NEAREST:%=build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.do
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 include block/block.mk
 
-.PHONY: all setup check views unit signoff test clean
+.PHONY: all setup check views unit signoff variants test clean
 
-# Extracted netlists and characterisation stamps are kept, but stay intermediate, so a
-# planted fault that holds the typical Liberty with make -o never starts a characterisation.
-.PRECIOUS: build/extracted/%.spice build/characterize/%.done
+# Extracted netlists and characterisation stamps are kept, but stay intermediate, so a planted
+# fault that holds the typical Liberty with make -o never starts a characterisation. A pattern
+# here must be the rule's own target pattern, not one that merely matches the file.
+.PRECIOUS: build/extracted/umkeep__%.spice build/extracted/sky130_fd_sc_hd__%.spice
+.PRECIOUS: $(foreach corner,$(CORNERS),build/characterize/$(corner)/umkeep__%.done) build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.done
 
 all: $(GDS) $(LEF) $(CDL) $(VERILOG) $(LIBERTY) $(DATASHEETS)
 
@@ -80,6 +82,34 @@ build/lib/umkeep__%.lib: $(CELLS:%=build/characterize/\%/umkeep__%.done) $(LEF) 
 build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%.gds $(SHEET)
 	$(UMKEEP) datasheet $< --out build/datasheets
 
+# Variants: the library with some cell sources taken from tests/cases/variants/NAME/, for sizes
+# that the library does not use yet (folded and narrow devices). Sign-off runs its drawn checks
+# and logic on each, with the library's Liberty for the function.
+VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
+VARIANT_CHECKS := drc,abutment,lvs,pex,lef,original,logic
+variant_source = $(firstword $(wildcard tests/cases/variants/$(1)/$(2).prs) cells/$(2).prs)
+variant_views = $(foreach cell,$(CELLS),$(foreach view,gds/umkeep__$(cell).gds lef/umkeep__$(cell).lef cdl/umkeep__$(cell).cdl verilog/umkeep__$(cell).v,build/variants/$(1)/$(view)))
+
+define variant_cell
+build/variants/$(1)/gds/umkeep__$(2).gds build/variants/$(1)/lef/umkeep__$(2).lef &: $(call variant_source,$(1),$(2)) $$(DRAWING) $$(VENV)/stamp
+	$$(UMKEEP) layout $$< --gds build/variants/$(1)/gds/umkeep__$(2).gds --lef build/variants/$(1)/lef/umkeep__$(2).lef
+
+build/variants/$(1)/cdl/umkeep__$(2).cdl: $(call variant_source,$(1),$(2)) $$(SCHEMATIC) $$(VENV)/stamp
+	$$(UMKEEP) cdl $$< -o $$@
+
+build/variants/$(1)/verilog/umkeep__$(2).v: $(call variant_source,$(1),$(2)) $$(MODEL) $$(VENV)/stamp | $$(TYPICAL)
+	$$(UMKEEP) verilog $$< --liberty $$(TYPICAL) -o $$@
+endef
+$(foreach variant,$(VARIANTS),$(foreach cell,$(CELLS),$(eval $(call variant_cell,$(variant),$(cell)))))
+
+define variant_run
+variant-$(1): $(call variant_views,$(1)) $$(LIBERTY)
+	signoff run signoff/umkeep.toml -D variant=$(1) -D views=build/variants/$(1) --only $$(VARIANT_CHECKS)
+endef
+$(foreach variant,$(VARIANTS),$(eval $(call variant_run,$(variant))))
+
+variants: $(VARIANTS:%=variant-%)
+
 # committed copies, compared with build/ by sign-off's rebuilt check
 views: all
 	mkdir -p cdl verilog lef lib doc/datasheets
@@ -99,7 +129,17 @@ unit: $(VENV)/stamp
 signoff: all build/block/6_final.odb
 	signoff run signoff/umkeep.toml
 
-test: unit check signoff
+# The test runs its steps in order, each with its wall time; views and the block share JOBS cores.
+JOBS ?= 4
+timed = start=$$(date +%s); $(1) && echo "make-time: $(2) $$(( $$(date +%s) - start )) s"
+
+test:
+	@$(call timed,$(MAKE) --no-print-directory setup,setup)
+	@$(call timed,$(MAKE) --no-print-directory unit,unit)
+	@$(call timed,$(MAKE) --no-print-directory check,check)
+	@$(call timed,$(MAKE) --no-print-directory -j$(JOBS) all block,views)
+	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
+	@$(call timed,$(MAKE) --no-print-directory variants,variants)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, and a second review of the plan followed. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, and a third read its changes after the first landing. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -67,9 +67,9 @@ First review
      - The ``c2_1_pulldown`` fault's build names only c2_1's views. Its time is in ``doc/runtime.md``.
    * - R11
      - medium
-     - nfets from 0.36 um have no model bin, so ngspice stops.
-     - Least width 0.42 um for both device types.
-     - Parser tests at 0.41 um (fails) and 0.42 um (passes).
+     - The parser took nfets from 0.36 um. Magic extracts a standard-cell nfet under 0.42 um as sky130_fd_pr__special_nfet_01v8, whose models cover only L of 0.15 to 0.18 um, so a narrow long keeper stops ngspice with "could not find a valid modelname". The first wording of this finding said that nfet_01v8 has no bin below 0.42 um. That is false, because its bins start at 0.36 um and the KLayout deck allows a 0.36 um gate inside areaid.sc (difftap.2), and it was corrected after the first landing.
+     - nfets of 0.36 to 0.42 um only with L of 0.15 to 0.18 um, and every other device at least 0.42 um, each finger on its own.
+     - Parser tests at an nfet of 0.355 um, an nfet of 0.36 um at L 0.185 um and a pfet of 0.415 um (each fails), and at 0.36/0.15 (passes). The variant ``narrow`` (c2_1 with its Y pull-down at 0.36/0.15) passes drc, abutment, lvs, pex, lef, original and logic in ``make variants``.
    * - R12
      - medium
      - The hand estimate of critical charge is off by a factor of 2 to 5, so it cannot catch a factor of two.
@@ -105,3 +105,43 @@ The second review read the plan and the specification without simulating. Each c
      - gglat_1's guard node and dicelat_1's write are never simulated at the skewed corners, where a node that switches at ff can stick at sf or fs.
      - Add both to the keeper bench at every skewed corner, on both edges, held to the same 2.0 ratio in a project test.
      - Not built yet. The rule stands in the keeper bench row of ``signoff/pending``.
+
+Review of the changes after the first landing
+---------------------------------------------
+
+One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench and split keeper, the reset of the pipeline, the order of work) against the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R13
+     - high
+     - A folded series stack draws two chains with separate midpoints, while a CDL of one chain of 2.00 um devices has one. netgen merges only devices whose terminals all agree, so LVS fails.
+     - Fingers are decided in the netlist, and the fingers of a stack share their midpoints, as in the kit's nand2_2. The CDL lists every finger.
+     - The variant ``folded`` (c2_1 with its _O pull-up at 2.00 um, two fingers in each series pfet) passes drc, abutment, lvs, pex, lef, original and logic in ``make variants``. ``tests/test_netlist.py`` checks the shared midpoints.
+   * - R14
+     - high
+     - Folding checked only the whole width. An 0.80/1.50 nfet folds into two 0.40/1.50 fingers with no model, off-grid fingers were snapped, and nfet widths between the widest single finger and 0.72 um cannot be drawn.
+     - A device takes the fewest equal fingers that fit its row (0.65 um for nfets and 1.00 um for pfets, as in the kit), and the limits hold for each finger. A split off the 5 nm grid, and a width in the gap, are refused with the file, line and reason.
+     - ``tests/test_prs.py`` at the widest single finger of each row, the first width that folds, a width in the gap, an off-grid split and a long narrow finger. The layout refuses a finger wider than its row.
+   * - R15
+     - high
+     - Resetting only one pipeline stage leaves stage 2's C-element at x.
+     - Every data C-element is c2rn_1, c2_1 goes where both inputs are low during reset, and ac2p_1's A is low during reset.
+     - Not built yet. The rule stands in the pipeline row of ``signoff/pending``.
+   * - R16
+     - medium
+     - The noise rows have no corner list, so sign-off holds them at every corner, but the bench ran the aggressor only at the fast corner.
+     - The aggressor runs at every corner of the main configuration.
+     - Not built yet. The rule stands in the keeper bench row of ``signoff/pending``.
+   * - R17
+     - medium
+     - The order of work put vote3e_1 ahead of dicelat_1.
+     - dicelat_1 comes before vote3e_1, and the voter part is built once, complete.
+     - ``signoff/pending`` lists the cells in that order.

@@ -43,7 +43,7 @@ def test_ports_in_order(cell):
 
 def test_one_line_per_device(cell):
     _, _, lines = schematic(cell)
-    devices = netlist.ordered(cell)
+    devices = netlist.devices(cell)
     assert [line[0] for line in lines] == ["X" + device.name for device in devices]
     for line, device in zip(lines, devices):
         model, bulk = MODELS[device.kind]
@@ -55,9 +55,9 @@ def test_one_line_per_device(cell):
 
 def test_sizes_follow_the_table(cell):
     _, _, lines = schematic(cell)
-    for line, device in zip(lines, netlist.ordered(cell)):
+    for line, device in zip(lines, netlist.devices(cell)):
         size = cell.sizes[device.network]
-        assert float(line[6][2:]) == pytest.approx(size.width, abs=1e-9)
+        assert float(line[6][2:]) == pytest.approx(size.width / size.fingers, abs=1e-9)
         assert float(line[7][2:]) == pytest.approx(size.length, abs=1e-9)
 
 
@@ -125,6 +125,6 @@ def test_combinational_staticizer_needs_feedback_terms():
 
 def test_stack_nodes_do_not_meet_ports():
     cell = prs.parse(PORT_LIKE_STACK_NODE, "stack_clash.prs")
-    stack = [device for device in netlist.ordered(cell) if device.network == ("Y", "-")]
+    stack = [device for device in netlist.devices(cell) if device.network == ("Y", "-")]
     inner = {net for device in stack for net in device.terminals()} - {"Y", "VGND"}
     assert inner and not inner & set(cell.inputs + cell.outputs)

@@ -4,11 +4,11 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).parent.parent / "umkeep"
-MODULES = sorted(PACKAGE.glob("layout/*.py")) + [PACKAGE / "lef.py"]
+EXPECTED = [PACKAGE / "layout" / f"{name}.py" for name in ("cell", "placer", "primitives", "router", "shapes", "template")]
+EXPECTED.append(PACKAGE / "lef.py")
+MODULES = sorted(set(EXPECTED) | set(PACKAGE.glob("layout/*.py")))
 TOLERANCE = 1e-4
 WHOLE = (0, 1, 2, 4)
-
-KNOWN = {}
 
 
 def floats(path):
@@ -23,13 +23,10 @@ def floats(path):
 
 
 def test_every_module_is_present():
-    assert len(MODULES) >= 8 and all(path.is_file() for path in MODULES)
+    assert [path.relative_to(PACKAGE) for path in EXPECTED if not path.is_file()] == []
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(path, id=str(path.relative_to(PACKAGE)), marks=KNOWN.get(str(path.relative_to(PACKAGE)), ()))
-    for path in MODULES
-])
+@pytest.mark.parametrize("path", [pytest.param(path, id=str(path.relative_to(PACKAGE))) for path in MODULES])
 def test_no_layout_number_outside_the_rules(path):
     assert floats(path) == []
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,7 @@ def case(name):
     return str(CASES / f"{name}.prs")
 
 
-@pytest.mark.parametrize("name", ["width_042", "length_015"])
+@pytest.mark.parametrize("name", ["width_042", "width_041", "length_015"])
 def test_minimum_sizes_pass(name):
     cell = prs.read(case(name))
     assert cell.name == name
@@ -32,7 +33,6 @@ def test_reads_every_part():
 
 # name, line, words the message must hold
 FAULTS = [
-    ("width_041", 17, "width 0.41 um is below the minimum of 0.42 um"),
     ("length_014", 20, "length 0.14 um is below the minimum of 0.15 um"),
     ("width_off_grid", 19, "size 0.551 um is off the 0.005 um manufacturing grid"),
     ("undriven_node", 10, "'_N' is never driven"),
@@ -125,3 +125,69 @@ def test_next_value_sets_resets_and_holds(values, expected):
 def test_next_value_where_set_and_reset_meet():
     behaviour = {"Y": {"set": ("var", "A"), "reset": ("var", "B")}}
     assert prs.next_value(behaviour, "Y", {"A": 1, "B": 1, "Y": 0}) is None
+
+
+# device limits and fingers, on width_042 with one size changed
+
+def resized(tmp_path, node, edge, width, length):
+    text = Path(case("width_042")).read_text()
+    pattern = re.compile(rf"^  {re.escape(node)} +{re.escape(edge)} +\S+ +\S+$", re.M)
+    text, count = pattern.subn(f"  {node}  {edge}  {width}  {length}", text)
+    assert count == 1
+    path = tmp_path / "resized.prs"
+    path.write_text(text)
+    return str(path)
+
+
+# (node, edge, width, length, fingers)
+FITS = [
+    ("Y", "-", "0.36", "0.15", 1),     # narrowest nfet, at the longest L that special_nfet_01v8 models
+    ("Y", "-", "0.36", "0.18", 1),
+    ("Y", "-", "0.65", "0.15", 1),     # widest single nfet finger
+    ("Y", "-", "0.72", "0.15", 2),     # first nfet width that folds: two fingers of 0.36
+    ("Y", "-", "1.30", "1.50", 2),     # long fingers of 0.65
+    ("Y", "-", "1.305", "0.15", 3),
+    ("Y", "+", "0.42", "0.15", 1),
+    ("Y", "+", "1.00", "0.15", 1),     # widest single pfet finger
+    ("Y", "+", "1.01", "0.15", 2),     # first pfet width that folds on the grid
+    ("_O", "+", "2.00", "0.15", 2),
+    ("_O", "keep-", "0.84", "1.50", 2),
+    ("_O", "keep+", "3.00", "1.00", 3),
+]
+
+
+@pytest.mark.parametrize("node, edge, width, length, fingers", FITS)
+def test_device_fits_in_fingers(tmp_path, node, edge, width, length, fingers):
+    size = prs.read(resized(tmp_path, node, edge, width, length)).sizes[(node, edge)]
+    assert size.fingers == fingers
+    assert size.finger_width * fingers == pytest.approx(float(width), abs=1e-9)
+
+
+# (node, edge, width, length, words of the message)
+REFUSED = [
+    ("Y", "-", "0.355", "0.15", "nfet of 0.355 um: under the least nfet width of 0.36 um"),
+    ("Y", "-", "0.36", "0.185", "nfet of 0.36 um: under 0.42 um an nfet must have L of at most 0.18 um"),
+    ("_O", "keep-", "0.41", "1.50", "nfet of 0.41 um: under 0.42 um an nfet must have L of at most 0.18 um"),
+    ("Y", "+", "0.415", "0.15", "pfet of 0.415 um: under the least pfet width of 0.42 um"),
+    ("_O", "keep+", "0.36", "0.15", "pfet of 0.36 um: under the least pfet width of 0.42 um"),
+    # in the gap: one finger is over the n row, two are under 0.36
+    ("Y", "-", "0.655", "0.15", "nfet of 0.655 um in 2 fingers of 0.3275 um, because the n row holds at most 0.65 um: under the least"),
+    ("Y", "-", "0.70", "0.15", "nfet of 0.7 um in 2 fingers of 0.35 um, because the n row holds at most 0.65 um: under the least"),
+    ("Y", "-", "0.715", "0.15", "in 2 fingers of 0.3575 um"),
+    # long narrow fingers
+    ("_O", "keep-", "0.80", "1.50", "nfet of 0.8 um in 2 fingers of 0.4 um, because the n row holds at most 0.65 um: under 0.42 um an nfet must have L"),
+    # splits off the grid
+    ("Y", "+", "1.005", "0.15", "pfet of 1.005 um in 2 fingers of 0.5025 um, because the p row holds at most 1 um: the fingers are off the 0.005 um"),
+    ("_O", "+", "2.005", "0.15", "in 3 fingers of 0.6683 um"),
+    ("Y", "-", "1.31", "0.15", "nfet of 1.31 um in 3 fingers of 0.4367 um"),
+]
+
+
+@pytest.mark.parametrize("node, edge, width, length, words", REFUSED)
+def test_device_refused_with_its_reason(tmp_path, node, edge, width, length, words):
+    path = resized(tmp_path, node, edge, width, length)
+    line = 1 + Path(path).read_text().splitlines().index(f"  {node}  {edge}  {width}  {length}")
+    with pytest.raises(prs.PrsError) as caught:
+        prs.read(path)
+    assert str(caught.value).startswith(f"{path}:{line}: ")
+    assert words in str(caught.value)

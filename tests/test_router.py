@@ -98,7 +98,7 @@ def test_density_takes_the_greatest_count(mirrored, reverse):
     nets = [net(f"d{index}", (left, "strap"), (right, "strap")) for index, (left, right) in enumerate(spans)]
     if reverse:
         nets.reverse()
-    most, peak = density(nets, channel())
+    most, peak = density(nets)
     assert most == 3
     assert peak == ([4.0, 5.0] if mirrored else [0.0, 1.0])
 
@@ -120,8 +120,23 @@ def test_trunks_closer_than_trunk_space_take_different_tracks():
     assert len(set(route(apart, channel(1)).track.values())) == 1
 
 
-def test_vias_exactly_via_space_apart_route():
+def tight(count):
     pad = rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")
-    tight = Channel(tracks=channel(2).tracks, lane=0.34, trunk_space=0.5, via_space=2 * pad + rule("met1_space"))
-    nets = [net("a", (0.0, "strap"), (2.0, "strap")), net("b", (0.43, "strap"), (2.43, "strap"))]
-    assert len(set(route(nets, tight).track.values())) == 2
+    return Channel(tracks=channel(count).tracks, lane=0.34, trunk_space=0.5, via_space=2 * pad + rule("met1_space"))
+
+
+def offset_pair(offset):
+    return [net("a", (0.0, "strap"), (2.0, "strap")), net("b", (offset, "strap"), (offset + 2.0, "strap"))]
+
+
+def test_vias_exactly_via_space_apart_route():
+    assert tight(2).via_space == pytest.approx(0.43)
+    assert len(set(route(offset_pair(0.43), tight(2)).track.values())) == 2
+    assert route(offset_pair(0.43), tight(3)).track == {"a": "top", "b": "middle"}
+
+
+def test_vias_closer_than_via_space_skip_the_neighbouring_track():
+    with pytest.raises(RouteError, match="no track for b"):
+        route(offset_pair(0.425), tight(2))
+    result = route(offset_pair(0.425), tight(3))
+    assert result.track == {"a": "top", "b": "bottom"}

@@ -1,10 +1,10 @@
 """CDL schematic of a cell, from its rules and sizes alone."""
 
-from umkeep import netlist
+from umkeep import netlist, prs
 
 
 def ports(cell):
-    return list(cell.inputs) + list(cell.outputs) + list(netlist.SUPPLIES)
+    return list(cell.inputs) + list(cell.outputs) + list(prs.SUPPLIES)
 
 
 def pin_info(cell):
@@ -30,6 +30,6 @@ def write(cell):
         f".SUBCKT {cell.full_name} {' '.join(ports(cell))}",
         pin_info(cell),
     ]
-    lines += [device_line(device) for device in netlist.ordered(cell)]
+    lines += [device_line(device) for device in netlist.devices(cell)]
     lines.append(f".ENDS {cell.full_name}")
     return "\n".join(lines) + "\n"

@@ -3,15 +3,8 @@
 import re
 from pathlib import Path
 
-from umkeep import netlist
+from umkeep import netlist, prs
 from umkeep.rules import template
-
-SUPPLY_PINS = (
-    ("VGND", "INOUT", "GROUND"),
-    ("VNB", "INOUT", "GROUND"),
-    ("VPB", "INOUT", "POWER"),
-    ("VPWR", "INOUT", "POWER"),
-)
 
 
 class LefError(Exception):
@@ -79,9 +72,10 @@ def write(cell, layout):
         "VGND": ("met1", (0.0, -rail, width, rail)),
         "VPWR": ("met1", (0.0, height - rail, width, height + rail)),
     }
-    for pin, direction, use in SUPPLY_PINS:
+    for pin in prs.SUPPLIES:
         layer, (x1, y1, x2, y2) = wells[pin]
-        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        use = "POWER" if pin in prs.POWER else "GROUND"
+        lines += [f"  PIN {pin}", "    DIRECTION INOUT ;", f"    USE {use} ;"]
         if layer == "met1":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {layer} ;", rect_line((x1, y1, x2, y2)), "    END", f"  END {pin}"]

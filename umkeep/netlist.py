@@ -4,8 +4,6 @@ from dataclasses import dataclass
 
 from umkeep import rules
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-
 
 @dataclass
 class Device:
@@ -14,7 +12,7 @@ class Device:
     drain: str
     gate: str
     source: str
-    width: float
+    width: float       # of one finger
     length: float
     network: tuple     # (node, edge) of the sizes table
 
@@ -31,10 +29,14 @@ class Device:
 
 
 def build(tree, top, bottom, kind, size, network, devices, internal):
-    """Series-parallel network of a guard between `top` (the node) and `bottom` (the rail)."""
+    """Series-parallel network of a guard between `top` (the node) and `bottom` (the rail).
+
+    A folded device is drawn as equal fingers in parallel. Each series net is made once, so the
+    fingers of a stack share their midpoints, as in the kit's nand2_2, and netgen can merge them."""
     if tree[0] == "var" or tree[0] == "not":
         gate = tree[1] if tree[0] == "var" else tree[1][1]
-        devices.append(Device("", kind, top, gate, bottom, size.width, size.length, network))
+        for _ in range(size.fingers):
+            devices.append(Device("", kind, top, gate, bottom, size.finger_width, size.length, network))
         return
     if tree[0] == "or":
         for child in tree[1]:
@@ -55,39 +57,22 @@ def build(tree, top, bottom, kind, size, network, devices, internal):
 
 
 def devices(cell):
-    """Every transistor, pull-down and pull-up networks of each node, then keepers."""
+    """Every transistor in the schematic's order: nfets, then pfets, each by node, network and keeper."""
     found = []
     internal = {}
     for node in cell.nodes:
-        down = cell.rule(node, "-")
-        up = cell.rule(node, "+")
-        build(down.guard, node, "VGND", "n", cell.sizes[(node, "-")], (node, "-"), found, internal)
-        build(up.guard, node, "VPWR", "p", cell.sizes[(node, "+")], (node, "+"), found, internal)
+        build(cell.rule(node, "-").guard, node, "VGND", "n", cell.sizes[(node, "-")], (node, "-"), found, internal)
+        build(cell.rule(node, "+").guard, node, "VPWR", "p", cell.sizes[(node, "+")], (node, "+"), found, internal)
     for node, (kind, _) in cell.staticizers.items():
         if kind != "weak":
             continue
         feedback = cell.feedback(node)
-        keep_down = cell.sizes[(node, "keep-")]
-        keep_up = cell.sizes[(node, "keep+")]
-        found.append(Device("", "n", node, feedback, "VGND", keep_down.width, keep_down.length, (node, "keep-")))
-        found.append(Device("", "p", node, feedback, "VPWR", keep_up.width, keep_up.length, (node, "keep+")))
+        build(("var", feedback), node, "VGND", "n", cell.sizes[(node, "keep-")], (node, "keep-"), found, internal)
+        build(("var", feedback), node, "VPWR", "p", cell.sizes[(node, "keep+")], (node, "keep+"), found, internal)
+
+    ordered = [device for device in found if device.kind == "n"] + [device for device in found if device.kind == "p"]
     counts = {"n": 0, "p": 0}
-    for device in found:
+    for device in ordered:
         device.name = f"M{device.kind.upper()}{counts[device.kind]}"
         counts[device.kind] += 1
-    return found
-
-
-def nets(devices):
-    names = []
-    for device in devices:
-        for net in (device.drain, device.gate, device.source):
-            if net not in names:
-                names.append(net)
-    return names
-
-
-def ordered(cell):
-    """Devices in the schematic's order, which is the layout's column order."""
-    from umkeep.layout import placer
-    return placer.schematic_order(cell, devices(cell))
+    return ordered

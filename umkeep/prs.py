@@ -6,12 +6,21 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from umkeep.rules import GRID, row_width
+
+# device limits, each finger on its own
 MIN_WIDTH = 0.42
+MIN_NARROW_WIDTH = 0.36      # nfet_01v8 only, and only up to MAX_NARROW_LENGTH
+MAX_NARROW_LENGTH = 0.18     # Magic extracts a narrower nfet as special_nfet_01v8, modelled for L 0.15 to 0.18 only
 MIN_LENGTH = 0.15
-GRID = 0.005
+
 SECTIONS = ("behaviour", "rules", "sizes")
 EDGES = ("-", "+", "keep-", "keep+")
+KIND = {"-": "n", "keep-": "n", "+": "p", "keep+": "p"}
+
+# supply pins in the kit's CDL order, and those at the supply's high side
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+POWER = ("VPB", "VPWR")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -34,9 +43,14 @@ class Rule:
 
 @dataclass
 class Size:
-    width: float
+    width: float       # of the whole device
     length: float
     line: int
+    fingers: int = 1   # equal parallel fingers that the device is drawn as
+
+    @property
+    def finger_width(self):
+        return round(self.width / self.fingers, 3)
 
 
 @dataclass
@@ -388,16 +402,44 @@ def read_sizes(cell, section, path):
             raise PrsError(path, number, f"cannot read the numbers in '{line}'") from None
         if not (math.isfinite(width) and math.isfinite(length)):
             raise PrsError(path, number, f"cannot read the numbers in '{line}': sizes must be finite")
-        if width < MIN_WIDTH - 1e-9:
-            raise PrsError(path, number, f"width {width:g} um is below the minimum of {MIN_WIDTH} um (no nfet_01v8 model bin below it)")
         if length < MIN_LENGTH - 1e-9:
             raise PrsError(path, number, f"length {length:g} um is below the minimum of {MIN_LENGTH} um (poly.1a)")
         for value in (width, length):
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
+            if not on_grid(value):
                 raise PrsError(path, number, f"size {value:g} um is off the {GRID} um manufacturing grid")
+        try:
+            fingers = fold(KIND[edge], width, length)
+        except ValueError as error:
+            raise PrsError(path, number, str(error)) from None
         if (node, edge) in cell.sizes:
             raise PrsError(path, number, f"size of '{node} {edge}' given twice")
-        cell.sizes[(node, edge)] = Size(width, length, number)
+        cell.sizes[(node, edge)] = Size(width, length, number, fingers)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) <= 1e-6
+
+
+def fold(kind, width, length):
+    """Finger count of a device: the fewest equal fingers that fit its row, each within the device limits."""
+    device = "nfet" if kind == "n" else "pfet"
+    widest = row_width(kind)
+    fingers = math.ceil(round(width / widest, 6))
+    finger = width / fingers
+    shown = f"{device} of {width:g} um" if fingers == 1 else f"{device} of {width:g} um in {fingers} fingers of {finger:.4g} um"
+    reason = ""
+    if fingers > 1:
+        reason = f", because the {kind} row holds at most {widest:g} um"
+    if kind == "n" and finger < MIN_NARROW_WIDTH - 1e-9:
+        raise ValueError(f"{shown}{reason}: under the least nfet width of {MIN_NARROW_WIDTH} um")
+    if kind == "n" and finger < MIN_WIDTH - 1e-9 and length > MAX_NARROW_LENGTH + 1e-9:
+        raise ValueError(f"{shown}{reason}: under {MIN_WIDTH} um an nfet must have L of at most {MAX_NARROW_LENGTH} um, "
+                         f"since Magic extracts it as special_nfet_01v8, whose models stop there")
+    if kind == "p" and finger < MIN_WIDTH - 1e-9:
+        raise ValueError(f"{shown}{reason}: under the least pfet width of {MIN_WIDTH} um")
+    if not on_grid(finger):
+        raise ValueError(f"{shown}{reason}: the fingers are off the {GRID} um manufacturing grid")
+    return fingers
 
 
 def check(cell, sections, path):

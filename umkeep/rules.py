@@ -36,7 +36,6 @@ RULE = {
     "poly_diff_space": (0.075, "poly.4"),
     "diff_past_gate": (0.25, "poly.7"),
     "poly_endcap": (0.13, "poly.8"),
-    "diff_width": (0.15, "difftap.1"),
     "diff_space": (0.27, "difftap.3"),
     "licon_size": (0.17, "licon.1"),
     "licon_space": (0.17, "licon.2"),
@@ -82,11 +81,14 @@ TEMPLATE = {
     "psdm_bottom": 1.355,
     "psdm_top": 2.91,
     "hvtp_bottom": 1.25,
-    "n_row_top": 0.885,           # nsdm_top less nsd.5a
-    "p_row_bottom": 1.485,        # nwell enclosure of p diffusion
-    "strap_licon_bottom": 1.075,  # poly_licon_diff_space above the n row
-    "npc_bottom": 0.975,
-    "npc_top": 1.345,
+    # The rows are the kit's (inv_1 and every other hd cell measured). A gate's endcap must keep
+    # half of poly.2 from the cell's edge for mirrored rows, which puts the outer ends 0.235 in.
+    # The inner ends leave the strap licon 0.19 from the n row (licon.14) and 0.24 from the p row,
+    # where licon.9 with psdm.5a asks 0.235, so an n row could reach 0.890 and the kit stops at 0.885.
+    "n_row_bottom": 0.235,
+    "n_row_top": 0.885,
+    "p_row_bottom": 1.485,
+    "p_row_top": 2.485,
     "edge_diff": 0.135,           # half of difftap.3, so mirrored neighbours keep it
     "edge_li": 0.085,             # half of li.3
     "edge_poly": 0.105,           # half of poly.2
@@ -100,10 +102,29 @@ TEMPLATE = {
 }
 
 
+# strap licon and its npc, in the channel between the rows
+TEMPLATE["strap_licon_bottom"] = round(TEMPLATE["n_row_top"] + rule("poly_licon_diff_space"), 3)
+TEMPLATE["npc_bottom"] = round(TEMPLATE["strap_licon_bottom"] - rule("poly_licon_npc_enclosure"), 3)
+TEMPLATE["npc_top"] = round(TEMPLATE["strap_licon_bottom"] + rule("licon_size") + rule("poly_licon_npc_enclosure"), 3)
+
+# pads over one cut, half their length along the cut's ends
+LANDING_HALF = round(rule("licon_size") / 2 + rule("li_licon_enclosure_end"), 3)     # li1 over a licon
+VIA_PAD_HALF = round(rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end"), 3)    # met1 over an mcon
+
+GRID = 0.005
+
+
 def template(name):
     return TEMPLATE[name]
 
 
+def row_width(kind):
+    """The widest finger that the n or p row holds."""
+    if kind == "n":
+        return round(TEMPLATE["n_row_top"] - TEMPLATE["n_row_bottom"], 3)
+    return round(TEMPLATE["p_row_top"] - TEMPLATE["p_row_bottom"], 3)
+
+
 def snap(value):
     """Round to the 5 nm manufacturing grid."""
-    return round(round(value / 0.005) * 0.005, 3)
+    return round(round(value / GRID) * GRID, 3)

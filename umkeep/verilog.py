@@ -6,7 +6,8 @@ import itertools
 from umkeep import liberty, prs
 from umkeep.characterize import grid
 
-SUPPLIES = (("VPWR", "supply1"), ("VGND", "supply0"), ("VPB", "supply1"), ("VNB", "supply0"))
+# supply ports in the kit's Verilog order, which differs from its CDL order
+SUPPLY_ORDER = ("VPWR", "VGND", "VPB", "VNB")
 
 
 # next value of an output
@@ -125,7 +126,7 @@ def timing(cell, liberty_text):
 def module(cell, power_pins, specify=()):
     ports = list(cell.outputs) + list(cell.inputs)
     if power_pins:
-        ports += [name for name, _ in SUPPLIES]
+        ports += list(SUPPLY_ORDER)
     lines = ["`celldefine", f"module {cell.full_name} ("]
     lines += [f"    {port}," for port in ports[:-1]] + [f"    {ports[-1]}", ");", ""]
 
@@ -133,10 +134,10 @@ def module(cell, power_pins, specify=()):
     lines += [f"    output {name};" for name in cell.outputs]
     lines += [f"    input  {name};" for name in cell.inputs]
     if power_pins:
-        lines += [f"    input  {name};" for name, _ in SUPPLIES]
+        lines += [f"    input  {name};" for name in SUPPLY_ORDER]
     else:
         lines += ["", "    // Module supplies"]
-        lines += [f"    {kind} {name};" for name, kind in SUPPLIES]
+        lines += [f"    {'supply1' if name in prs.POWER else 'supply0'} {name};" for name in SUPPLY_ORDER]
     lines.append("")
 
     lines.append("    // Output values")

@@ -1,14 +1,13 @@
 """A cell's layout: placement, rows, straps, routing and pins, checked and written to GDS."""
 
-import math
 from dataclasses import dataclass, field
 
 import gdstk
 
 from umkeep import netlist
 from umkeep.layout import placer, primitives, router, template
-from umkeep.layout.shapes import Label, LayoutError, Rect, violations
-from umkeep.rules import LAYER, rule, template as value
+from umkeep.layout.shapes import Label, LayoutError, Rect, distance, violations
+from umkeep.rules import LANDING_HALF, LAYER, VIA_PAD_HALF, rule, template as value
 
 RAILS = placer.RAILS
 
@@ -20,7 +19,6 @@ class Layout:
     rects: list
     labels: list
     pins: dict = field(default_factory=dict)        # port -> list of li1 Rect
-    order: list = field(default_factory=list)       # gate of each column
 
     @property
     def height(self):
@@ -53,14 +51,12 @@ def tracks():
 
 
 def channel_for(track_list):
-    half_pad = rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")
-    landing = rule("licon_size") / 2 + rule("li_licon_enclosure_end")
     return router.Channel(
         tracks=track_list,
         preference=preference(track_list),
         lane=rule("li_width") + rule("li_space"),
-        trunk_space=max(2 * half_pad + rule("met1_space"), 2 * landing + rule("li_space")),
-        via_space=2 * half_pad + rule("met1_space"),
+        trunk_space=max(2 * VIA_PAD_HALF + rule("met1_space"), 2 * LANDING_HALF + rule("li_space")),
+        via_space=2 * VIA_PAD_HALF + rule("met1_space"),
     )
 
 
@@ -162,7 +158,7 @@ def build(cell, columns, devices, ports, widen):
     found += implant_faults(rects)
     if found:
         raise LayoutError(f"{cell.name}: " + "; ".join(found[:4]))
-    return Layout(cell.full_name, width, rects, labels, pins, [column.gate for column in columns])
+    return Layout(cell.full_name, width, rects, labels, pins)
 
 
 def contact_xs(placement, row):
@@ -286,7 +282,7 @@ def draw_routes(result, stubs, through, landings):
     track_y = {track.name: track.y for track in tracks()}
     half = rule("li_width") / 2
     via = rule("mcon_size") / 2
-    pad_x = via + rule("met1_mcon_enclosure_end")
+    pad_x = VIA_PAD_HALF
     pad_y = via + rule("met1_mcon_enclosure")
     for name, track in result.track.items():
         piece = result.pieces[name]
@@ -363,12 +359,6 @@ def track_points(width):
 
 def covers(rects, x, y, margin):
     return any(r.x1 - 1e-6 <= x - margin and x + margin <= r.x2 + 1e-6 and r.y1 - 1e-6 <= y - margin and y + margin <= r.y2 + 1e-6 for r in rects)
-
-
-def distance(first, second):
-    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
-    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
-    return math.hypot(dx, dy)
 
 
 def draw_pin(port, rects, width):

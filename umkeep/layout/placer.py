@@ -3,9 +3,13 @@
 from collections import Counter
 from dataclasses import dataclass, field
 
-from umkeep.rules import rule, template, snap
+from umkeep.rules import LANDING_HALF, rule, template, snap
 
 RAILS = ("VGND", "VPWR")
+
+# bounds of the path search: orders handed to the router, and complete paths looked at
+MOST_ORDERS = 24
+MOST_PATHS = 4000
 
 
 @dataclass
@@ -32,7 +36,7 @@ class Column:
 
 # Euler paths
 
-def orders(devices, limit=24):
+def orders(devices, limit=MOST_ORDERS):
     """Column sequences with the fewest diffusion breaks, best first, at most `limit` of them."""
     nfets = [device for device in devices if device.kind == "n"]
     pfets = [device for device in devices if device.kind == "p"]
@@ -57,7 +61,7 @@ def orders(devices, limit=24):
                 best[0] = cost
             found.append((cost, list(columns)))
             return
-        if len(found) > 4000:
+        if len(found) > MOST_PATHS:
             return
         last = columns[-1] if columns else Column("")
         n_end = last.n.right if last.n else None
@@ -99,18 +103,6 @@ def orders(devices, limit=24):
         if len(unique) >= limit:
             break
     return unique
-
-
-def schematic_order(cell, devices):
-    """Devices in column order of the best path, nfets first, so the schematic reads like the layout."""
-    best = orders(devices, limit=1)[0]
-    ordered = []
-    for row in ("n", "p"):
-        row_devices = [column.slot(row).device for column in best if column.slot(row)]
-        for index, device in enumerate(row_devices):
-            device.name = f"M{row.upper()}{index}"
-        ordered += row_devices
-    return ordered
 
 
 # diffusion between gate columns
@@ -215,7 +207,6 @@ class Placement:
     center: dict = field(default_factory=dict)     # gate column -> x
     strap: dict = field(default_factory=dict)      # gate column -> x of strap licon
     contact: dict = field(default_factory=dict)    # (gap, row, side) -> x of contact column
-    crossings: set = field(default_factory=set)    # (gap, side) with li1 through the channel
 
 
 def place(columns, devices, ports, crossings=frozenset(), pinned=None):
@@ -284,7 +275,7 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
 
     # channel: strap landings and li1 crossings in column order
     pad_half = half_contact + rule("licon_poly_enclosure")
-    land_half = half_contact + rule("li_licon_enclosure_end")
+    land_half = LANDING_HALF
     li_half = rule("li_width") / 2
     items = []
     for index in range(len(table)):
@@ -334,7 +325,7 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
     sites = int(-(-round(right, 6) // site))
     width = snap(sites * site)
 
-    placement = Placement(columns, table, width, crossings=set(crossings))
+    placement = Placement(columns, table, width)
     for name in system.names:
         if name == "origin":
             continue

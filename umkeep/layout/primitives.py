@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from umkeep.layout.shapes import Rect
-from umkeep.rules import rule, template
+from umkeep.layout.shapes import LayoutError, Rect
+from umkeep.rules import LANDING_HALF, row_width, rule, template
 
 
 @dataclass
@@ -18,6 +18,8 @@ class Stub:
 
 def row_span(row, width):
     """y extent of a transistor of `width` in the n or p row."""
+    if width > row_width(row) + 1e-6:
+        raise LayoutError(f"a {row} finger of {width:g} um is wider than its row, which holds {row_width(row):g} um")
     if row == "n":
         top = template("n_row_top")
         return top - width, top
@@ -175,8 +177,7 @@ def gate_strap(column, center, strap):
     rects.append(Rect("licon", strap - licon / 2, licon_bottom, strap + licon / 2, licon_top, net))
 
     # li1 landing, reaching up far enough to hold a via on the channel's met1 track
-    cover = rule("li_licon_enclosure_end")
     via_top = template("met1_tracks")[2] + rule("mcon_size") / 2
-    landing = Rect("li1", strap - licon / 2 - cover, licon_bottom, strap + licon / 2 + cover, max(licon_top, via_top), net)
+    landing = Rect("li1", strap - LANDING_HALF, licon_bottom, strap + LANDING_HALF, max(licon_top, via_top), net)
     rects.append(landing)
     return rects, landing

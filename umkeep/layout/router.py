@@ -60,7 +60,7 @@ class Result:
     pieces: dict = field(default_factory=dict)     # net piece -> Net
 
 
-def density(nets, channel):
+def density(nets):
     """Most trunks that cross one column, and the columns where that happens."""
     columns = sorted({terminal.x for net in nets for terminal in net.terminals})
     counts = []
@@ -123,7 +123,7 @@ def doglegs(nets):
 def route(nets, channel):
     """Track of every net with two or more columns; raises RouteError when they don't fit."""
     routable = [net for net in nets if len({t.x for t in net.terminals}) > 1]
-    most, peak = density(routable, channel)
+    most, peak = density(routable)
     if most > len(channel.tracks):
         raise RouteError(f"channel density {most} exceeds {len(channel.tracks)} tracks at x = "
                          + ", ".join(f"{x:.3f}" for x in peak), most, peak)

@@ -1,11 +1,11 @@
-"""Rectangles with their layer and net, and the spacing check the generator runs on itself."""
+"""Rectangles with their layer and net, and the rule check the generator runs on itself."""
 
 import math
 from dataclasses import dataclass
 
 import gdstk
 
-from umkeep.rules import LAYER, rule, snap
+from umkeep.rules import LAYER, RULE, rule, snap
 
 
 @dataclass
@@ -20,14 +20,6 @@ class Rect:
     def __post_init__(self):
         self.x1, self.x2 = sorted((snap(self.x1), snap(self.x2)))
         self.y1, self.y2 = sorted((snap(self.y1), snap(self.y2)))
-
-    @property
-    def width(self):
-        return self.x2 - self.x1
-
-    @property
-    def height(self):
-        return self.y2 - self.y1
 
     def polygon(self):
         layer, datatype = LAYER[self.layer]
@@ -46,9 +38,17 @@ class LayoutError(Exception):
     pass
 
 
-# spacing between different nets, and least width, for the layers the generator routes on
+# spacing between different nets, least width and least area, for the layers the generator routes on
 SPACING = {"poly": "poly_space", "li1": "li_space", "met1": "met1_space", "mcon": "mcon_space", "licon": "licon_space"}
 WIDTH = {"poly": "poly_width", "li1": "li_width", "met1": "met1_width"}
+AREA = {"li1": "li_area", "met1": "met1_area"}
+
+
+def distance(first, second):
+    """Euclidean distance between two rects, 0 where they touch or overlap."""
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
+    return math.hypot(dx, dy)
 
 
 def merged(rects):
@@ -57,7 +57,7 @@ def merged(rects):
 
 
 def violations(rects):
-    """Spacing faults between different nets, and same-net cut spacing, as readable lines."""
+    """Spacing, width and least-area faults, as readable lines."""
     found = []
     for layer, name in SPACING.items():
         space = rule(name)
@@ -81,9 +81,7 @@ def violations(rects):
             cuts = [rect for rect in rects if rect.layer == layer]
             for index, first in enumerate(cuts):
                 for second in cuts[index + 1:]:
-                    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0)
-                    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0)
-                    if math.hypot(dx, dy) < space - 1e-6:
+                    if distance(first, second) < space - 1e-6:
                         found.append(f"{layer} spacing {space} near ({first.x1:.3f}, {first.y1:.3f})")
     for layer, name in WIDTH.items():
         for polygon in merged([rect for rect in rects if rect.layer == layer]):
@@ -93,4 +91,12 @@ def violations(rects):
             if any(piece.area() > 1e-4 for piece in lost):
                 (x1, y1), _ = polygon.bounding_box()
                 found.append(f"{layer} narrower than {rule(name)} in the shape at ({x1:.3f}, {y1:.3f})")
+
+    # least area, merged over all nets
+    for layer, name in AREA.items():
+        least = rule(name)
+        for polygon in merged([rect for rect in rects if rect.layer == layer]):
+            if polygon.area() < least - 1e-6:
+                (x1, y1), _ = polygon.bounding_box()
+                found.append(f"{layer} area {polygon.area():.4f} under {least} ({RULE[name][1]}) in the shape at ({x1:.3f}, {y1:.3f})")
     return found

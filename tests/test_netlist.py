@@ -1,0 +1,42 @@
+from pathlib import Path
+
+from umkeep import netlist, prs
+from umkeep.layout import placer
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDED = ROOT / "tests" / "cases" / "variants" / "folded" / "c2_1.prs"
+C2_1 = ROOT / "cells" / "c2_1.prs"
+
+
+def network(devices, node, edge):
+    return [device for device in devices if device.network == (node, edge)]
+
+
+def test_c2_1_has_one_finger_a_device():
+    devices = netlist.devices(prs.read(C2_1))
+    assert len(devices) == 8
+    assert [device.name for device in devices] == ["MN0", "MN1", "MN2", "MN3", "MP0", "MP1", "MP2", "MP3"]
+
+
+def test_folded_stack_shares_its_midpoint():
+    devices = network(netlist.devices(prs.read(FOLDED)), "_O", "+")
+    assert len(devices) == 4
+    assert all(device.width == 1.0 and device.length == 0.15 for device in devices)
+    middles = {net for device in devices for net in device.terminals()} - {"VPWR", "_O"}
+    assert middles == {"_O__p1"}
+    at_rail = [device.gate for device in devices if "VPWR" in device.terminals()]
+    at_node = [device.gate for device in devices if "_O" in device.terminals()]
+    assert at_rail == ["A", "A"] and at_node == ["B", "B"]
+
+
+def test_fingers_keep_the_schematic_order():
+    devices = netlist.devices(prs.read(FOLDED))
+    kinds = [device.kind for device in devices]
+    assert kinds == sorted(kinds)
+    assert [device.name for device in devices if device.kind == "p"] == [f"MP{index}" for index in range(6)]
+
+
+def test_layout_places_every_finger():
+    devices = netlist.devices(prs.read(FOLDED))
+    columns = placer.orders(devices, limit=1)[0]
+    assert sorted(column.p.device.name for column in columns if column.p) == [f"MP{index}" for index in range(6)]

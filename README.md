@@ -12,7 +12,8 @@ On a fresh machine of the project's kind, from the repository's root:
 |---|---|
 | `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/`, characterisation included |
 | `make block` | places and routes the block in `block/` with the OpenROAD flow scripts, into `build/block/` |
-| `make test` | runs the unit tests, `umkeep check` and `signoff run signoff/umkeep.toml`, the block's flow included |
+| `make test` | runs the unit tests, `umkeep check`, every view and the block, `signoff run signoff/umkeep.toml` and `make variants`, in that order, and prints each step's time |
+| `make variants` | runs sign-off's drawn checks and logic on each variant of the library in `tests/cases/variants/` |
 
 `make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
 
@@ -33,6 +34,8 @@ The benches in `benches/` run the same pipeline in ngspice on the extracted cell
 ## Sign-off
 
 `signoff run signoff/umkeep.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. That list also holds every cell, bench, block part and planted fault of the plan that is not built yet, so it is empty only when the whole library is done.
+
+The configuration's name is `umkeep-$variant`, and the library itself runs as `umkeep-library`. A variant in `tests/cases/variants/NAME/` replaces some cell sources with sizes that the library does not use yet, such as the folded pull-up and the 0.36 um nfet, and `make variants` judges it with `-D variant=NAME -D views=build/variants/NAME` on the drawn checks and logic.
 
 The specification's limits are in `signoff/umkeep.limits.toml` and `signoff/skew.limits.toml`, copies of locked files that are never edited here.
 
@@ -61,4 +64,6 @@ sizes
   ...
 ```
 
-The behaviour is the specification and the rules are the implementation. The Verilog model is written from the behaviour and the schematic and layout from the rules, so `umkeep check` and sign-off's logic check can catch a wiring mistake in the rules. Widths are at least 0.42 um and lengths at least 0.15 um.
+The behaviour is the specification and the rules are the implementation. The Verilog model is written from the behaviour and the schematic and layout from the rules, so `umkeep check` and sign-off's logic check can catch a wiring mistake in the rules. Lengths are at least 0.15 um and widths at least 0.42 um, except that an nfet may be as narrow as 0.36 um when its length is 0.18 um or less. Magic extracts such an nfet as sky130_fd_pr__special_nfet_01v8, whose models stop at that length.
+
+A device wider than its row is folded into the fewest equal fingers that fit, and the CDL lists every finger. The n row holds 0.65 um and the p row 1.00 um, as in the kit's cells. The fingers of a series stack share their midpoints, as in the kit's nand2_2, so `_O+ 2.00 0.15` in c2_1 becomes two A fingers from VPWR to one net `_O__p1` and two B fingers from there to `_O`. The limits hold for each finger, so an nfet between 0.65 and 0.72 um, a long nfet that would fold into fingers under 0.42 um, and a width whose fingers fall off the 5 nm grid are refused with the file, line and reason.
