@@ -24,9 +24,10 @@ VERILOG := $(CELLS:%=build/verilog/umkeep__%.v)
 LIBERTY := $(CORNERS:%=build/lib/umkeep__%.lib)
 KIT_RESULTS := $(NEAREST:%=build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.done)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
 include block/block.mk
 
-.PHONY: all setup check views unit signoff variants test clean
+.PHONY: all setup check views unit signoff variants test clean $(VARIANTS:%=variant-%)
 
 # Extracted netlists and characterisation stamps are kept, but stay intermediate, so a planted
 # fault that holds the typical Liberty with make -o never starts a characterisation. A pattern
@@ -44,17 +45,21 @@ $(VENV)/stamp: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# views
-build/gds/umkeep__%.gds build/lef/umkeep__%.lef &: cells/%.prs $(DRAWING) $(VENV)/stamp
-	$(UMKEEP) layout $< --gds build/gds/umkeep__$*.gds --lef build/lef/umkeep__$*.lef
+# views of one cell: its folder, source and name
+define cell_views
+$(1)/gds/umkeep__$(3).gds $(1)/lef/umkeep__$(3).lef &: $(2) $$(DRAWING) $$(VENV)/stamp
+	$$(UMKEEP) layout $$< --gds $(1)/gds/umkeep__$(3).gds --lef $(1)/lef/umkeep__$(3).lef
 
-build/cdl/umkeep__%.cdl: cells/%.prs $(SCHEMATIC) $(VENV)/stamp
-	$(UMKEEP) cdl $< -o $@
+$(1)/cdl/umkeep__$(3).cdl: $(2) $$(SCHEMATIC) $$(VENV)/stamp
+	$$(UMKEEP) cdl $$< -o $$@
 
-# The typical Liberty is order-only, so a planted fault that remakes one cell's views
-# with make -o on it never starts a characterisation in its copy.
-build/verilog/umkeep__%.v: cells/%.prs $(MODEL) $(VENV)/stamp | $(TYPICAL)
-	$(UMKEEP) verilog $< --liberty $(TYPICAL) -o $@
+$(1)/verilog/umkeep__$(3).v: $(2) $$(MODEL) $$(VENV)/stamp | $$(TYPICAL)
+	$$(UMKEEP) verilog $$< --liberty $$(TYPICAL) -o $$@
+endef
+
+# The typical Liberty is order-only for the Verilog, so a planted fault that remakes one
+# cell's views with make -o on it never starts a characterisation in its copy.
+$(foreach cell,$(CELLS),$(eval $(call cell_views,build,cells/$(cell).prs,$(cell))))
 
 # netlists that sign-off simulates, and the tables taken on them
 build/extracted/umkeep__%.spice: build/gds/umkeep__%.gds build/cdl/umkeep__%.cdl
@@ -85,22 +90,12 @@ build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%
 # Variants: the library with some cell sources taken from tests/cases/variants/NAME/, for sizes
 # that the library does not use yet (folded and narrow devices). Sign-off runs its drawn checks
 # and logic on each, with the library's Liberty for the function.
-VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
 VARIANT_CHECKS := drc,abutment,lvs,pex,lef,original,logic
 variant_source = $(firstword $(wildcard tests/cases/variants/$(1)/$(2).prs) cells/$(2).prs)
 variant_views = $(foreach cell,$(CELLS),$(foreach view,gds/umkeep__$(cell).gds lef/umkeep__$(cell).lef cdl/umkeep__$(cell).cdl verilog/umkeep__$(cell).v,build/variants/$(1)/$(view)))
 
-define variant_cell
-build/variants/$(1)/gds/umkeep__$(2).gds build/variants/$(1)/lef/umkeep__$(2).lef &: $(call variant_source,$(1),$(2)) $$(DRAWING) $$(VENV)/stamp
-	$$(UMKEEP) layout $$< --gds build/variants/$(1)/gds/umkeep__$(2).gds --lef build/variants/$(1)/lef/umkeep__$(2).lef
-
-build/variants/$(1)/cdl/umkeep__$(2).cdl: $(call variant_source,$(1),$(2)) $$(SCHEMATIC) $$(VENV)/stamp
-	$$(UMKEEP) cdl $$< -o $$@
-
-build/variants/$(1)/verilog/umkeep__$(2).v: $(call variant_source,$(1),$(2)) $$(MODEL) $$(VENV)/stamp | $$(TYPICAL)
-	$$(UMKEEP) verilog $$< --liberty $$(TYPICAL) -o $$@
-endef
-$(foreach variant,$(VARIANTS),$(foreach cell,$(CELLS),$(eval $(call variant_cell,$(variant),$(cell)))))
+$(foreach variant,$(VARIANTS),$(foreach cell,$(CELLS),\
+    $(eval $(call cell_views,build/variants/$(variant),$(call variant_source,$(variant),$(cell)),$(cell)))))
 
 define variant_run
 variant-$(1): $(call variant_views,$(1)) $$(LIBERTY)

@@ -51,7 +51,7 @@ def build(tree, top, bottom, kind, size, network, devices, internal):
             upper = top
         else:
             internal[network] = internal.get(network, 0) + 1
-            upper = f"{network[0]}__{'n' if kind == 'n' else 'p'}{internal[network]}"
+            upper = f"{network[0]}__{kind}{internal[network]}"
         build(child, upper, lower, kind, size, network, devices, internal)
         lower = upper
 
