@@ -61,11 +61,12 @@ def test_sizes_follow_the_table(cell):
         assert float(line[7][2:]) == pytest.approx(size.length, abs=1e-9)
 
 
-def test_c2_1_has_eight_devices():
+def test_c2_1_has_twelve_devices():
+    # two pull-up fingers a series device, and a keeper and its tie on each side
     _, _, lines = schematic(prs.read(ROOT / "cells" / "c2_1.prs"))
-    assert len(lines) == 8
-    assert sum(line[5] == MODELS["n"][0] for line in lines) == 4
-    assert sum(line[5] == MODELS["p"][0] for line in lines) == 4
+    assert len(lines) == 12
+    assert sum(line[5] == MODELS["n"][0] for line in lines) == 5
+    assert sum(line[5] == MODELS["p"][0] for line in lines) == 7
 
 
 # netlist faults

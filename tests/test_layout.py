@@ -6,7 +6,7 @@ from pathlib import Path
 from umkeep import prs
 from umkeep.layout.cell import edge_faults, generate, implant_faults
 from umkeep.layout.primitives import row_span
-from umkeep.layout.shapes import LayoutError, Rect, violations
+from umkeep.layout.shapes import LayoutError, Rect, distance, merged, violations
 
 FOLDED = Path(__file__).parent / "cases" / "variants" / "folded" / "c2_1.prs"
 
@@ -188,3 +188,139 @@ def test_near_the_cell_edge(layer, width, margin, edge, past, faults):
     found = edge_faults([Rect(layer, x1, 0.5, x1 + width, 1.0, "A")], cell_width)
     assert len(found) == faults
     assert all(line.startswith(f"{layer} of A within {margin}") for line in found)
+
+
+# gates tied to a rail (split keeper)
+
+SPLIT = Path(__file__).parent / "cases" / "split"
+CHANNEL_Y = 1.16
+
+
+@pytest.fixture(scope="module")
+def split_layout():
+    return generate(prs.read(SPLIT / "split1.prs"))
+
+
+def touching(rects, start):
+    """The li1 rects joined to `start` by overlap or abutment, whatever their nets."""
+    found = [start]
+    waiting = [start]
+    while waiting:
+        rect = waiting.pop()
+        for other in rects:
+            if not any(other is seen for seen in found) and distance(rect, other) < 1e-6:
+                found.append(other)
+                waiting.append(other)
+    return found
+
+
+def test_split_keeper_draws(split_layout):
+    assert split_layout.width / 0.46 == pytest.approx(round(split_layout.width / 0.46), abs=1e-6)
+    gates = {rect.net for rect in split_layout.rects if rect.layer == "poly"}
+    assert {"VPWR", "VGND"} <= gates
+
+
+@pytest.mark.parametrize("rail, rail_y, gate_row", [("VPWR", 2.635, (0.235, 0.885)), ("VGND", 0.085, (1.485, 2.485))])
+def test_tie_gate_reaches_its_rail_and_no_other_net(split_layout, rail, rail_y, gate_row):
+    li1 = [rect for rect in split_layout.rects if rect.layer == "li1"]
+    # the tie's landing is the rail net's only li1 in the channel
+    [landing] = [rect for rect in li1 if rect.net == rail and rect.y1 <= CHANNEL_Y <= rect.y2 and rect.x2 - rect.x1 > 0.2]
+    joined = touching(li1, landing)
+    assert {rect.net for rect in joined} == {rail}
+    assert any(rect.y1 <= rail_y <= rect.y2 and rect.x2 - rect.x1 > 1.0 for rect in joined)    # the rail's own li1
+    # its poly gates a transistor in the row away from the rail and stays out of the other row
+    poly = [rect for rect in split_layout.rects if rect.layer == "poly" and rect.net == rail]
+    other_row = (1.485, 2.485) if rail == "VPWR" else (0.235, 0.885)
+    assert any(overlaps(rect, rect.x1, gate_row[0], rect.x2, gate_row[1]) for rect in poly)
+    assert not any(overlaps(rect, rect.x1, other_row[0], rect.x2, other_row[1]) for rect in poly)
+    # and nothing of another net comes within li.3 of the lane
+    lane = [rect for rect in joined if rect.y1 <= CHANNEL_Y <= rect.y2 and rect.x2 - rect.x1 < 0.2]
+    assert lane
+    for rect in lane:
+        assert all(distance(rect, other) >= 0.17 - 1e-6 for other in li1 if other.net != rail)
+
+
+@pytest.mark.parametrize("name", ["split2", "split3", "split4"])
+def test_other_split_sizes_draw(name):
+    layout = generate(prs.read(SPLIT / f"{name}.prs"))
+    assert {"VPWR", "VGND"} <= {rect.net for rect in layout.rects if rect.layer == "poly"}
+
+
+def test_tie_without_a_lane_is_refused(monkeypatch):
+    """A tie strap pushed onto a contact column of the row its li1 crosses fails, not shorts."""
+    from umkeep import netlist
+    from umkeep.layout import cell as layout_cell, placer
+
+    source = prs.read(SPLIT / "split1.prs")
+    devices = netlist.devices(source)
+    columns = placer.orders(devices)[0]
+    [index] = [i for i, column in enumerate(columns) if column.gate == "VPWR"]
+    pin_straps = layout_cell.pin_straps
+
+    def crowded(*arguments):
+        placement = pin_straps(*arguments)
+        contacts = [x for (gap, row, side), x in placement.contact.items() if row == "p" and gap in (index, index + 1)]
+        placement.strap[index] = min(contacts, key=lambda x: abs(x - placement.strap[index]))
+        return placement
+
+    monkeypatch.setattr(layout_cell, "pin_straps", crowded)
+    with pytest.raises(LayoutError, match="no li1 lane from the VPWR gate"):
+        layout_cell.build(source, columns, devices, source.inputs + source.outputs, False)
+
+
+def test_gate_tied_across_its_own_row_is_refused():
+    from umkeep import netlist
+    from umkeep.layout.cell import check_ties
+
+    device = netlist.Device("XMN0", "n", "Y", "VGND", "VGND", 0.42, 1.0, ("Y", "-"))
+    with pytest.raises(LayoutError, match="cannot tie the gate of a nfet to VGND"):
+        check_ties(prs.read(SPLIT / "split1.prs"), [device])
+
+
+# routing
+
+CASES = Path(__file__).parent / "cases"
+
+
+def joined(rects, net):
+    """Groups of the net's li1, mcon and met1 that touch on one layer or through an mcon."""
+    pieces = [rect for rect in rects if rect.net == net and rect.layer in ("li1", "mcon", "met1")]
+    groups = []
+    def touch(first, second):
+        return distance(first, second) < 1e-6 and (first.layer == second.layer or "mcon" in (first.layer, second.layer))
+
+    for piece in pieces:
+        linked = [group for group in groups if any(touch(piece, other) for other in group)]
+        for group in linked:
+            groups.remove(group)
+        groups.append(sum(linked, [piece]))
+    return groups
+
+
+def notches(rects, space=0.17):
+    """li1 gaps under li.3 inside one net's shapes, found by closing each net's li1 with a square."""
+    found = []
+    for net in {rect.net for rect in rects if rect.layer == "li1"}:
+        for polygon in merged([rect for rect in rects if rect.layer == "li1" and rect.net == net]):
+            grown = gdstk.offset(polygon, space / 2 - 1e-4, join="miter", precision=1e-5)
+            closed = gdstk.offset(grown, -(space / 2 - 1e-4), join="miter", precision=1e-5)
+            found += [(net, piece.bounding_box()) for piece in gdstk.boolean(closed, polygon, "not", precision=1e-4)
+                      if piece.area() > 1e-4]
+    return found
+
+
+def test_c2_1_pulldown_fault_draws_with_its_storage_node_joined():
+    """Sign-off must see the planted fault in its logic check, so the faulty netlist has to route."""
+    layout = generate(prs.read(CASES / "route_c2_1_pulldown.prs"))
+    assert layout.width / 0.46 == pytest.approx(round(layout.width / 0.46), abs=1e-6)
+    for net in ("_O", "Y", "A", "B"):
+        assert len(joined(layout.rects, net)) == 1, net
+
+
+@pytest.mark.parametrize("source", ["route_c2_1_pulldown.prs", "route_pin_notch.prs"])
+def test_li1_has_no_notch(source):
+    assert notches(generate(prs.read(CASES / source)).rects) == []
+
+
+def test_c2_1_li1_has_no_notch(layout):
+    assert notches(layout.rects) == []

@@ -12,10 +12,11 @@ def network(devices, node, edge):
     return [device for device in devices if device.network == (node, edge)]
 
 
-def test_c2_1_has_one_finger_a_device():
+def test_c2_1_names_every_finger():
     devices = netlist.devices(prs.read(C2_1))
-    assert len(devices) == 8
-    assert [device.name for device in devices] == ["MN0", "MN1", "MN2", "MN3", "MP0", "MP1", "MP2", "MP3"]
+    assert len(devices) == 12
+    assert [device.name for device in devices] == [f"MN{index}" for index in range(5)] + [f"MP{index}" for index in range(7)]
+    assert len(network(devices, "_O", "+")) == 4
 
 
 def test_folded_stack_shares_its_midpoint():
@@ -40,3 +41,17 @@ def test_layout_places_every_finger():
     devices = netlist.devices(prs.read(FOLDED))
     columns = placer.orders(devices, limit=1)[0]
     assert sorted(column.p.device.name for column in columns if column.p) == [f"MP{index}" for index in range(6)]
+
+
+def test_split_keeper_ties_at_the_rail():
+    devices = netlist.devices(prs.read(ROOT / "tests" / "cases" / "split_keeper.prs"))
+    for kind, rail, tied in (("n", "VGND", "VPWR"), ("p", "VPWR", "VGND")):
+        keeper = [device for device in devices if device.network == ("_O", f"keep{'-' if kind == 'n' else '+'}")]
+        tie = [device for device in devices if device.network == ("_O", f"tie{'-' if kind == 'n' else '+'}")]
+        assert len(keeper) == len(tie) == 1
+        keeper, tie = keeper[0], tie[0]
+        assert (keeper.gate, keeper.length) == ("Y", 0.15)
+        assert tie.gate == tied and tie.kind == keeper.kind == kind
+        assert rail in tie.terminals() and "_O" in keeper.terminals()
+        middle = set(tie.terminals()) & set(keeper.terminals())
+        assert middle == {f"_O__{kind}2"}

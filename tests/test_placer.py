@@ -7,6 +7,8 @@ from umkeep.layout.placer import gaps, orders, place
 from umkeep.rules import rule
 
 C2_1 = prs.read(Path(__file__).parent.parent / "cells" / "c2_1.prs")
+# c2_1's rules with a plain weak keeper, whose orders come from the Euler path search alone
+WEAK = prs.read(Path(__file__).parent / "cases" / "width_042.prs")
 TOLERANCE = 1e-6
 
 
@@ -21,7 +23,7 @@ def inverters():
 
 
 SETS = {
-    "c2_1": (netlist.devices(C2_1), C2_1.inputs + C2_1.outputs),
+    "weak": (netlist.devices(WEAK), WEAK.inputs + WEAK.outputs),
     "inverters": (inverters(), ["a", "b", "y1", "y2"]),
 }
 
@@ -34,8 +36,8 @@ def breaks(columns, devices):
 
 # orders
 
-def test_c2_1_best_order_has_no_break():
-    devices = netlist.devices(C2_1)
+def test_weak_keeper_best_order_has_no_break():
+    devices = netlist.devices(WEAK)
     found = orders(devices)
     assert found
     assert breaks(found[0], devices) == 0
@@ -92,6 +94,42 @@ def test_placement_keeps_rule_distances(name):
 
 @pytest.mark.parametrize("interval", [(0.0, 0.1), (3.0, 2.0)], ids=["left_of_its_gate", "empty"])
 def test_impossible_pinned_strap_is_refused(interval):
-    devices, ports = SETS["c2_1"]
+    devices, ports = SETS["weak"]
     with pytest.raises(ValueError):
         place(orders(devices)[0], devices, ports, pinned={1: interval})
+
+
+# gates tied to a rail (split keeper)
+
+SPLIT = prs.read(Path(__file__).parent / "cases" / "split" / "split1.prs")
+
+
+def test_split_ties_sit_beside_their_partners():
+    """Each tie's column follows or precedes its keeper device's, with at most the other tie between."""
+    devices = netlist.devices(SPLIT)
+    for columns in orders(devices)[:4]:
+        ties = [index for index, column in enumerate(columns) if column.gate in ("VPWR", "VGND")]
+        assert len(ties) == 2
+        for index in ties:
+            row = "n" if columns[index].gate == "VPWR" else "p"
+            assert columns[index].slot("p" if row == "n" else "n") is None
+            node = {columns[index].slot(row).left, columns[index].slot(row).right} - {"VGND", "VPWR"}
+            [partner] = [i for i, column in enumerate(columns)
+                         if i != index and column.slot(row) and node & {column.slot(row).left, column.slot(row).right}]
+            between = range(min(index, partner) + 1, max(index, partner))
+            assert all(i in ties for i in between)
+
+
+def test_placement_keeps_a_lane_for_each_tie():
+    devices = netlist.devices(SPLIT)
+    columns = orders(devices)[0]
+    placement = place(columns, devices, SPLIT.inputs + SPLIT.outputs)
+    for index, column in enumerate(columns):
+        if column.gate not in ("VPWR", "VGND"):
+            continue
+        row = "p" if column.gate == "VPWR" else "n"
+        lane = placement.lane[index]
+        assert abs(lane - placement.strap[index]) <= rule("li_licon_enclosure_end") + TOLERANCE
+        for (gap, contact_row, side), x in placement.contact.items():
+            if contact_row == row:
+                assert abs(x - lane) >= rule("li_width") + rule("li_space") - TOLERANCE

@@ -20,6 +20,13 @@ def test_minimum_sizes_pass(name):
     assert cell.nodes == ["_O", "Y"]
 
 
+def test_split_keeper_reads_its_tie_rows():
+    cell = prs.read(case("split_keeper"))
+    assert cell.staticizers == {"_O": ("split", 14)}
+    assert (cell.sizes[("_O", "tie-")].width, cell.sizes[("_O", "tie-")].length) == (0.42, 2.0)
+    assert (cell.sizes[("_O", "tie+")].width, cell.sizes[("_O", "tie+")].length) == (0.42, 1.0)
+
+
 def test_reads_every_part():
     cell = prs.read(case("width_042"))
     assert cell.inputs == ["A", "B"]
@@ -46,6 +53,8 @@ FAULTS = [
     ("garbled_behaviour", 6, "cannot read behaviour line 'Y when  A & B'"),
     ("garbled_rule", 10, "cannot read rule 'A & B => _O-'"),
     ("garbled_size", 19, "cannot read size line 'Y   -      0.52'"),
+    ("split_no_tie", 14, "no size for '_O tie+'"),
+    ("weak_with_tie", 23, "size for '_O tie-', which no rule or staticizer has"),
 ]
 
 

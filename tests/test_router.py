@@ -1,7 +1,7 @@
 import pytest
 
-from umkeep.layout.router import (Channel, Net, RouteError, Terminal, Track, constraints, density, has_cycle,
-                                  route)
+from umkeep.layout.router import (Channel, Net, RouteError, Terminal, Track, constraints, density, feasible,
+                                  has_cycle, route)
 from umkeep.rules import rule
 
 ALL = frozenset({"top", "middle", "bottom"})
@@ -9,7 +9,7 @@ ALL = frozenset({"top", "middle", "bottom"})
 
 def channel(count=3):
     tracks = [Track(name, "met1", y) for name, y in (("top", 2.0), ("middle", 1.5), ("bottom", 1.0))][:count]
-    return Channel(tracks=tracks, lane=0.34, trunk_space=0.4, via_space=0.2)
+    return Channel(tracks=tracks, lane=0.34, trunk_space=0.4, via_space=0.2, cut_space=0.36, branch_space=0.34)
 
 
 def net(name, *terminals):
@@ -122,7 +122,8 @@ def test_trunks_closer_than_trunk_space_take_different_tracks():
 
 def tight(count):
     pad = rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end")
-    return Channel(tracks=channel(count).tracks, lane=0.34, trunk_space=0.5, via_space=2 * pad + rule("met1_space"))
+    return Channel(tracks=channel(count).tracks, lane=0.34, trunk_space=0.5, via_space=2 * pad + rule("met1_space"),
+                   cut_space=rule("mcon_size") + rule("mcon_space"), branch_space=rule("mcon_size") + rule("li_space"))
 
 
 def offset_pair(offset):
@@ -140,3 +141,59 @@ def test_vias_closer_than_via_space_skip_the_neighbouring_track():
         route(offset_pair(0.425), tight(2))
     result = route(offset_pair(0.425), tight(3))
     assert result.track == {"a": "top", "b": "bottom"}
+
+
+# pieces of one net
+
+def test_column_sharing_no_track_with_its_neighbour_joins_a_farther_one():
+    bottom = frozenset({"bottom"})
+    spread = Net("spread", [Terminal(0.0, "n", bottom), Terminal(1.0, "through", ALL),
+                            Terminal(2.0, "strap", bottom), Terminal(3.0, "p", frozenset({"top"}))])
+    assert feasible(Net("pair", spread.terminals[2:])) == frozenset()
+    result = route([spread], channel())
+    [far] = [name for name, piece in result.pieces.items() if 3.0 in {t.x for t in piece.terminals}]
+    assert {t.x for t in result.pieces[far].terminals} == {1.0, 3.0}
+    assert result.track[far] == "top"
+
+
+def test_vias_of_one_net_on_one_track_keep_cut_space():
+    crowded = Net("crowded", [Terminal(0.0, "strap", ALL), Terminal(1.0, "through", ALL), Terminal(1.34, "strap", ALL)])
+    result = route([crowded], channel())
+    for track in set(result.track.values()):
+        cuts = sorted({t.x for name, piece in result.pieces.items() if result.track[name] == track for t in piece.terminals})
+        assert all(second - first >= 0.36 - 1e-9 for first, second in zip(cuts, cuts[1:])), (track, cuts)
+    with pytest.raises(RouteError, match="no tracks join the terminals of close"):
+        route([Net("close", [Terminal(0.0, "strap", ALL), Terminal(0.34, "strap", ALL)])], channel())
+
+
+# branches beside the li1 track
+
+def rows():
+    """The cell's tracks around the channel: met1 above and below, and li1 0.03 under the middle met1."""
+    tracks = [Track("upper", "met1", 1.53), Track("middle", "met1", 1.19), Track("li1", "li1", 1.16),
+              Track("lower", "met1", 0.85)]
+    return Channel(tracks=tracks, lane=0.34, trunk_space=0.5, via_space=0.43, cut_space=0.36, branch_space=0.34,
+                   preference=["li1", "middle", "upper", "lower"])
+
+
+def test_branches_in_one_lane_keep_branch_space():
+    above = Net("above", [Terminal(0.0, "strap", frozenset({"middle", "upper"})),
+                          Terminal(1.0, "p", frozenset({"middle", "upper"}))])
+    below = Net("below", [Terminal(1.1, "n", frozenset({"li1", "lower"})), Terminal(2.0, "strap", frozenset({"li1", "lower"}))])
+    assert constraints([above, below], rows()) == {("above", "below")}
+    result = route([above, below], rows())
+    y = {track.name: track.y for track in rows().tracks}
+    assert y[result.track["above"]] - y[result.track["below"]] >= 0.34 - 1e-9
+
+
+@pytest.mark.parametrize("crosses, routes", [(frozenset({"upper"}), False), (frozenset(), True)],
+                         ids=["crossing", "clear"])
+def test_branch_past_an_li1_trunk(crosses, routes):
+    trunk = Net("trunk", [Terminal(0.0, "strap", frozenset({"li1"})), Terminal(2.0, "strap", frozenset({"li1"}))])
+    rising = Net("rising", [Terminal(1.0, "n", frozenset({"upper"}), crosses),
+                            Terminal(3.0, "strap", frozenset({"upper"}))])
+    if routes:
+        assert route([trunk, rising], rows()).track == {"trunk": "li1", "rising": "upper"}
+    else:
+        with pytest.raises(RouteError, match="no track for"):
+            route([trunk, rising], rows())

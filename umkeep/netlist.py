@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from umkeep import rules
+from umkeep import prs, rules
 
 
 @dataclass
@@ -50,8 +50,9 @@ def build(tree, top, bottom, kind, size, network, devices, internal):
         if index == len(children) - 1:
             upper = top
         else:
-            internal[network] = internal.get(network, 0) + 1
-            upper = f"{network[0]}__{kind}{internal[network]}"
+            key = (network[0], kind)
+            internal[key] = internal.get(key, 0) + 1
+            upper = f"{network[0]}__{kind}{internal[key]}"
         build(child, upper, lower, kind, size, network, devices, internal)
         lower = upper
 
@@ -64,11 +65,19 @@ def devices(cell):
         build(cell.rule(node, "-").guard, node, "VGND", "n", cell.sizes[(node, "-")], (node, "-"), found, internal)
         build(cell.rule(node, "+").guard, node, "VPWR", "p", cell.sizes[(node, "+")], (node, "+"), found, internal)
     for node, (kind, _) in cell.staticizers.items():
-        if kind != "weak":
+        if kind not in prs.KEEPERS:
             continue
         feedback = cell.feedback(node)
-        build(("var", feedback), node, "VGND", "n", cell.sizes[(node, "keep-")], (node, "keep-"), found, internal)
-        build(("var", feedback), node, "VPWR", "p", cell.sizes[(node, "keep+")], (node, "keep+"), found, internal)
+        for edge, rail, device_kind in (("-", "VGND", "n"), ("+", "VPWR", "p")):
+            lower = rail
+            if kind == "split":
+                # the tied device sits at the rail, so the net between stays at the rail while the keeper is off
+                key = (node, device_kind)
+                internal[key] = internal.get(key, 0) + 1
+                lower = f"{node}__{device_kind}{internal[key]}"
+                tied = "VPWR" if device_kind == "n" else "VGND"
+                build(("var", tied), lower, rail, device_kind, cell.sizes[(node, "tie" + edge)], (node, "tie" + edge), found, internal)
+            build(("var", feedback), node, lower, device_kind, cell.sizes[(node, "keep" + edge)], (node, "keep" + edge), found, internal)
 
     ordered = [device for device in found if device.kind == "n"] + [device for device in found if device.kind == "p"]
     counts = {"n": 0, "p": 0}

@@ -15,8 +15,14 @@ MAX_NARROW_LENGTH = 0.18     # Magic extracts a narrower nfet as special_nfet_01
 MIN_LENGTH = 0.15
 
 SECTIONS = ("behaviour", "rules", "sizes")
-EDGES = ("-", "+", "keep-", "keep+")
-KIND = {"-": "n", "keep-": "n", "+": "p", "keep+": "p"}
+EDGES = ("-", "+", "keep-", "keep+", "tie-", "tie+")
+KIND = {"-": "n", "keep-": "n", "tie-": "n", "+": "p", "keep+": "p", "tie+": "p"}
+
+# Staticizer forms. A weak keeper is an inverter from the feedback node back onto the node. A split
+# keeper puts a device whose gate is tied to its rail (the tie rows) between each keeper device and
+# its rail, so the feedback node carries only the short keeper gates.
+KEEPERS = ("weak", "split")
+STATICIZERS = KEEPERS + ("combinational",)
 
 # supply pins in the kit's CDL order, and those at the supply's high side
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -60,7 +66,7 @@ class Cell:
     outputs: list
     behaviour: dict = field(default_factory=dict)     # output -> {"set": expr, "reset": expr}
     rules: list = field(default_factory=list)
-    staticizers: dict = field(default_factory=dict)   # node -> "weak" | "combinational"
+    staticizers: dict = field(default_factory=dict)   # node -> (form, line)
     sizes: dict = field(default_factory=dict)         # (node, edge) -> Size
     path: str = ""
     nearest: str = None    # the kit cell that the datasheet sets beside this one
@@ -351,8 +357,8 @@ def read_rules(cell, section, path):
     for number, line in body:
         words = line.split()
         if words[0] == "staticizer":
-            if len(words) != 3 or words[2] not in ("weak", "combinational"):
-                raise PrsError(path, number, f"cannot read '{line}': expected 'staticizer NODE weak|combinational'")
+            if len(words) != 3 or words[2] not in STATICIZERS:
+                raise PrsError(path, number, f"cannot read '{line}': expected 'staticizer NODE {'|'.join(STATICIZERS)}'")
             if words[1] in cell.staticizers:
                 raise PrsError(path, number, f"staticizer on '{words[1]}' given twice")
             cell.staticizers[words[1]] = (words[2], number)
@@ -476,8 +482,8 @@ def check(cell, sections, path):
         if holds and node not in cell.staticizers:
             raise PrsError(path, up.line, f"'{node}' is state-holding and has no staticizer line")
         kind, number = cell.staticizers.get(node, (None, None))
-        if kind == "weak" and not holds:
-            raise PrsError(path, number, f"weak staticizer on '{node}', which is combinational")
+        if kind in KEEPERS and not holds:
+            raise PrsError(path, number, f"{kind} staticizer on '{node}', which is combinational")
         if kind == "combinational":
             feedback = {node, cell.feedback(node)} - {None}
             if holds or not feedback & set(names):
@@ -486,16 +492,18 @@ def check(cell, sections, path):
     for node, (kind, number) in cell.staticizers.items():
         if node not in driven:
             raise PrsError(path, number, f"staticizer on '{node}', which no rule drives")
-        if kind == "weak" and cell.feedback(node) is None:
-            raise PrsError(path, number, f"weak staticizer on '{node}' needs a node that inverts '{node}' to take its gate from")
+        if kind in KEEPERS and cell.feedback(node) is None:
+            raise PrsError(path, number, f"{kind} staticizer on '{node}' needs a node that inverts '{node}' to take its gate from")
 
     # sizes for every network
     wanted = []
     for rule in cell.rules:
         wanted.append((rule.node, rule.edge, rule.line))
     for node, (kind, number) in cell.staticizers.items():
-        if kind == "weak":
+        if kind in KEEPERS:
             wanted += [(node, "keep-", number), (node, "keep+", number)]
+        if kind == "split":
+            wanted += [(node, "tie-", number), (node, "tie+", number)]
     for node, edge, number in wanted:
         if (node, edge) not in cell.sizes:
             raise PrsError(path, number, f"no size for '{node} {edge}'")

@@ -7,9 +7,10 @@ import gdstk
 from umkeep import netlist
 from umkeep.layout import placer, primitives, router, template
 from umkeep.layout.shapes import Label, LayoutError, Rect, distance, violations
-from umkeep.rules import LANDING_HALF, LAYER, VIA_PAD_HALF, rule, template as value
+from umkeep.rules import LANDING_HALF, LAYER, VIA_PAD_HALF, row_width, rule, template as value
 
 RAILS = placer.RAILS
+TOLERANCE = 1e-6
 
 
 @dataclass
@@ -57,6 +58,8 @@ def channel_for(track_list):
         lane=rule("li_width") + rule("li_space"),
         trunk_space=max(2 * VIA_PAD_HALF + rule("met1_space"), 2 * LANDING_HALF + rule("li_space")),
         via_space=2 * VIA_PAD_HALF + rule("met1_space"),
+        cut_space=rule("mcon_size") + rule("mcon_space"),
+        branch_space=max(rule("mcon_size"), rule("li_width")) + rule("li_space"),
     )
 
 
@@ -69,6 +72,7 @@ def preference(track_list):
 def generate(cell):
     devices = netlist.devices(cell)
     ports = cell.inputs + cell.outputs
+    check_ties(cell, devices)
     attempts = placer.orders(devices)
     if not attempts:
         raise LayoutError(f"{cell.name}: no column order")
@@ -99,7 +103,17 @@ def crossing_columns(placement, rails, every):
     return found
 
 
+def check_ties(cell, devices):
+    """A gate tied to a rail reaches it through the other row, so only an nfet may tie to VPWR and a pfet to VGND."""
+    for device in devices:
+        row = placer.TIE_ROW.get(device.gate)
+        if row == device.kind:
+            raise LayoutError(f"{cell.name}: cannot tie the gate of a {row}fet to {device.gate}: "
+                              f"its li1 to {device.gate} would cross the {row} row under the {row}fet itself")
+
+
 def build(cell, columns, devices, ports, widen):
+    check_ties(cell, devices)
     first = placer.place(columns, devices, ports)
     crossings = crossing_columns(first, RAILS, widen)
     placement = pin_straps(cell, columns, devices, ports, crossings)
@@ -114,15 +128,21 @@ def build(cell, columns, devices, ports, widen):
         for key, stub in row_stubs.items():
             stubs[(row,) + key] = stub
     landings = {}
+    tied = {}
     for index, column in enumerate(columns):
         strap_rects, landing = primitives.gate_strap(column, placement.center[index], placement.strap[index])
         rects += strap_rects
-        landings[index] = landing
+        if column.tie_row:
+            tied[index] = landing
+        else:
+            landings[index] = landing
+    for index, landing in tied.items():
+        rects.append(tie_lane(cell, columns[index], placement.strap[index], landing, stubs, rects))
 
     # li1 through the channel
     channel_items = []
     through = {}
-    for index, side in crossings:
+    for index, side in sorted(crossings):
         n_stub = stubs.get(("n", index, side))
         p_stub = stubs.get(("p", index, side))
         if n_stub and p_stub and n_stub.net == p_stub.net:
@@ -137,10 +157,10 @@ def build(cell, columns, devices, ports, widen):
         x = n_stub.x if n_stub else p_stub.x
         through[(index, side)] = primitives.Stub(net, "through", x, low, high)
         channel_items.append((net, x - rule("li_width") / 2, x + rule("li_width") / 2, low))
-    for index, landing in landings.items():
+    for index, landing in sorted({**landings, **tied}.items()):
         channel_items.append((landing.net, landing.x1, landing.x2, landing.y1))
 
-    nets = routing_nets(stubs, through, landings, channel_items)
+    nets = routing_nets(stubs, through, landings, channel_items, [rect for rect in rects if rect.layer == "li1"])
     channel = channel_for(tracks())
     result = router.route(list(nets.values()), channel)
     rects += draw_routes(result, stubs, through, landings)
@@ -159,6 +179,29 @@ def build(cell, columns, devices, ports, widen):
     if found:
         raise LayoutError(f"{cell.name}: " + "; ".join(found[:4]))
     return Layout(cell.full_name, width, rects, labels, pins)
+
+
+def tie_lane(cell, column, strap, landing, stubs, rects):
+    """li1 from a tied gate's landing straight to its rail, through the row on the rail's side,
+    between that row's contact columns and clear of its diffusion.
+
+    Such a landing is no routed net: the lane is the whole of its wiring."""
+    row = column.tie_row
+    x = lane(row_contacts(stubs, row), strap, TOLERANCE)
+    if x is None:
+        raise LayoutError(f"{cell.name}: no li1 lane from the {column.gate} gate at x = {strap:.3f} "
+                          f"through the {row} row to its rail")
+    half = rule("li_width") / 2
+    if row == "p":
+        drawn = Rect("li1", x - half, landing.y1, x + half, value("height"), column.gate)
+    else:
+        drawn = Rect("li1", x - half, 0.0, x + half, landing.y2, column.gate)
+    low, high = primitives.row_span(row, row_width(row))
+    for rect in rects:
+        if rect.layer == "diff" and rect.y1 < high and low < rect.y2 and rect.x1 < drawn.x2 and drawn.x1 < rect.x2:
+            raise LayoutError(f"{cell.name}: the li1 lane from the {column.gate} gate at x = {x:.3f} "
+                              f"would cross diffusion of the {row} row")
+    return drawn
 
 
 def contact_xs(placement, row):
@@ -189,33 +232,61 @@ def pin_straps(cell, columns, devices, ports, crossings):
 
 # router terminals
 
-def lane(contacts, x):
+def lane(contacts, x, tolerance=0.0):
     """Centre of a li1 lane over a row at a strap at `x`, between that row's contact columns, or None."""
     half = rule("li_width") / 2
     keep = rule("li_space") + half
     left = max((contact + half for contact in contacts if contact <= x), default=None)
     right = min((contact - half for contact in contacts if contact > x), default=None)
-    low = left + keep if left is not None else x
-    high = right - keep if right is not None else x
-    if low > high:
+    low = left + keep if left is not None else float("-inf")
+    high = right - keep if right is not None else float("inf")
+    if low > high + tolerance:
         return None
     center = min(max(x, low), high)
-    if abs(center - x) > rule("li_licon_enclosure_end"):
+    if abs(center - x) > rule("li_licon_enclosure_end") + tolerance:
         return None
     return center
+
+
+def branches(source, track_list, obstacles):
+    """Tracks that li1 straight up or down from `source` reaches, and those of them whose branch
+    comes within li.3 of the li1 track between the rows."""
+    half = rule("li_width") / 2
+    space = rule("li_space")
+    band = (value("channel_y") - half - space, value("channel_y") + half + space)
+    reach = set()
+    crosses = set()
+    for track in track_list:
+        pad = rule("mcon_size") / 2 if track.layer == "met1" else half
+        branch = Rect("li1", source.x - half, min(source.y1, track.y - pad), source.x + half, max(source.y2, track.y + pad), source.net)
+
+        # a branch nearer than li.3 to another net's li1, or to its own without touching it, is out of reach
+        gaps = [(other.net == source.net, distance(branch, other)) for other in obstacles]
+        if any(gap < space - TOLERANCE and not (own and gap < TOLERANCE) for own, gap in gaps):
+            continue
+        reach.add(track.name)
+        if track.layer == "met1" and branch.y1 < band[1] - TOLERANCE and band[0] + TOLERANCE < branch.y2:
+            crosses.add(track.name)
+    return frozenset(reach), frozenset(crosses)
 
 
 def row_contacts(stubs, row):
     return [stub.x for stub in stubs.values() if stub.row == row]
 
 
-def routing_nets(stubs, through, landings, channel_items):
+def routing_nets(stubs, through, landings, channel_items, fixed):
+    """Router nets of the routed contact columns and gate landings. `fixed` holds the li1 drawn so far."""
     track_list = tracks()
     names = [track.name for track in track_list]
     channel_y = value("channel_y")
     upper = {track.name for track in track_list if track.y > channel_y + rule("li_width")}
     lower = {track.name for track in track_list if track.y < channel_y - rule("li_width")}
     middle = set(names) - upper - lower
+    half = rule("li_width") / 2
+    obstacles = list(fixed)
+    obstacles += [Rect("li1", stub.x - half, stub.y1, stub.x + half, stub.y2, stub.net) for stub in stubs.values()]
+    obstacles += [Rect("li1", crossing.x - half, crossing.y1, crossing.x + half, crossing.y2, crossing.net)
+                  for crossing in through.values()]
     nets = {}
 
     def add(net, terminal):
@@ -228,33 +299,13 @@ def routing_nets(stubs, through, landings, channel_items):
         crossing = through.get((index, side))
         if crossing and crossing.net == stub.net:
             other = stubs.get(("p" if row == "n" else "n", index, side))
-            if other and other.net == stub.net:
-                if row == "p":
-                    continue
-                reach = set(names)
-            elif row == "n":
-                reach = lower | middle | (set() if other else upper)
-            else:
-                reach = upper | middle | (set() if other else lower)
-            add(stub.net, router.Terminal(stub.x, "through", frozenset(reach)))
-            continue
-        if row == "p":
-            add(stub.net, router.Terminal(stub.x, "p", frozenset(upper)))
-            continue
-
-        # a via that lifts the stub's top too near another net's landing is out of reach
-        reach = set()
-        for track in track_list:
-            if track.name not in lower:
+            if other and other.net == stub.net and row == "p":
                 continue
-            top = max(stub.y2, track.y + rule("mcon_size") / 2)
-            crowded = any(owner != stub.net and top > y1 - rule("li_space")
-                          and x1 - rule("li_space") < stub.x + rule("li_width") / 2
-                          and stub.x - rule("li_width") / 2 < x2 + rule("li_space")
-                          for owner, x1, x2, y1 in channel_items)
-            if not crowded:
-                reach.add(track.name)
-        add(stub.net, router.Terminal(stub.x, "n", frozenset(reach)))
+            reach, crosses = branches(crossing, track_list, obstacles)
+            add(stub.net, router.Terminal(stub.x, "through", reach, crosses))
+            continue
+        reach, crosses = branches(stub, track_list, obstacles)
+        add(stub.net, router.Terminal(stub.x, row, reach, crosses))
 
     # straps
     for index, landing in landings.items():
@@ -284,6 +335,7 @@ def draw_routes(result, stubs, through, landings):
     via = rule("mcon_size") / 2
     pad_x = VIA_PAD_HALF
     pad_y = via + rule("met1_mcon_enclosure")
+    cuts = set()      # two dogleg pieces of a net on one track meet on one via
     for name, track in result.track.items():
         piece = result.pieces[name]
         net = piece.parent or piece.name
@@ -311,7 +363,8 @@ def draw_routes(result, stubs, through, landings):
                         rects.append(Rect("li1", x - half, source.y2 - half, x + half, high, net))
                     elif high < source.y1:
                         rects.append(Rect("li1", x - half, low, x + half, source.y1 + half, net))
-            if layer == "met1":
+            if layer == "met1" and (x, y) not in cuts:
+                cuts.add((x, y))
                 rects.append(Rect("mcon", x - via, y - via, x + via, y + via, net))
                 rects.append(Rect("met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y, net))
             drawn.append(x)
@@ -383,6 +436,9 @@ def draw_pin(port, rects, width):
                 if extension.x1 < value("edge_li") or extension.x2 > width - value("edge_li"):
                     continue
                 if any(distance(extension, other) < rule("li_space") - 1e-6 for other in foreign):
+                    continue
+                # a gap under li.3 to the net's own li1 that the extension does not touch is a notch
+                if any(1e-6 < distance(extension, other) < rule("li_space") - 1e-6 for other in own):
                     continue
                 added.append(extension)
                 own.append(extension)

@@ -1,11 +1,16 @@
 """Column order of the transistors along a common Euler path of both rows, and their x positions."""
 
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from itertools import permutations, product
 
 from umkeep.rules import LANDING_HALF, rule, template, snap
 
 RAILS = ("VGND", "VPWR")
+
+# A gate tied to a rail lands in the channel and reaches that rail's li1 through the row on its side,
+# the p row for VPWR and the n row for VGND, so its column may hold a transistor in the other row only.
+TIE_ROW = {"VPWR": "p", "VGND": "n"}
 
 # bounds of the path search: orders handed to the router, and complete paths looked at
 MOST_ORDERS = 24
@@ -29,6 +34,11 @@ class Column:
     def slot(self, row):
         return self.n if row == "n" else self.p
 
+    @property
+    def tie_row(self):
+        """The row that a rail-tied gate's li1 crosses to its rail, or None for a routed gate."""
+        return TIE_ROW.get(self.gate)
+
     def length(self, row):
         slot = self.slot(row)
         return slot.device.length if slot else None
@@ -37,7 +47,105 @@ class Column:
 # Euler paths
 
 def orders(devices, limit=MOST_ORDERS):
-    """Column sequences with the fewest diffusion breaks, best first, at most `limit` of them."""
+    """Column sequences with the fewest diffusion breaks, best first, at most `limit` of them.
+
+    A rail-tied device in series with one other transistor (a split keeper's tie) is searched as
+    part of that transistor, which then reaches the rail itself, and set in its own column beside
+    it afterwards, on the side the path gives the rail. Then the orders of `limit` such paths come
+    first (more than `limit` where ties on one side go in either order), and up to `limit` of the
+    plain search, which sets the ties anywhere, after them."""
+    pairs = tie_pairs(devices)
+    if not pairs:
+        return paths(devices, limit)
+    merged = {}       # partner -> (the partner reaching the tie's rail, partner, tie)
+    for tie, partner in pairs:
+        node, rail = other_terminal(tie), tie_rail(tie)
+        merged[id(partner)] = (replace(partner, drain=rail if partner.drain == node else partner.drain,
+                                       source=rail if partner.source == node else partner.source), partner, tie)
+    ties = [tie for _, _, tie in merged.values()]
+    reduced = [merged[id(device)][0] if id(device) in merged else device
+               for device in devices if all(device is not tie for tie in ties)]
+    expanded = []
+    for columns in paths(reduced, limit):
+        expanded += expand(columns, {id(virtual): (partner, tie) for virtual, partner, tie in merged.values()})
+    unique = []
+    keys = set()
+    for columns in expanded + paths(devices, limit):
+        key = order_key(columns)
+        if key not in keys:
+            keys.add(key)
+            unique.append(columns)
+    return unique
+
+
+def other_terminal(tie):
+    """The net of a tied device away from its rail, or None where it has no rail terminal."""
+    if tie.source in RAILS and tie.drain not in RAILS:
+        return tie.drain
+    if tie.drain in RAILS and tie.source not in RAILS:
+        return tie.source
+    return None
+
+
+def tie_rail(tie):
+    return tie.source if tie.drain == other_terminal(tie) else tie.drain
+
+
+def tie_pairs(devices):
+    """(tie, partner): each device whose gate is tied to the rail of the other row, between a rail
+    and a net that only one other transistor of its row shares; a partner takes one tie."""
+    counts = terminal_counts(devices)
+    pairs = []
+    taken = set()
+    for tie in devices:
+        if TIE_ROW.get(tie.gate) in (None, tie.kind):
+            continue
+        node = other_terminal(tie)
+        if node is None or counts[node] != 2:
+            continue
+        partners = [device for device in devices if device is not tie and node in device.terminals()]
+        if len(partners) != 1:
+            continue
+        partner = partners[0]
+        if partner.kind != tie.kind or partner.gate in TIE_ROW or id(partner) in taken:
+            continue
+        if other_terminal(partner) == node:      # a partner at a rail itself has nothing left to reach
+            continue
+        taken.add(id(partner))
+        pairs.append((tie, partner))
+    return pairs
+
+
+def expand(columns, merged):
+    """The orders with each merged tie set back in its own column, on its partner's rail side."""
+    choices = []
+    for column in columns:
+        before, after = [], []
+        slots = {}
+        for row in ("n", "p"):
+            slot = column.slot(row)
+            if slot is None or id(slot.device) not in merged:
+                slots[row] = slot
+                continue
+            partner, tie = merged[id(slot.device)]
+            node, rail = other_terminal(tie), tie_rail(tie)
+            if slot.left == rail:
+                slots[row] = Slot(partner, node, slot.right)
+                before.append(Column(tie.gate, **{row: Slot(tie, rail, node)}))
+            else:
+                slots[row] = Slot(partner, slot.left, node)
+                after.append(Column(tie.gate, **{row: Slot(tie, node, rail)}))
+        middle = Column(column.gate, slots["n"], slots["p"])
+        choices.append([list(first) + [middle] + list(last) for first in permutations(before) for last in permutations(after)])
+    return [[column for part in parts for column in part] for parts in product(*choices)]
+
+
+def order_key(columns):
+    return tuple((c.gate, c.n and (id(c.n.device), c.n.left), c.p and (id(c.p.device), c.p.left)) for c in columns)
+
+
+def paths(devices, limit=MOST_ORDERS):
+    """Euler paths of both rows with the fewest diffusion breaks, best first, at most `limit` of them."""
     nfets = [device for device in devices if device.kind == "n"]
     pfets = [device for device in devices if device.kind == "p"]
     gates = sorted({device.gate for device in devices})
@@ -207,6 +315,7 @@ class Placement:
     center: dict = field(default_factory=dict)     # gate column -> x
     strap: dict = field(default_factory=dict)      # gate column -> x of strap licon
     contact: dict = field(default_factory=dict)    # (gap, row, side) -> x of contact column
+    lane: dict = field(default_factory=dict)       # tied gate column -> x of its li1 lane to the rail
 
 
 def place(columns, devices, ports, crossings=frozenset(), pinned=None):
@@ -304,6 +413,25 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
             system.at_least(strap, "origin", low)
             system.at_least("origin", strap, -high)
 
+    # a tied gate's li1 lane, over its landing, clears the contact columns beside it in the row it crosses
+    slack = rule("li_licon_enclosure_end")
+    clear = rule("li_width") + rule("li_space")
+    for index, column in enumerate(columns):
+        row = column.tie_row
+        if row is None or column.slot(row):
+            continue
+        lane = system.variable(("lane", index))
+        system.at_least(lane, ("strap", index), -slack)
+        system.at_least(("strap", index), lane, -slack)
+        system.at_least(lane, "origin", template("edge_li") + li_half)
+        for gap, after in ((index, False), (index + 1, True)):
+            for side in ("left", "middle", "right"):
+                if has_contact(table[gap][row], side):
+                    if after:
+                        system.at_least(contact(gap, row, side), lane, clear)
+                    else:
+                        system.at_least(lane, contact(gap, row, side), clear)
+
     value = system.solve("origin")
     if value["origin"] > 1e-9:
         raise ValueError("pinned straps leave no room")
@@ -319,6 +447,8 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
             right = max(right, value[name] + outer(name[1]) + template("edge_poly"))
         elif name[0] == "strap":
             right = max(right, value[name] + max(pad_half + template("edge_poly"), land_half + template("edge_li")))
+        elif name[0] == "lane":
+            right = max(right, value[name] + li_half + template("edge_li"))
     for name, half_width in items:
         right = max(right, value[name] + half_width + template("edge_li"))
     site = template("site")
@@ -334,6 +464,8 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
             placement.center[name[1]] = x
         elif name[0] == "strap":
             placement.strap[name[1]] = x
+        elif name[0] == "lane":
+            placement.lane[name[1]] = x
         else:
             placement.contact[name[1:]] = x
     return placement

@@ -27,6 +27,7 @@ class Terminal:
     x: float
     kind: str           # "n", "p", "strap", "through"
     reach: frozenset    # names of the tracks this terminal's branch can reach
+    crosses: frozenset = frozenset()   # tracks whose branch passes an li1 track's trunk closer than its spacing
 
 
 @dataclass
@@ -51,6 +52,8 @@ class Channel:
     lane: float                         # terminals closer than this share a vertical lane
     trunk_space: float                  # least distance between the end terminals of two trunks on one track
     via_space: float                    # least x distance between vias on neighbouring met1 tracks
+    cut_space: float                    # least x distance between two vias of one net on one met1 track
+    branch_space: float                 # least y distance between the tracks of two nets whose branches share a lane
     preference: list = None             # order in which tracks are filled, default top first
 
 
@@ -70,6 +73,14 @@ def density(nets):
         return 0, []
     most = max(counts)
     return most, [x for x, count in zip(columns, counts) if count == most]
+
+
+def feasible(net):
+    """Tracks that every terminal of `net` reaches and that it may use."""
+    tracks = None
+    for terminal in net.terminals:
+        tracks = terminal.reach if tracks is None else tracks & terminal.reach
+    return (tracks or frozenset()) - net.blocked
 
 
 def constraints(nets, channel):
@@ -105,31 +116,85 @@ def has_cycle(edges):
     return any(state.get(node) is None and visit(node) for node in list(graph))
 
 
-def doglegs(nets):
-    """Split every net of three or more columns at its inner terminals."""
+def columns_of(net):
+    """The net's terminals grouped by x, left to right."""
+    found = {}
+    for terminal in net.terminals:
+        found.setdefault(terminal.x, []).append(terminal)
+    return [found[x] for x in sorted(found)]
+
+
+def links(net, channel):
+    """The net's columns, and (distance, first, second) for every pair of them that one piece can join,
+    shortest first: the pair shares a track that is li1, or met1 with their vias cut_space apart."""
+    layer = {track.name: track.layer for track in channel.tracks}
+    columns = columns_of(net)
+    found = []
+    for first in range(len(columns)):
+        for second in range(first + 1, len(columns)):
+            terminals = columns[first] + columns[second]
+            shared = feasible(Net(net.name, terminals, net.blocked))
+            apart = columns[second][0].x - columns[first][0].x
+            if any(layer.get(track) == "li1" or layer.get(track) == "met1" and apart >= channel.cut_space - TOLERANCE
+                   for track in shared):
+                found.append((apart, first, second))
+    return columns, sorted(found)
+
+
+def joined(net, channel):
+    """The links of `net` join every one of its columns."""
+    columns, found = links(net, channel)
+    return len(tree(len(columns), found)) == len(columns) - 1
+
+
+def tree(count, found):
+    """Shortest links that join `count` columns without a loop (Kruskal)."""
+    group = list(range(count))
+
+    def root(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    chosen = []
+    for _, first, second in found:
+        if root(first) != root(second):
+            group[root(first)] = root(second)
+            chosen.append((first, second))
+    return sorted(chosen)
+
+
+def doglegs(nets, channel):
+    """Split every net of three or more columns into two-column pieces along its shortest links.
+
+    Where neighbouring columns share a track this is the split at every inner terminal. A column
+    that shares none with its neighbour (a p contact whose branch stops above a landing, say) is
+    joined to a farther one instead, and that piece's trunk passes over the neighbour."""
     pieces = []
     for net in nets:
-        ordered = sorted(net.terminals, key=lambda terminal: terminal.x)
-        columns = sorted({terminal.x for terminal in ordered})
+        columns, found = links(net, channel)
         if len(columns) < 3:
             pieces.append(net)
             continue
-        for index, (left, right) in enumerate(zip(columns, columns[1:])):
-            terminals = [t for t in ordered if t.x in (left, right)]
-            pieces.append(Net(f"{net.name}.{index}", terminals, net.blocked, net.name))
+        for index, (first, second) in enumerate(tree(len(columns), found)):
+            pieces.append(Net(f"{net.name}.{index}", columns[first] + columns[second], net.blocked, net.name))
     return pieces
 
 
 def route(nets, channel):
     """Track of every net with two or more columns; raises RouteError when they don't fit."""
     routable = [net for net in nets if len({t.x for t in net.terminals}) > 1]
+    apart = [net.name for net in routable if not joined(net, channel)]
+    if apart:
+        raise RouteError(f"no tracks join the terminals of {', '.join(apart)}")
     most, peak = density(routable)
     if most > len(channel.tracks):
         raise RouteError(f"channel density {most} exceeds {len(channel.tracks)} tracks at x = "
                          + ", ".join(f"{x:.3f}" for x in peak), most, peak)
 
     attempts = [routable]
-    split = doglegs(routable)
+    split = doglegs(routable, channel)
     if len(split) != len(routable):
         attempts.append(split)
     failure = None
@@ -152,10 +217,16 @@ def assign(pieces, edges, channel, order=None):
 
     Top first is the classic form, in which a net waits until every net above it is placed. In
     another order a net takes a track only while each unplaced net above it (below it) can still
-    reach a track higher (lower) than this one."""
+    reach a track far enough above (below) this one for their branches."""
     classic = order is None
     order = order or [track.name for track in channel.tracks]
-    height = {track.name: -index for index, track in enumerate(channel.tracks)}   # larger is higher
+    layer = {track.name: track.layer for track in channel.tracks}
+    y = {track.name: track.y for track in channel.tracks}
+
+    def above(high, low):
+        """Branches from `high` down and from `low` up keep their spacing in one lane."""
+        return y[high] - y[low] >= channel.branch_space - TOLERANCE
+
     metal = [track for track in channel.tracks if track.layer == "met1"]
     neighbours = {}
     for upper, lower in zip(metal, metal[1:]):
@@ -170,13 +241,13 @@ def assign(pieces, edges, channel, order=None):
                 continue
             if any(track not in terminal.reach for terminal in net.terminals):
                 continue
-            if not vertical_order_holds(net, track, result, edges, height):
+            if not vertical_order_holds(net, track, result, edges, above):
                 continue
             if classic and any(lower == net.name and upper not in result.track for upper, lower in edges):
                 continue
-            if not classic and not room_left(net, track, waiting, edges, height):
+            if not classic and not room_left(net, track, waiting, edges, above, list(y)):
                 continue
-            if not fits(net, track, result, channel, neighbours):
+            if not fits(net, track, result, channel, neighbours, layer):
                 continue
             result.track[net.name] = track
             result.pieces[net.name] = net
@@ -187,23 +258,23 @@ def assign(pieces, edges, channel, order=None):
     return result
 
 
-def vertical_order_holds(net, track, result, edges, height):
+def vertical_order_holds(net, track, result, edges, above):
     for upper, lower in edges:
-        if upper == net.name and lower in result.track and height[result.track[lower]] >= height[track]:
+        if upper == net.name and lower in result.track and not above(track, result.track[lower]):
             return False
-        if lower == net.name and upper in result.track and height[result.track[upper]] <= height[track]:
+        if lower == net.name and upper in result.track and not above(result.track[upper], track):
             return False
     return True
 
 
-def room_left(net, track, waiting, edges, height):
+def room_left(net, track, waiting, edges, above, names):
     for other in waiting:
         if other is net:
             continue
         if (other.name, net.name) in edges:
-            wanted = [name for name in height if height[name] > height[track]]
+            wanted = [name for name in names if above(name, track)]
         elif (net.name, other.name) in edges:
-            wanted = [name for name in height if height[name] < height[track]]
+            wanted = [name for name in names if above(track, name)]
         else:
             continue
         if not any(name not in other.blocked and all(name in t.reach for t in other.terminals) for name in wanted):
@@ -215,13 +286,44 @@ def same_net(first, second):
     return (first.parent or first.name) == (second.parent or second.name)
 
 
-def fits(net, track, result, channel, neighbours):
+def overlap(first, second, space):
+    """The spans of two pieces come closer than `space`."""
+    return first.left - space + TOLERANCE < second.right and second.left < first.right + space - TOLERANCE
+
+
+def cuts_clash(first, second, space):
+    return any(TOLERANCE < abs(a.x - b.x) < space - TOLERANCE for a in first for b in second)
+
+
+def crossed(trunk, piece, track, lane):
+    """A terminal of `piece`, on `track`, runs its branch past the li1 trunk of `trunk`."""
+    return any(track in terminal.crosses and trunk.left - lane + TOLERANCE < terminal.x < trunk.right + lane - TOLERANCE
+               for terminal in piece.terminals)
+
+
+def fits(net, track, result, channel, neighbours, layer):
+    metal = layer[track] == "met1"
+    if metal and cuts_clash(net.terminals, net.terminals, channel.cut_space):
+        return False
     for other_name, other_track in result.track.items():
         other = result.pieces[other_name]
-        if other_track == track and not same_net(net, other):
-            if net.left - channel.trunk_space + TOLERANCE < other.right and other.left < net.right + channel.trunk_space - TOLERANCE:
+        if same_net(net, other):
+            # pieces of one net on one track join where they meet, and otherwise keep their spacing as two nets do
+            if other_track == track:
+                meet = net.left <= other.right + TOLERANCE and other.left <= net.right + TOLERANCE
+                if not meet and overlap(net, other, channel.trunk_space):
+                    return False
+                if metal and cuts_clash(net.terminals, other.terminals, channel.cut_space):
+                    return False
+        else:
+            if other_track == track and overlap(net, other, channel.trunk_space):
                 return False
-        if other_track in neighbours.get(track, ()) and not same_net(net, other):
+            if layer[track] == "li1" and crossed(net, other, other_track, channel.lane):
+                return False
+            if layer[other_track] == "li1" and crossed(other, net, track, channel.lane):
+                return False
+        # vias on neighbouring tracks clash whatever their nets, since two mcons a track apart break ct.2
+        if other_track in neighbours.get(track, ()):
             for mine in net.terminals:
                 for theirs in other.terminals:
                     if abs(mine.x - theirs.x) < channel.via_space - TOLERANCE:
