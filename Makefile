@@ -27,7 +27,7 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
 include block/block.mk
 
-.PHONY: all setup check views unit signoff variants test clean $(VARIANTS:%=variant-%)
+.PHONY: all setup check views unit signoff after-signoff variants test clean $(VARIANTS:%=variant-%)
 
 # Extracted netlists and characterisation stamps are kept, but stay intermediate, so a planted
 # fault that holds the typical Liberty with make -o never starts a characterisation. A pattern
@@ -53,12 +53,12 @@ $(1)/gds/umkeep__$(3).gds $(1)/lef/umkeep__$(3).lef &: $(2) $$(DRAWING) $$(VENV)
 $(1)/cdl/umkeep__$(3).cdl: $(2) $$(SCHEMATIC) $$(VENV)/stamp
 	$$(UMKEEP) cdl $$< -o $$@
 
-$(1)/verilog/umkeep__$(3).v: $(2) $$(MODEL) $$(VENV)/stamp | $$(TYPICAL)
+$(1)/verilog/umkeep__$(3).v: $(2) $$(MODEL) $$(VENV)/stamp $$(TYPICAL)
 	$$(UMKEEP) verilog $$< --liberty $$(TYPICAL) -o $$@
 endef
 
-# The typical Liberty is order-only for the Verilog, so a planted fault that remakes one
-# cell's views with make -o on it never starts a characterisation in its copy.
+# The Verilog's specify delays come from the typical Liberty, so a new Liberty remakes it. A
+# planted fault holds the typical Liberty with make -o, so its build never starts a characterisation.
 $(foreach cell,$(CELLS),$(eval $(call cell_views,build,cells/$(cell).prs,$(cell))))
 
 # netlists that sign-off simulates, and the tables taken on them
@@ -118,11 +118,16 @@ views: all
 check: $(VENV)/stamp
 	$(UMKEEP) check
 
+# tests/after_signoff reads the sign-off runs, so it runs after them
 unit: $(VENV)/stamp
-	$(VENV)/bin/python -m pytest -q -rxX tests
+	$(VENV)/bin/python -m pytest -q -rxX tests --ignore=tests/after_signoff
 
 signoff: all build/block/6_final.odb
 	signoff run signoff/umkeep.toml
+	signoff run signoff/skew.toml
+
+after-signoff: $(VENV)/stamp
+	$(VENV)/bin/python -m pytest -q -rxX tests/after_signoff
 
 # The test runs its steps in order, each with its wall time; views and the block share JOBS cores.
 JOBS ?= 4
@@ -134,6 +139,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory check,check)
 	@$(call timed,$(MAKE) --no-print-directory -j$(JOBS) all block,views)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
+	@$(call timed,$(MAKE) --no-print-directory after-signoff,after-signoff)
 	@$(call timed,$(MAKE) --no-print-directory variants,variants)
 
 clean:

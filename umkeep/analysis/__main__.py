@@ -1,7 +1,8 @@
-"""Figures of the wchb and ring benches, printed for sign-off from a run's waveforms.
+"""Figures of the wchb, ring and keeper benches, printed for sign-off from a run's waveforms.
 
     python -m umkeep.analysis cycle [DECK WAVEFORMS] [--vdd V] [--measured-at SIGNAL]
     python -m umkeep.analysis tokens [WAVEFORMS] [--vdd V]
+    python -m umkeep.analysis keeper [FOLDER] [--vdd V]
 
 Inside a bench's post step the files default to the run's own folder ($SIGNOFF_DIR) and the
 supply to $SIGNOFF_VDD."""
@@ -10,7 +11,7 @@ import argparse
 import os
 import sys
 
-from umkeep.analysis import cycle, events, ring
+from umkeep.analysis import cycle, events, keeper, ring
 
 
 def supply(given):
@@ -48,15 +49,21 @@ def main(argv=None):
     counted = commands.add_parser("tokens", help="tokens held by each stalled ring of the ring bench")
     counted.add_argument("waveforms", nargs="?", default=os.path.join(folder, "ring.txt"))
     counted.add_argument("--vdd", type=float)
+    held = commands.add_parser("keeper", help="fight ratios, switching and noise of the keeper bench")
+    held.add_argument("folder", nargs="?", default=folder)
+    held.add_argument("--vdd", type=float)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "cycle":
             critical_cycle(arguments)
-        else:
+        elif arguments.command == "tokens":
             for name, count in ring.tokens(arguments.waveforms, supply(arguments.vdd)).items():
                 print(f"tokens_{name[1:]} = {count}")
-    except (events.EventError, cycle.LogError, cycle.TraceError) as error:
+        else:
+            for name, value in keeper.figures(arguments.folder, supply(arguments.vdd)).items():
+                print(f"{name} = {value:.4g}")
+    except (events.EventError, cycle.LogError, cycle.TraceError, keeper.KeeperError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,59 @@
+* keeper: fight currents, switching and aggressor noise on the storage node of each staticized cell
+
+* supply, levels and input edges
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+vhigh high 0 {vdd}
+vlow low 0 0
+vfall fall 0 pwl(0 {vdd} 500p {vdd} 550p 0)
+vrise rise 0 pwl(0 0 500p 0 550p {vdd})
+vsweep sweep 0 0
+
+* The aggressor swings the full supply with 20 ps edges, up at 2 ns and down at 4 ns.
+vaggressor aggressor 0 pwl(0 0 2n 0 2.02n {vdd} 4n {vdd} 4.02n 0)
+
+* c2_1: storage node _O (o in the extracted netlist), keeper gate Y. It holds at A = 1, B = 0;
+* the pull-up switches at A = B = 0 and the pull-down at A = B = 1, one state each.
+
+* fight: Y held at the stored value and _O forced to half the supply
+xd_c2_1_up_hold high low yd_c2_1_up_hold vgnd vgnd vpwr vpwr umkeep__c2_1
+xd_c2_1_up_on1 low low yd_c2_1_up_on1 vgnd vgnd vpwr vpwr umkeep__c2_1
+xd_c2_1_down_hold high low yd_c2_1_down_hold vgnd vgnd vpwr vpwr umkeep__c2_1
+xd_c2_1_down_on1 high high yd_c2_1_down_on1 vgnd vgnd vpwr vpwr umkeep__c2_1
+vy_c2_1_up_hold yd_c2_1_up_hold 0 {vdd}
+vy_c2_1_up_on1 yd_c2_1_up_on1 0 {vdd}
+vy_c2_1_down_hold yd_c2_1_down_hold 0 0
+vy_c2_1_down_on1 yd_c2_1_down_on1 0 0
+vnode_c2_1_up_hold xd_c2_1_up_hold.o 0 {vdd/2}
+vnode_c2_1_up_on1 xd_c2_1_up_on1.o 0 {vdd/2}
+vnode_c2_1_down_hold xd_c2_1_down_hold.o 0 {vdd/2}
+vnode_c2_1_down_on1 xd_c2_1_down_on1.o 0 {vdd/2}
+
+* output threshold: _O swept, Y free
+xt_c2_1 high low yt_c2_1 vgnd vgnd vpwr vpwr umkeep__c2_1
+vt_c2_1 xt_c2_1.o sweep 0
+
+* switching from the held state
+xs_c2_1_up_on1 fall low ys_c2_1_up_on1 vgnd vgnd vpwr vpwr umkeep__c2_1
+xs_c2_1_down_on1 high rise ys_c2_1_down_on1 vgnd vgnd vpwr vpwr umkeep__c2_1
+
+* aggressor through 1 fF onto _O, holding 0 and 1
+xn_c2_1_0 high low yn_c2_1_0 vgnd vgnd vpwr vpwr umkeep__c2_1
+xn_c2_1_1 high low yn_c2_1_1 vgnd vgnd vpwr vpwr umkeep__c2_1
+cn_c2_1_0 aggressor xn_c2_1_0.o 1f
+cn_c2_1_1 aggressor xn_c2_1_1.o 1f
+
+.ic v(xs_c2_1_up_on1.o)=0 v(xs_c2_1_down_on1.o)={vdd} v(xn_c2_1_0.o)=0 v(xn_c2_1_1.o)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let supply = v(vpwr)
+wrdata keeper_fight.txt i(vnode_c2_1_up_hold) i(vnode_c2_1_up_on1) i(vnode_c2_1_down_hold) i(vnode_c2_1_down_on1)
+dc vsweep 0 $&supply 0.002
+wrdata keeper_threshold.txt v(yt_c2_1)
+tran 1p 6n 0 1p
+wrdata keeper_tran.txt v(xs_c2_1_up_on1.o) v(xs_c2_1_down_on1.o) v(ys_c2_1_up_on1) v(ys_c2_1_down_on1) v(yn_c2_1_0) v(yn_c2_1_1) v(fall) v(rise)
+.endc
+.end

@@ -1,0 +1,215 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from umkeep.analysis import keeper
+from umkeep.analysis.__main__ import main
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "keeper"
+TWO_CELLS = CASES / "two_cells"
+
+
+def case(name):
+    return str(CASES / f"{name}.txt")
+
+
+def broken_run(tmp_path, file, replacement=None):
+    """Copy of the two-cell run with one file replaced by a case, or removed."""
+    folder = tmp_path / "run"
+    shutil.copytree(TWO_CELLS, folder)
+    if replacement is None:
+        (folder / file).unlink()
+    else:
+        shutil.copy(case(replacement), folder / file)
+    return str(folder)
+
+
+# limits
+
+@pytest.mark.parametrize("value, sense, passes", [
+    (1.999, "min", False), (2.0, "min", True), (2.001, "min", True),
+    (1.999, "max", True), (2.0, "max", True), (2.001, "max", False),
+])
+def test_holds(value, sense, passes):
+    assert keeper.holds(value, 2.0, sense) is passes
+
+
+@pytest.mark.parametrize("name, ratio, passes", [("ratio_1999", 1.999, False), ("ratio_2001", 2.001, True)])
+def test_fight_ratio_at_the_limit(name, ratio, passes):
+    found = keeper.fight(case(name))["c2_1"]
+    for edge in keeper.EDGES:
+        assert found[edge]["ratio"] == pytest.approx(ratio, rel=1e-9)
+        assert keeper.holds(found[edge]["ratio"], 2.0, "min") is passes
+
+
+@pytest.mark.parametrize("values, sense, picked", [
+    ({"tt": 1.0, "ss": 2.0}, "min", ("tt", 1.0)),
+    ({"tt": 2.0, "ss": 1.0}, "min", ("ss", 1.0)),
+    ({"tt": 1.0, "ss": 2.0}, "max", ("ss", 2.0)),
+    ({"tt": 2.0, "ss": 1.0}, "max", ("tt", 2.0)),
+])
+def test_worst(values, sense, picked):
+    assert keeper.worst(values, sense) == picked
+
+
+@pytest.mark.parametrize("call", [
+    lambda: keeper.worst({}, "min"),
+    lambda: keeper.worst({"tt": 1.0}, "typ"),
+    lambda: keeper.holds(1.0, 2.0, "typ"),
+])
+def test_unknown_sense_or_no_values_fail(call):
+    with pytest.raises(keeper.KeeperError):
+        call()
+
+
+# fight currents
+
+def test_fight_sign_convention():
+    # up: the keeper sinks 58 uA and the pull-up sources 51.2 uA; down: the keeper
+    # sources 11.39 uA and the pull-down sinks 200.8 uA
+    found = keeper.fight(case("sign_convention"))["c2_1"]
+    expected = {"up": (58e-6, 51.2e-6, 0.8828), "down": (11.39e-6, 200.79e-6, 17.63)}
+    for edge, (current, network, ratio) in expected.items():
+        assert found[edge]["keeper"] == pytest.approx(current, rel=1e-6)
+        assert found[edge]["network"] == pytest.approx(network, rel=1e-6)
+        assert found[edge]["ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_fight_picks_the_weakest_state():
+    found = keeper.fight(str(TWO_CELLS / keeper.FIGHT))
+    states = {(cell, edge): found[cell][edge]["state"] for cell in found for edge in found[cell]}
+    assert states == {("c2_1", "up"): "on1", ("c2_1", "down"): "on2",
+                      ("c3_1", "up"): "on2", ("c3_1", "down"): "on1"}
+    assert found["c2_1"]["up"]["ratio"] == pytest.approx(3.0)
+    assert found["c3_1"]["down"]["ratio"] == pytest.approx(1.5)
+
+
+# threshold and switching
+
+def test_switching_times_each_state():
+    # inputs cross half the supply at 525 ps; each slower node ramps over 100 ps from 600 or 700 ps
+    found = keeper.switching(str(TWO_CELLS / keeper.TRAN), {"c2_1": 0.8, "c3_1": 1.0}, 1.8)
+    fast, slow = pytest.approx(47.22e-12, rel=1e-3), pytest.approx(119.44e-12, rel=1e-4)
+    assert found[("c2_1", "up", "on1")] == slow and found[("c2_1", "up", "on2")] == fast
+    assert found[("c3_1", "down", "on1")] == slow
+    assert found[("c2_1", "down", "on2")] == pytest.approx(230.56e-12, rel=1e-4)
+
+
+def test_figures_keep_the_slowest_state():
+    # the slower state is on1 for c2_1 up and on2 for c2_1 down
+    printed = keeper.figures(str(TWO_CELLS), 1.8)
+    assert printed["c2_1_up_switch_ps"] == pytest.approx(119.44, rel=1e-4)
+    assert printed["c2_1_down_switch_ps"] == pytest.approx(230.56, rel=1e-4)
+
+
+def test_threshold_on_a_sweep_point():
+    assert keeper.threshold(case("threshold_touches_sweep")) == {"c2_1": pytest.approx(0.9)}
+
+
+# whole run
+
+TWO_CELL_FIGURES = {
+    "c2_1_up_keeper_ua": 10, "c2_1_up_network_ua": 30, "c2_1_up_ratio": 3, "c2_1_up_switch_ps": 119.44,
+    "c2_1_down_keeper_ua": 10, "c2_1_down_network_ua": 30, "c2_1_down_ratio": 3, "c2_1_down_switch_ps": 230.56,
+    "c2_1_threshold_v": 0.8, "c2_1_noise_0_pct": 10, "c2_1_noise_1_pct": 5, "c2_1_noise_pct": 10,
+    "c3_1_up_keeper_ua": 20, "c3_1_up_network_ua": 30, "c3_1_up_ratio": 1.5, "c3_1_up_switch_ps": 230.56,
+    "c3_1_down_keeper_ua": 20, "c3_1_down_network_ua": 30, "c3_1_down_ratio": 1.5, "c3_1_down_switch_ps": 119.44,
+    "c3_1_threshold_v": 1.0, "c3_1_noise_0_pct": 4, "c3_1_noise_1_pct": 8, "c3_1_noise_pct": 8,
+}
+
+
+def test_figures_of_two_cells():
+    found = keeper.figures(str(TWO_CELLS), 1.8)
+    assert list(found) == list(TWO_CELL_FIGURES)
+    for name, value in TWO_CELL_FIGURES.items():
+        assert found[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_real_run_gives_its_logged_figures(monkeypatch, capsys):
+    # The committed sweep and tran files keep every 20th row, with every row near the
+    # threshold and the aggressor edges, so the switching times may move by up to 2 %.
+    folder = CASES / "c2_1_tt"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["keeper"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    logged = dict(line.split(" = ") for line in (folder / "post.log").read_text().splitlines())
+    assert list(printed) == list(logged)
+    for name, value in logged.items():
+        if name.endswith("_switch_ps"):
+            assert float(printed[name]) == pytest.approx(float(value), rel=0.02), name
+        else:
+            assert printed[name] == value, name
+
+
+# broken runs
+
+@pytest.mark.parametrize("file, replacement, message", [
+    (keeper.FIGHT, "fight_garbled_number", "a row is not all numbers"),
+    (keeper.FIGHT, "fight_not_finite", "not finite"),
+    (keeper.FIGHT, "fight_short_row", "rows do not match the 5 columns"),
+    (keeper.FIGHT, "fight_misnamed_column", r"i\(vnode_c2_1_sideways_on1\) is not a forced storage node"),
+    (keeper.FIGHT, "fight_no_hold", "c2_1 up has no hold state"),
+    (keeper.FIGHT, "fight_up_keeper_pulls_up", "gives -10 uA, so it does not hold the node"),
+    (keeper.FIGHT, "fight_down_keeper_pulls_down", "gives -10 uA, so it does not hold the node"),
+    (keeper.FIGHT, "fight_no_keeper_current", "gives -?0 uA, so it does not hold the node"),
+    (keeper.THRESHOLD, "threshold_never_falls", "c2_1's output does not fall through the sweep once"),
+    (keeper.TRAN, "tran_never_switches", "c2_1 up at on1: the storage node never passes"),
+    (keeper.TRAN, "tran_stalls_near_threshold", "c2_1 up at on1: the storage node ends at 0.900 V"),
+    (keeper.TRAN, "tran_noise_off_rail", "c2_1 holding 0: the output starts at 0.900 V"),
+    (keeper.TRAN, "tran_one_stored_value", "c3_1 is not run holding both values"),
+    (keeper.FIGHT, None, "No such file"),
+    (keeper.THRESHOLD, None, "No such file"),
+    (keeper.TRAN, None, "No such file"),
+])
+def test_broken_run_fails(tmp_path, capsys, file, replacement, message):
+    folder = broken_run(tmp_path, file, replacement)
+    with pytest.raises(keeper.KeeperError, match=message):
+        keeper.figures(folder, 1.8)
+    assert main(["keeper", folder, "--vdd", "1.8"]) == 1
+    streams = capsys.readouterr()
+    assert streams.out == ""
+    assert streams.err.startswith("error: ")
+    assert re.search(message, streams.err)
+
+
+def test_command_without_a_supply_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["keeper", str(TWO_CELLS)]) == 1
+    assert "no supply given" in capsys.readouterr().err
+
+
+def test_command_exit_status(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "umkeep.analysis", "keeper", str(tmp_path), "--vdd", "1.8"],
+                         cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith(f"error: {tmp_path}/{keeper.THRESHOLD}: No such file")
+
+
+def fight_columns(folder, keep):
+    """Rewrite a run's fight file with only the columns whose names pass `keep`."""
+    path = Path(folder) / keeper.FIGHT
+    names, row = [line.split() for line in path.read_text().splitlines()[:2]]
+    kept = [index for index, name in enumerate(names) if index == 0 or keep(name)]
+    path.write_text(" ".join(names[index] for index in kept) + "\n" + " ".join(row[index] for index in kept) + "\n")
+
+
+def test_a_cell_missing_from_the_fight_fails(tmp_path):
+    folder = broken_run(tmp_path, keeper.FIGHT, "two_cells/keeper_fight")
+    fight_columns(folder, lambda name: "c3_1" not in name)
+    with pytest.raises(keeper.KeeperError, match=r"the threshold runs are of \['c2_1', 'c3_1'\], the fight of \['c2_1'\]"):
+        keeper.figures(folder, 1.8)
+
+
+def test_a_fight_state_with_no_switching_run_fails(tmp_path):
+    folder = broken_run(tmp_path, keeper.FIGHT, "two_cells/keeper_fight")
+    fight_columns(folder, lambda name: name != "i(vnode_c2_1_down_on2)")
+    with pytest.raises(keeper.KeeperError, match=r"c2_1 down: the switching runs are of states \['on1', 'on2'\], the fight of \['on1'\]"):
+        keeper.figures(folder, 1.8)

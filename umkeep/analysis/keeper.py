@@ -1,0 +1,239 @@
+"""Figures of the keeper bench, read from the files that its deck writes.
+
+The deck names its parts by one rule, so that a new cell needs no code here. The storage node of
+a fight instance is forced by vnode_CELL_EDGE_STATE, where EDGE is up or down and STATE is hold
+(both networks off) or onN (a state in which the network switches the node). The threshold
+instance's output is yt_CELL, the switching instances are xs_CELL_EDGE_STATE with outputs
+ys_CELL_EDGE_STATE, and the noise instances' outputs are yn_CELL_0 and yn_CELL_1."""
+
+import re
+
+import numpy
+
+from umkeep.characterize import measure
+
+FIGHT = "keeper_fight.txt"
+THRESHOLD = "keeper_threshold.txt"
+TRAN = "keeper_tran.txt"
+EDGES = ("up", "down")
+
+# share of the supply that a node must end past the threshold, and an output within its rail
+SETTLED = 0.1
+
+CURRENT = re.compile(r"^i\(vnode_(\w+)_(up|down)_(hold|on\d+)\)$")
+SWITCHED = re.compile(r"^v\(xs_(\w+)_(up|down)_(on\d+)\.(\w+)\)$")
+OUTPUT = re.compile(r"^v\(yt_(\w+)\)$")
+NOISE = re.compile(r"^v\(yn_(\w+)_([01])\)$")
+
+
+class KeeperError(Exception):
+    """A keeper figure that cannot be taken from the run's files."""
+
+
+def read_table(path):
+    """Vector names and rows of a wrdata file, its scale column first."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise KeeperError(f"{path}: {error.strerror}") from None
+    if len(names) < 2 or not rows:
+        raise KeeperError(f"{path}: no heading or no rows")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise KeeperError(f"{path}: a row is not all numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise KeeperError(f"{path}: rows do not match the {len(names)} columns of its heading")
+    if not numpy.all(numpy.isfinite(table)):
+        raise KeeperError(f"{path}: holds a value that is not finite")
+    return names, table
+
+
+def ratio(keeper, network):
+    """Network current over keeper current, both taken in the sense that moves the node their way."""
+    if not keeper > 0:
+        raise KeeperError(f"the keeper gives {keeper * 1e6:.4g} uA, so it does not hold the node")
+    return network / keeper
+
+
+def fight(path):
+    """Keeper and network currents and their ratio, for each cell and edge at its weakest switching state.
+
+    The current into the node is minus the forcing source's. With both networks off it is the
+    keeper's alone, positive where the keeper pulls down (the up edge) and negative where it pulls
+    up. A switching state adds the network, so the network's current is the difference."""
+    names, table = read_table(path)
+    if table.shape[0] != 1:
+        raise KeeperError(f"{path}: an operating point has one row, not {table.shape[0]}")
+    into = {}
+    for name, value in zip(names[1:], table[0, 1:]):
+        match = CURRENT.match(name)
+        if not match:
+            raise KeeperError(f"{path}: column {name} is not a forced storage node")
+        cell, edge, state = match.groups()
+        into.setdefault((cell, edge), {})[state] = -float(value)
+    if not into:
+        raise KeeperError(f"{path}: no forced storage node")
+
+    figures = {}
+    for (cell, edge), states in sorted(into.items()):
+        if "hold" not in states:
+            raise KeeperError(f"{path}: {cell} {edge} has no hold state")
+        switching = sorted(state for state in states if state != "hold")
+        if not switching:
+            raise KeeperError(f"{path}: {cell} {edge} has no switching state")
+        sense = 1 if edge == "up" else -1
+        keeper = sense * states["hold"]
+        weakest = None
+        for state in switching:
+            network = sense * (states["hold"] - states[state])
+            found = {"state": state, "states": switching, "keeper": keeper, "network": network,
+                     "ratio": ratio(keeper, network)}
+            if weakest is None or found["ratio"] < weakest["ratio"]:
+                weakest = found
+        figures.setdefault(cell, {})[edge] = weakest
+    return figures
+
+
+def threshold(path):
+    """Switching threshold of each cell's output: the swept storage node where the output equals it."""
+    names, table = read_table(path)
+    sweep = table[:, 0]
+    if table.shape[0] < 3 or numpy.any(numpy.diff(sweep) <= 0):
+        raise KeeperError(f"{path}: the sweep does not rise over three or more points")
+    found = {}
+    for index, name in enumerate(names[1:], start=1):
+        match = OUTPUT.match(name)
+        if not match:
+            raise KeeperError(f"{path}: column {name} is not a threshold output")
+        difference = table[:, index] - sweep
+        above = difference > 0
+        falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+        rises = numpy.nonzero(~above[:-1] & above[1:])[0]
+        if not above[0] or difference[-1] >= 0 or len(falls) != 1 or len(rises):
+            raise KeeperError(f"{path}: {match.group(1)}'s output does not fall through the sweep once")
+        low = falls[0]
+        share = difference[low] / (difference[low] - difference[low + 1])
+        found[match.group(1)] = float(sweep[low] + share * (sweep[low + 1] - sweep[low]))
+    return found
+
+
+def switching(path, thresholds, vdd):
+    """Time for each switching instance's storage node to pass its output's threshold, after the input edge,
+    keyed by cell, edge and state."""
+    names, table = read_table(path)
+    if names[0] != "time" or numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise KeeperError(f"{path}: no rising time scale")
+    time = table[:, 0]
+    edges = {}
+    for name in ("v(fall)", "v(rise)"):
+        if name not in names:
+            raise KeeperError(f"{path}: no {name}")
+        wave = table[:, names.index(name)]
+        try:
+            edges[name] = measure.crossing(time, wave, vdd / 2, name == "v(rise)", time[0], time[-1])
+        except measure.MeasureError as error:
+            raise KeeperError(f"{path}: {name} {error}") from None
+    start = max(edges.values())
+
+    found = {}
+    for index, name in enumerate(names[1:], start=1):
+        match = SWITCHED.match(name)
+        if not match:
+            continue
+        cell, edge, state, _ = match.groups()
+        if cell not in thresholds:
+            raise KeeperError(f"{path}: {cell} has no threshold")
+        level = thresholds[cell]
+        wave = table[:, index]
+        rising = edge == "up"
+        try:
+            when = measure.crossing(time, wave, level, rising, start, time[-1])
+        except measure.MeasureError:
+            raise KeeperError(f"{cell} {edge} at {state}: the storage node never passes the output's "
+                              f"threshold of {level:.3f} V") from None
+        past = wave[-1] - level if rising else level - wave[-1]
+        if past < SETTLED * vdd:
+            raise KeeperError(f"{cell} {edge} at {state}: the storage node ends at {wave[-1]:.3f} V, "
+                              f"within {SETTLED * vdd:.3f} V of the threshold")
+        found[(cell, edge, state)] = when - start
+    if not found:
+        raise KeeperError(f"{path}: no switching instance")
+    return found
+
+
+def noise(path, vdd):
+    """Largest output excursion of each noise instance in percent of the supply, keyed by cell and stored value.
+
+    The excursion is taken from the output's level at the start of the run, in either sense. An
+    output that ends away from that level lost its value, and its excursion is the whole swing."""
+    names, table = read_table(path)
+    found = {}
+    for index, name in enumerate(names[1:], start=1):
+        match = NOISE.match(name)
+        if not match:
+            continue
+        cell, stored = match.group(1), int(match.group(2))
+        wave = table[:, index]
+        level = vdd if stored == 0 else 0.0
+        if abs(wave[0] - level) > SETTLED * vdd:
+            raise KeeperError(f"{cell} holding {stored}: the output starts at {wave[0]:.3f} V, not at its rail")
+        found.setdefault(cell, {})[stored] = float(numpy.max(numpy.abs(wave - wave[0])) / vdd * 100)
+    if not found:
+        raise KeeperError(f"{path}: no noise instance")
+    for cell, values in found.items():
+        if sorted(values) != [0, 1]:
+            raise KeeperError(f"{path}: {cell} is not run holding both values")
+    return found
+
+
+def figures(folder, vdd):
+    """Every figure of one run, as printed names and values."""
+    thresholds = threshold(f"{folder}/{THRESHOLD}")
+    fights = fight(f"{folder}/{FIGHT}")
+    times = switching(f"{folder}/{TRAN}", thresholds, vdd)
+    excursions = noise(f"{folder}/{TRAN}", vdd)
+    cells = sorted(fights)
+    for part, named in (("threshold", thresholds), ("switching", {cell for cell, _, _ in times}), ("noise", excursions)):
+        if sorted(named) != cells:
+            raise KeeperError(f"the {part} runs are of {sorted(named)}, the fight of {cells}")
+
+    printed = {}
+    for cell in cells:
+        for edge in EDGES:
+            if edge not in fights[cell]:
+                raise KeeperError(f"{cell} has no {edge} edge in the fight")
+            weakest = fights[cell][edge]
+            states = sorted(state for name, side, state in times if (name, side) == (cell, edge))
+            if states != weakest["states"]:
+                raise KeeperError(f"{cell} {edge}: the switching runs are of states {states}, the fight of {weakest['states']}")
+            printed[f"{cell}_{edge}_keeper_ua"] = weakest["keeper"] * 1e6
+            printed[f"{cell}_{edge}_network_ua"] = weakest["network"] * 1e6
+            printed[f"{cell}_{edge}_ratio"] = weakest["ratio"]
+            printed[f"{cell}_{edge}_switch_ps"] = max(times[(cell, edge, state)] for state in states) * 1e12
+        printed[f"{cell}_threshold_v"] = thresholds[cell]
+        for stored, value in sorted(excursions[cell].items()):
+            printed[f"{cell}_noise_{stored}_pct"] = value
+        printed[f"{cell}_noise_pct"] = max(excursions[cell].values())
+    return printed
+
+
+def worst(values, sense):
+    """(key, value) of the worst entry: the least for a "min" limit, the greatest for a "max" limit."""
+    if not values:
+        raise KeeperError("no values to pick the worst of")
+    if sense not in ("min", "max"):
+        raise KeeperError(f"limit sense {sense!r} is neither min nor max")
+    pick = min if sense == "min" else max
+    return pick(values.items(), key=lambda item: item[1])
+
+
+def holds(value, limit, sense):
+    """True when `value` meets a min or max limit."""
+    if sense == "min":
+        return value >= limit
+    if sense == "max":
+        return value <= limit
+    raise KeeperError(f"limit sense {sense!r} is neither min nor max")
