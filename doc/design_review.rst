@@ -44,12 +44,12 @@ First review
      - high
      - Skewed corners in the main configuration would need Liberty and every bench at five corners.
      - The skewed keeper rows run from ``signoff/skew.toml``, of kind analog.
-     - Not built yet. Comes with the keeper bench.
+     - ``signoff/skew.toml`` includes the locked ``signoff/skew.limits.toml`` and runs lock, drc, lvs, pex, lef and the keeper bench at its five corners, with no Liberty. CI runs it whole after ``signoff/umkeep.toml``.
    * - R7
      - high
      - The plan's first sizes lost the pull-up fight at ff_n40C_1v95, and the node stuck at 0.56 V.
      - Keeper bench on both edges at both skews and cold. Example sizes marked as a starting point.
-     - Partly. With the sizes in ``cells/c2_1.prs`` (pull-up 1.00/0.15, keeper nfet 0.42/1.50), every window of the characterisation settles at the value the behaviour gives, on both edges from both inputs, at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and a window that does not stops the build. Sign-off's logic and arcs checks pass at all three corners. The 2.0 current ratio at the skewed and cold corners is the keeper bench's, which is not built yet.
+     - The keeper bench runs both edges at all seven corners of the two configurations, on the extracted cell. With the first sizes it measured an up ratio of 0.88 at sf_n40C_1v95 and 1.14 at ff_n40C_1v95. c2_1 was resized by the keeper study (``doc/studies/c2_1_keeper.md``) to a split keeper and a 1.50 um pull-up, and its least ratios are now 2.33 (up, sf_n40C_1v95) and 6.22 (down, fs_100C_1v60). ``tests/after_signoff/test_keeper_second.py`` compares both ratios at sf_n40C_1v95 with a simulation of the schematic's networks and keepers alone.
    * - R8
      - high
      - The n row was allowed up to y = 0.965, past the fixed nsdm edge less nsd.5a, and neither deck flagged it. The gap between the rows could not hold a strap.
@@ -104,7 +104,7 @@ The second review read the plan and the specification without simulating. Each c
    * - S4
      - gglat_1's guard node and dicelat_1's write are never simulated at the skewed corners, where a node that switches at ff can stick at sf or fs.
      - Add both to the keeper bench at every skewed corner, on both edges, held to the same 2.0 ratio in a project test.
-     - Not built yet. The rule stands in the keeper bench row of ``signoff/pending``.
+     - The keeper bench and the skew configuration exist, with c2_1 in them. gglat_1 and dicelat_1 are not built, so the rule stands in the keeper bench row of ``signoff/pending``.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -139,7 +139,7 @@ One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench an
      - medium
      - The noise rows have no corner list, so sign-off holds them at every corner, but the bench ran the aggressor only at the fast corner.
      - The aggressor runs at every corner of the main configuration.
-     - Not built yet. The rule stands in the keeper bench row of ``signoff/pending``.
+     - The keeper bench couples the aggressor at every corner of both configurations, and sign-off holds ``noise_c2_1`` at the three main ones. The worst is 2.99% at ss_100C_1v60.
    * - R17
      - medium
      - The order of work put vote3e_1 ahead of dicelat_1.

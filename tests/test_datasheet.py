@@ -88,7 +88,7 @@ def test_lef_without_the_macro_fails():
 
 
 def test_lef_size_of_c2_1():
-    assert lef.size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__c2_1") == pytest.approx((4.6, 2.72))
+    assert lef.size(ROOT / "lef" / "umkeep__c2_1.lef", "umkeep__c2_1") == pytest.approx((8.74, 2.72))
 
 
 def test_picture_is_the_same_on_every_run(tmp_path, layout):
@@ -142,6 +142,6 @@ def test_whole_datasheet_from_tables(tmp_path, layout):
     cell = prs.read(ROOT / "cells" / "c2_1.prs")
     datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets")
     sheet = (tmp_path / "sheets" / "c2_1.md").read_text()
-    assert "| Area (um2) | 12.512 | 10.010 |" in sheet
+    assert "| Area (um2) | 23.773 | 10.010 |" in sheet
     assert "| Delay, output rise (ps) | 300.0 | 350.0 |" in sheet
     assert (tmp_path / "sheets" / "c2_1.svg").is_file()

@@ -221,6 +221,6 @@ def test_model_text(cell):
 def test_model_ignores_rules():
     source = (ROOT / "cells" / "c2_1.prs").read_text()
     reordered = source.replace("A & B -> _O-", "B & A -> _O-").replace("~A & ~B -> _O+", "~B & ~A -> _O+")
-    resized = re.sub(r"0\.55", "0.65", reordered)
+    resized = re.sub(r"1\.50", "2.00", reordered)
     assert reordered != source and resized != reordered
     assert verilog.write(prs.parse(resized)) == verilog.write(prs.parse(source))

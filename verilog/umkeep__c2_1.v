@@ -47,8 +47,8 @@ module umkeep__c2_1 (
 
     // delays at the middle of the typical tables
     specify
-        (A => Y) = (0.285, 0.421);
-        (B => Y) = (0.294, 0.417);
+        (A => Y) = (0.274, 0.274);
+        (B => Y) = (0.290, 0.267);
     endspecify
 
 endmodule
@@ -89,8 +89,8 @@ module umkeep__c2_1 (
 
     // delays at the middle of the typical tables
     specify
-        (A => Y) = (0.285, 0.421);
-        (B => Y) = (0.294, 0.417);
+        (A => Y) = (0.274, 0.274);
+        (B => Y) = (0.290, 0.267);
     endspecify
 
 endmodule

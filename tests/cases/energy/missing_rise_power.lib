@@ -18,6 +18,12 @@ library ("energy_case") {
                 related_pin : "A";
             }
             timing () {
+                cell_rise ("delay_2x2") {
+                    index_1("0.0531329000, 0.1224740000");
+                    index_2("0.0033886700, 0.0088218400");
+                    values("0.3400000000, 0.3500000000", \
+                        "0.3600000000, 0.3700000000");
+                }
                 cell_fall ("delay_2x2") {
                     index_1("0.0531329000, 0.1224740000");
                     index_2("0.0033886700, 0.0088218400");

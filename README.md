@@ -2,7 +2,7 @@
 
 Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract, Liberty at three corners from our own ngspice runs, and a one-page datasheet beside the nearest kit cell. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
 
-Today the library holds one cell, `umkeep__c2_1`, a C-element with a weak-feedback staticizer. `cells/LIBRARY` lists the cells in build order.
+Today the library holds one cell, `umkeep__c2_1`, a C-element with a split weak-feedback staticizer, sized by the keeper study in `doc/studies/c2_1_keeper.md`. `cells/LIBRARY` lists the cells in build order.
 
 ## Set-up and use
 
@@ -12,7 +12,7 @@ On a fresh machine of the project's kind, from the repository's root:
 |---|---|
 | `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/`, characterisation included |
 | `make block` | places and routes the block in `block/` with the OpenROAD flow scripts, into `build/block/` |
-| `make test` | runs the unit tests, `umkeep check`, every view and the block, `signoff run signoff/umkeep.toml` and `make variants`, in that order, and prints each step's time |
+| `make test` | runs the unit tests, `umkeep check`, every view and the block, `signoff run` on both configurations, the tests that read the sign-off runs (`tests/after_signoff`) and `make variants`, in that order, and prints each step's time |
 | `make variants` | runs sign-off's drawn checks and logic on each variant of the library in `tests/cases/variants/` |
 
 `make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
@@ -29,13 +29,13 @@ The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, 
 
 The block in `block/` is where our cells meet the kit's in a routed design. Today it holds a four-stage 1-bit dual-rail WCHB pipeline of c2_1 and the kit's nor2_1, placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it (`block/README.md`).
 
-The benches in `benches/` run the same pipeline in ngspice on the extracted cells. The wchb bench traces the pipeline's critical cycle, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. `doc/benches.md` describes both and their results.
+The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. The energy bench takes the supply energy of c2_1 and of maj3_1 over one output cycle. `doc/benches.md` describes each bench and its results.
 
 ## Sign-off
 
-`signoff run signoff/umkeep.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. That list also holds every cell, bench, block part and planted fault of the plan that is not built yet, so it is empty only when the whole library is done.
+`signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` are the project's sign-off. The first judges the library at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The second, of kind analog, runs the drawn checks and the keeper bench at tt_025C_1v80 and at the skewed and cold corners sf_n40C_1v95, fs_n40C_1v95, sf_100C_1v60 and fs_100C_1v60, where one network or the other is weakest against its keeper. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. That list also holds every cell, bench, block part and planted fault of the plan that is not built yet, so it is empty only when the whole library is done.
 
-The configuration's name is `umkeep-$variant`, and the library itself runs as `umkeep-library`. A variant in `tests/cases/variants/NAME/` replaces some cell sources with sizes that the library does not use yet, such as the folded pull-up and the 0.36 um nfet, and `make variants` judges it with `-D variant=NAME -D views=build/variants/NAME` on the drawn checks and logic.
+The configurations' names are `umkeep-$variant` and `skew-$variant`, and the library itself runs as `umkeep-library` and `skew-library`. A variant in `tests/cases/variants/NAME/` replaces some cell sources with forms and sizes that the library does not use, such as the plain weak keeper and the 0.36 um nfet, and `make variants` judges it with `-D variant=NAME -D views=build/variants/NAME` on the drawn checks and logic. The keeper study judges its candidates the same way, with `signoff sim`.
 
 The specification's limits are in `signoff/umkeep.limits.toml` and `signoff/skew.limits.toml`, copies of locked files that are never edited here.
 
@@ -56,14 +56,20 @@ rules
   ~A & ~B -> _O+
   _O -> Y-
   ~_O -> Y+
-  staticizer _O weak
+  staticizer _O split
 
 sizes
   # node edge   w     l
-  _O     -      0.55  0.15
+  _O     -      0.42  0.15
+  _O     +      1.50  0.15
+  ...
+  _O     keep-  0.42  0.15
+  _O     tie-   0.42  2.50
   ...
 ```
 
 The behaviour is the specification and the rules are the implementation. The Verilog model is written from the behaviour and the schematic and layout from the rules, so `umkeep check` and sign-off's logic check can catch a wiring mistake in the rules. Lengths are at least 0.15 um and widths at least 0.42 um, except that an nfet may be as narrow as 0.36 um when its length is 0.18 um or less. Magic extracts such an nfet as sky130_fd_pr__special_nfet_01v8, whose models stop at that length.
 
-A device wider than its row is folded into the fewest equal fingers that fit, and the CDL lists every finger. The n row holds 0.65 um and the p row 1.00 um, as in the kit's cells. The fingers of a series stack share their midpoints, as in the kit's nand2_2, so `_O+ 2.00 0.15` in c2_1 becomes two A fingers from VPWR to one net `_O__p1` and two B fingers from there to `_O`. The limits hold for each finger, so an nfet between 0.65 and 0.72 um, a long nfet that would fold into fingers under 0.42 um, and a width whose fingers fall off the 5 nm grid are refused with the file, line and reason.
+A state-holding node takes a `staticizer` line. A `weak` staticizer is an inverter from the node's inverse back onto the node, sized by the `keep-` and `keep+` rows. A `split` staticizer puts a transistor whose gate is tied to its own rail between each keeper device and that rail, sized by the `tie-` and `tie+` rows, so the feedback node drives only the short keeper gates. In c2_1 the nfet keeper is a 0.42/0.15 device gated by Y in series with a 0.42/2.50 device gated by VPWR. The layout takes each tied gate's li1 straight to its rail through the other row.
+
+A device wider than its row is folded into the fewest equal fingers that fit, and the CDL lists every finger. The n row holds 0.65 um and the p row 1.00 um, as in the kit's cells. The fingers of a series stack share their midpoints, as in the kit's nand2_2, so `_O + 1.50 0.15` in c2_1 becomes two 0.75 um A fingers from VPWR to one net `_O__p1` and two B fingers from there to `_O`. The limits hold for each finger, so an nfet between 0.65 and 0.72 um, a long nfet that would fold into fingers under 0.42 um, and a width whose fingers fall off the 5 nm grid are refused with the file, line and reason.

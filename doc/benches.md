@@ -50,6 +50,44 @@ The post step counts the stages that hold a token at the end of the 30 ns run, a
 
 Note that the injector and the last stage never compete for stage 1. An injector that offers a token while the last stage can also deliver one lets the two merge on the or2, and in a first version of this bench, with the link closed from the start, the ring of four settled with one token that circulated and met every new offer.
 
+## keeper
+
+The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, and that the keeper holds the node against coupled noise. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, where the skewed and cold corners are the hard cases for one edge or the other. Every instance is a copy of the extracted cell, and the deck reaches the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`).
+
+| Part | Instances of c2_1 | What it does |
+|---|---|---|
+| fight | four | Y is held at the stored value by a source, and `_O` is forced to half the supply by another. The operating point gives the current into `_O` with the inputs in a holding state (A = 1, B = 0, both networks off) and in each state that switches the node (A = B = 0 for the up edge, A = B = 1 for the down edge). |
+| threshold | one | `_O` is swept from 0 to the supply with Y free, and the output's switching threshold is where Y equals `_O`. |
+| switching | two | From the held state, one input moves at 0.5 ns to the state that switches the node, and `_O` must pass the threshold and end more than 10% of the supply past it. |
+| noise | two | With the inputs holding, an aggressor that swings the full supply with 20 ps edges couples onto `_O` through 1 fF, rising at 2 ns and falling at 4 ns, once with 0 stored and once with 1. Y has no load but its own wiring, which is the worst case. |
+
+The keeper current is the current into the node in the holding state. A switching state adds the network's, so the network current is the difference, and the ratio is the network's over the keeper's. A cell with several switching states is judged at its weakest, the one with the least ratio. The post step (`python -m umkeep.analysis keeper`) reads the three files that the deck writes and prints these figures for each cell.
+
+| Figure | Meaning |
+|---|---|
+| `c2_1_up_ratio`, `c2_1_down_ratio` | network over keeper current, storage node at half the supply, weakest switching state. The up edge is `_O` rising against the keeper nfet |
+| `c2_1_up_keeper_ua`, `c2_1_up_network_ua` | the two currents behind the up ratio, and the same for down |
+| `c2_1_threshold_v` | the output's switching threshold |
+| `c2_1_up_switch_ps`, `c2_1_down_switch_ps` | from the input edge to `_O` passing the threshold |
+| `c2_1_noise_0_pct`, `c2_1_noise_1_pct` | the largest excursion of Y from its level, in percent of the supply, holding 0 and 1 on `_O` |
+| `c2_1_noise_pct` | the larger of the two |
+
+A noise run whose output ends away from its rail has lost its value, and its excursion is the whole swing, so the noise row fails. A cell whose node never passes the threshold, a keeper current that does not hold the node, or a missing or garbled file stops the post step with an error, and sign-off counts the row as failed.
+
+Note that the ratio and the switching run say different things. A node whose output threshold is well below half the supply can switch with a ratio under 1, as c2_1's first sizes did at sf_n40C_1v95 (ratio 0.88, and `_O` still crossed 0.75 V after 490 ps). The ratio is the margin that the specification asks for.
+
+As a second calculation, `tests/after_signoff/test_keeper_second.py` builds the pull-up and pull-down networks and the keepers from the schematic sizes alone, drives each at its switching state with the node forced to half the supply, and compares both ratios with the bench's at sf_n40C_1v95 in the skew run. They must agree within 10%, and the test also checks that a ratio of twice or half the value, or the other edge's, falls outside that band.
+
+## energy
+
+The energy bench takes the supply energy of c2_1 and of the kit's maj3_1 over one output cycle, each on its own supply, with inputs of 53.1 ps (20% to 80%) and 3.39 fF on each output, a point of the kit's table index. A rises, B rises and the output rises, then A falls, B falls and the output falls. maj3_1 is used as a C-element, with its C input taken from its own output, so both cells make the same edges from the same inputs. The figure is the charge that VPWR gives from 0.4 ns to the end of the run, times the supply, and it includes the charge of the load.
+
+| Figure | Meaning |
+|---|---|
+| `c2_1_cycle_fj`, `maj3_1_cycle_fj` | supply energy over the cycle |
+| `c2_1_ratio` | the first over the second, judged by the stretch row `energy_c2_1`, which gates nothing |
+| `c2_1_high_pct`, `c2_1_low_pct` and the same for maj3_1 | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
+
 ## Results
 
 The figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 7acc646, and the same figures came from a `--only spec` run on the working tree before the benches were committed. Every row holds at every corner.
