@@ -347,7 +347,7 @@ def main(argv=None):
             used = {(device.model, device.width, device.length) for device in netlist.devices(cell)}
             results[name]["models"] = {corner: sorted(used & found) for corner, found in faults.items() if used & found}
     chosen = pick(results, rows)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     text = table(results, rows, chosen, commit)
     write_table(text)
     print(text)
