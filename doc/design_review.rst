@@ -139,7 +139,7 @@ One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench an
      - medium
      - The noise rows have no corner list, so sign-off holds them at every corner, but the bench ran the aggressor only at the fast corner.
      - The aggressor runs at every corner of the main configuration.
-     - The keeper bench couples the aggressor at every corner of both configurations, and sign-off holds ``noise_c2_1`` at the three main ones. The worst is 2.99% at ss_100C_1v60.
+     - The keeper bench couples the aggressor at every corner of both configurations, and sign-off holds ``noise_c2_1`` at the three main ones. The worst is 3.58% at ss_100C_1v60.
    * - R17
      - medium
      - The order of work put vote3e_1 ahead of dicelat_1.

@@ -1,3 +1,3 @@
-"""Event logs of simulated pipelines and the critical cycles traced through them."""
+"""Figures that the benches print: critical cycles of simulated pipelines, ring tokens and keeper fights."""
 
 from umkeep.analysis.cycle import Cycle, Event, Log, LogError, TraceError, cause, read_log, trace, write_log

@@ -23,7 +23,7 @@ The post step turns each waveform into events where it crosses half the supply, 
 | `cycle_time_ps` | the cycle time measured at the sink, the mean of the last four periods of e5 rising |
 | `cycle_error_pct` | the difference of the two, in percent of the cycle time |
 
-The reference (Quasi-delay-insensitive circuit, section "Weak condition half buffer (WCHB)") gives a WCHB pipeline cycle of 10 transitions. The tracer's own tests check this count on the reference's dataless reshuffling, simulated at gate level with equal delays. In that run at tt_025C_1v80 the bench traces this cycle through stages 2 to 4:
+The reference (Quasi-delay-insensitive circuit, section "Weak condition half buffer (WCHB)") gives a WCHB pipeline cycle of 10 transitions. The tracer's own tests check this count on the reference's dataless reshuffling, simulated at gate level with equal delays. With c2_1's first sizes, in the run of commit 7acc646 at tt_025C_1v80, the bench traced this cycle through stages 2 to 4:
 
 | Step | Transition | Delay (ps) |
 |---|---|---|
@@ -36,6 +36,8 @@ The reference (Quasi-delay-insensitive circuit, section "Weak condition half buf
 | cycle | 10 transitions | 1628 |
 
 This is the hand count's cycle: three C-element resets, one set and the two enable edges between them. As a second calculation, the same cycle from the typical Liberty, taken at the bench's loads (4.4 fF on a rail, which drives a C-element's A and its own NOR, and 4.5 fF on an enable, which drives two B pins), gives 392 ps for each reset (A to Y falling), 236 ps for the set (B to Y rising), and 145 ps and 81 ps for the NOR's rise and fall from the kit's own table, 1638 ps in all, against 1630 ps measured.
+
+The split keeper of c2_1's present sizes fights less, so its resets are faster, and the cycle that the bench now traces at tt_025C_1v80 runs through the sets of stages 2 and 3 instead: `d3_t+ e3- xd2_t.o+ d2_t- e2+ xd1_f.o- d1_f+ xd2_f.o- d2_f+ xd3_f.o- d3_f+`, still 10 transitions, 1278 ps summed against 1269 ps measured.
 
 ## ring
 
@@ -90,10 +92,30 @@ The energy bench takes the supply energy of c2_1 and of the kit's maj3_1 over on
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 7acc646, and the same figures came from a `--only spec` run on the working tree before the benches were committed. Every row holds at every corner.
+The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` on the working tree that was then committed as cbc8a41, the commit that sized c2_1 with the keeper study. Every row of c2_1 holds at every corner of both configurations.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 10 | 1630 | 0.092 | 2 | 3 |
-| ss_100C_1v60 | 10 | 2388 | 0.082 | 2 | 3 |
-| ff_n40C_1v95 | 10 | 1449 | 0.113 | 2 | 3 |
+| tt_025C_1v80 | 10 | 1269 | 0.732 | 2 | 3 |
+| ss_100C_1v60 | 10 | 2048 | 0.656 | 2 | 3 |
+| ff_n40C_1v95 | 10 | 913 | 0.768 | 2 | 3 |
+
+The keeper rows of c2_1 hold with the least up ratio 2.33 at sf_n40C_1v95, where the pfet pull-up is slow and the nfet keeper fast, and the least down ratio 6.22 at fs_100C_1v60. The noise rows are judged at the three corners of the main configuration, and the bench prints the figure at the skewed ones too.
+
+| Corner | Configuration | Up ratio | Down ratio | Up keeper (uA) | Up network (uA) | Down keeper (uA) | Down network (uA) | Threshold (V) | Noise (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | both | 4.51 | 10.03 | 18.5 | 83.4 | 9.82 | 98.5 | 0.803 | 3.10 |
+| ss_100C_1v60 | umkeep | 5.87 | 9.18 | 8.68 | 51.0 | 5.26 | 48.3 | 0.742 | 3.58 |
+| ff_n40C_1v95 | umkeep | 3.29 | 9.96 | 35.3 | 116.1 | 16.4 | 163.0 | 0.847 | 2.76 |
+| sf_n40C_1v95 | skew | 2.33 | 14.55 | 32.8 | 76.4 | 10.8 | 156.9 | 0.747 | 3.06 |
+| fs_n40C_1v95 | skew | 4.61 | 6.89 | 26.5 | 121.9 | 16.3 | 112.5 | 0.942 | 2.71 |
+| sf_100C_1v60 | skew | 4.39 | 15.23 | 12.1 | 53.0 | 5.37 | 81.8 | 0.659 | 3.53 |
+| fs_100C_1v60 | skew | 8.39 | 6.22 | 9.31 | 78.1 | 8.28 | 51.5 | 0.849 | 3.31 |
+
+The second simulation of the networks and keepers alone, from the schematic sizes, gives 2.327 and 14.547 at sf_n40C_1v95 against the bench's 2.327 and 14.55.
+
+| Corner | c2_1 (fJ per cycle) | maj3_1 (fJ per cycle) | Ratio |
+|---|---|---|---|
+| tt_025C_1v80 | 58.6 | 50.2 | 1.17 |
+| ss_100C_1v60 | 46.0 | 39.8 | 1.16 |
+| ff_n40C_1v95 | 69.3 | 58.3 | 1.19 |

@@ -48,41 +48,41 @@ Ratios are listed in the order of the table's header. The worst noise is over al
 | weak_start | weak | as drawn first | 10 | 1.62 / 0.88 / 1.57 / 1.65 / 2.78 / 2.07 / 1.14 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 5.20 at sf_100C_1v60 | 81.0 | no |
 | weak_n2 | weak | _O keep- 0.42/2.00 | 11 | 2.16 / 1.16 / 2.06 / 2.22 / 3.73 / 2.80 / 1.49 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 5.27 at sf_100C_1v60 | 85.2 | no |
 | weak_n3 | weak | _O keep- 0.42/3.00 | 13 | 3.17 / 1.73 / 3.06 / 3.23 / 5.39 / 3.90 / 2.24 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 5.02 at sf_100C_1v60 | 98.2 | no |
-| weak_up2_n15 | weak | _O + 2.00/0.15 | 14 | 3.25 / 1.77 / 3.14 / 3.30 / 5.55 / 4.15 / 2.28 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 4.14 at sf_100C_1v60 | 84.0 | no |
-| weak_up2_n2 | weak | _O + 2.00/0.15, _O keep- 0.42/2.00 | 15 | 4.32 / 2.32 / 4.12 / 4.44 / 7.45 / 5.60 / 2.97 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 4.24 at sf_100C_1v60 | 90.7 | yes |
-| weak_up2_n2_p05 | weak | _O + 2.00/0.15, _O keep- 0.42/2.00, _O keep+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 15 | 4.32 / 2.32 / 4.12 / 4.44 / 7.45 / 5.60 / 2.97 | 6.97 / 9.92 / 5.31 / 9.44 / 4.44 / 2.69 / 7.35 | 4.38 at sf_100C_1v60 | 88.5 | no |
+| weak_up2_n15 | weak | _O + 2.00/0.15 | 13 | 3.25 / 1.77 / 3.14 / 3.30 / 5.55 / 4.15 / 2.28 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 4.45 at sf_100C_1v60 | 81.2 | no |
+| weak_up2_n2 | weak | _O + 2.00/0.15, _O keep- 0.42/2.00 | 14 | 4.32 / 2.32 / 4.12 / 4.44 / 7.45 / 5.60 / 2.97 | 13.84 / 17.62 / 10.15 / 19.18 / 9.45 / 13.53 / 13.78 | 4.54 at sf_100C_1v60 | 87.7 | yes |
+| weak_up2_n2_p05 | weak | _O + 2.00/0.15, _O keep- 0.42/2.00, _O keep+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 14 | 4.32 / 2.32 / 4.12 / 4.44 / 7.45 / 5.60 / 2.97 | 6.97 / 9.92 / 5.31 / 9.44 / 4.44 / 2.69 / 7.35 | 4.68 at sf_100C_1v60 | 85.1 | no |
 | split_n1_p1 | split | _O tie- 0.42/1.00, _O tie+ 0.42/1.00; the node never switches at sf_n40C_1v95 | 13 | 1.39 / 0.73 / 1.47 / 1.31 / 2.58 / 1.84 / 0.99 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 4.46 at sf_100C_1v60 | 60.8 | no |
 | split_n2_p1 | split | _O tie- 0.42/2.00, _O tie+ 0.42/1.00 | 15 | 2.46 / 1.27 / 2.46 / 2.44 / 4.60 / 3.32 / 1.67 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.99 at ss_100C_1v60 | 56.2 | no |
 | split_n3_p1 | split | _O tie- 0.42/3.00, _O tie+ 0.42/1.00 | 17 | 3.51 / 1.85 / 3.53 / 3.48 / 6.45 / 4.58 / 2.42 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.81 at ss_100C_1v60 | 57.6 | no |
-| split_up2_n1_p1 | split | _O + 2.00/0.15, _O tie- 0.42/1.00, _O tie+ 0.42/1.00 | 17 | 2.78 / 1.47 / 2.95 / 2.62 / 5.17 / 3.67 / 1.97 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.30 at sf_100C_1v60 | 62.0 | no |
-| split_up2_n15_p1 | split | _O + 2.00/0.15, _O tie- 0.42/1.50, _O tie+ 0.42/1.00 | 18 | 3.84 / 2.01 / 3.94 / 3.75 / 7.17 / 5.16 / 2.66 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.10 at sf_100C_1v60 | 61.4 | yes |
-| split_up2_n2_p1 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/1.00 | 19 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 2.92 at sf_100C_1v60 | 61.9 | yes |
-| split_up2_n25_p1 | split | _O + 2.00/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/1.00 | 20 | 5.97 / 3.13 / 6.00 / 5.92 / 11.06 / 7.90 / 4.09 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 2.80 at sf_100C_1v60 | 62.8 | yes |
-| split_up2_n2_p05 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 18 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 2.96 at sf_100C_1v60 | 61.1 | no |
-| split_up2_n2_p015 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.15 | 17 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 5.55 / 9.94 / 4.21 / 7.62 / 3.08 / 5.50 / 6.07 | 3.00 at sf_100C_1v60 | 61.8 | yes |
-| split_up2_n25_p05 | split | _O + 2.00/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 19 | 5.97 / 3.13 / 6.00 / 5.92 / 11.06 / 7.90 / 4.09 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 2.83 at sf_100C_1v60 | 61.9 | no |
-| split_up2_down42_n2_p05 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 18 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.00 at sf_100C_1v60 | 60.5 | no |
-| split_up2_down42_n2_p1 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/1.00 | 19 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 12.07 / 16.82 / 8.16 / 18.45 / 7.69 / 11.27 / 11.78 | 2.97 at sf_100C_1v60 | 61.1 | yes |
-| split_up2_down42_n2_p015 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.15 | 17 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 4.28 / 7.77 / 3.06 / 6.29 / 2.30 / 3.92 / 4.67 | 3.05 at sf_100C_1v60 | 61.5 | yes |
-| split_up2_down42_n15_p05 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/1.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 17 | 3.84 / 2.01 / 3.94 / 3.75 / 7.17 / 5.16 / 2.66 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.18 at sf_100C_1v60 | 59.9 | no |
-| split_up15_down42_n2_p05 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 18 | 3.71 / 1.90 / 3.78 / 3.62 / 6.98 / 4.94 / 2.68 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.14 at sf_100C_1v60 | 58.9 | no |
-| split_up15_down42_n25_p05 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 19 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.00 at sf_100C_1v60 | 59.6 | no |
-| split_up2_down42_n2_p08 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.80 | 18 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 10.03 / 14.55 / 6.89 / 15.23 / 6.22 / 9.18 / 9.96 | 2.98 at sf_100C_1v60 | 60.8 | yes |
-| split_up15_down42_n25_p1 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/1.00 | 20 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 12.07 / 16.82 / 8.16 / 18.45 / 7.69 / 11.27 / 11.78 | 2.98 at ss_100C_1v60 | 60.2 | yes |
-| **split_up15_down42_n25_p08** | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.80 | 19 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 10.03 / 14.55 / 6.89 / 15.23 / 6.22 / 9.18 / 9.96 | 2.99 at ss_100C_1v60 | 59.8 | yes |
-| split_up15_down42_n25_p015 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.15 | 18 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 4.28 / 7.77 / 3.06 / 6.29 / 2.30 / 3.92 / 4.67 | 3.07 at ss_100C_1v60 | 60.7 | yes |
-| split_up2_keep05_n15_p05 | split | _O + 2.00/0.15, _O keep- 0.42/0.50, _O tie- 0.42/1.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 17 | 4.43 / 2.37 / 4.31 / 4.50 / 7.80 / 5.68 / 3.09 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 3.92 at sf_100C_1v60 | 65.2 | no |
+| split_up2_n1_p1 | split | _O + 2.00/0.15, _O tie- 0.42/1.00, _O tie+ 0.42/1.00 | 16 | 2.78 / 1.47 / 2.95 / 2.62 / 5.17 / 3.67 / 1.97 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.82 at sf_100C_1v60 | 59.6 | no |
+| split_up2_n15_p1 | split | _O + 2.00/0.15, _O tie- 0.42/1.50, _O tie+ 0.42/1.00 | 17 | 3.84 / 2.01 / 3.94 / 3.75 / 7.17 / 5.16 / 2.66 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.63 at sf_100C_1v60 | 59.2 | yes |
+| split_up2_n2_p1 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/1.00 | 18 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.46 at sf_100C_1v60 | 60.0 | yes |
+| split_up2_n25_p1 | split | _O + 2.00/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/1.00 | 19 | 5.97 / 3.13 / 6.00 / 5.92 / 11.06 / 7.90 / 4.09 | 15.64 / 21.52 / 11.22 / 22.35 / 10.27 / 15.82 / 15.31 | 3.38 at ss_100C_1v60 | 61.1 | yes |
+| split_up2_n2_p05 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 17 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 3.48 at sf_100C_1v60 | 59.1 | no |
+| split_up2_n2_p015 | split | _O + 2.00/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.15 | 16 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 5.55 / 9.94 / 4.21 / 7.62 / 3.08 / 5.50 / 6.07 | 3.54 at sf_100C_1v60 | 59.8 | yes |
+| split_up2_n25_p05 | split | _O + 2.00/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 18 | 5.97 / 3.13 / 6.00 / 5.92 / 11.06 / 7.90 / 4.09 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 3.39 at ss_100C_1v60 | 60.2 | no |
+| split_up2_down42_n2_p05 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 17 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.54 at ss_100C_1v60 | 58.6 | no |
+| split_up2_down42_n2_p1 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/1.00 | 18 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 12.07 / 16.82 / 8.16 / 18.45 / 7.69 / 11.27 / 11.78 | 3.52 at ss_100C_1v60 | 59.3 | yes |
+| split_up2_down42_n2_p015 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.15 | 16 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 4.28 / 7.77 / 3.06 / 6.29 / 2.30 / 3.92 / 4.67 | 3.61 at ss_100C_1v60 | 59.6 | yes |
+| split_up2_down42_n15_p05 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/1.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 16 | 3.84 / 2.01 / 3.94 / 3.75 / 7.17 / 5.16 / 2.66 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.71 at sf_100C_1v60 | 57.8 | no |
+| split_up15_down42_n2_p05 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 17 | 3.71 / 1.90 / 3.78 / 3.62 / 6.98 / 4.94 / 2.68 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.66 at ss_100C_1v60 | 57.5 | no |
+| split_up15_down42_n25_p05 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 18 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 7.17 / 11.15 / 5.00 / 10.81 / 4.27 / 5.41 / 7.32 | 3.57 at ss_100C_1v60 | 58.4 | no |
+| split_up2_down42_n2_p08 | split | _O + 2.00/0.15, _O - 0.42/0.15, _O tie- 0.42/2.00, _O tie+ 0.42/0.80 | 17 | 4.91 / 2.55 / 4.92 / 4.88 / 9.20 / 6.64 / 3.33 | 10.03 / 14.55 / 6.89 / 15.23 / 6.22 / 9.18 / 9.96 | 3.54 at ss_100C_1v60 | 58.8 | yes |
+| split_up15_down42_n25_p1 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/1.00 | 19 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 12.07 / 16.82 / 8.16 / 18.45 / 7.69 / 11.27 / 11.78 | 3.56 at ss_100C_1v60 | 59.0 | yes |
+| **split_up15_down42_n25_p08** | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.80 | 19 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 10.03 / 14.55 / 6.89 / 15.23 / 6.22 / 9.18 / 9.96 | 3.58 at ss_100C_1v60 | 58.6 | yes |
+| split_up15_down42_n25_p015 | split | _O + 1.50/0.15, _O - 0.42/0.15, _O tie- 0.42/2.50, _O tie+ 0.42/0.15 | 17 | 4.51 / 2.33 / 4.61 / 4.38 / 8.39 / 5.87 / 3.29 | 4.28 / 7.77 / 3.06 / 6.29 / 2.30 / 3.92 / 4.67 | 3.65 at ss_100C_1v60 | 59.5 | yes |
+| split_up2_keep05_n15_p05 | split | _O + 2.00/0.15, _O keep- 0.42/0.50, _O tie- 0.42/1.50, _O tie+ 0.42/0.50; the model of pfet_01v8_hvt 0.42/0.5 fails its parameter check at ss_100C_1v60 | 16 | 4.43 / 2.37 / 4.31 / 4.50 / 7.80 / 5.68 / 3.09 | 9.29 / 14.27 / 6.88 / 13.10 / 5.70 / 7.59 / 9.52 | 4.50 at sf_100C_1v60 | 62.9 | no |
 
 maj3_1 used as a C-element, from the same energy runs: 50.2 fJ per cycle.
-Runs: `python3 studies/c2_1_keeper.py` at commit b94a59b, folders build/studies/c2_1/NAME/skew, main and energy.
+Runs: `python3 studies/c2_1_keeper.py` at commit 787cea9, folders build/studies/c2_1/NAME/skew, main and energy.
 <!-- table ends -->
 
 ## Reading the table
 
-The split keeper saves about 20 fJ a cycle, a quarter of c2_1's energy, because Y no longer charges 1.05 um2 of keeper gate. It needs a stronger pull-up, as the review's probe predicted. With one 1.00 um finger the pull-up carries 51 uA at sf_n40C_1v95, where the nfet is fast and the pfet slow, and no keeper that still holds the node at the other corners loses to it by 2.0. A pull-up of 1.50 um (two fingers of 0.75 um) with a 2.50 um tie nfet gives 2.33 there, the hardest corner. The pull-down has margin to spare at every corner, so it is cut to 0.42 um, which saves charge on `_O` and on the inputs.
+The split keeper saves about 22 fJ a cycle against the first sizes (81.0 fJ to 58.6 fJ), more than a quarter of c2_1's energy, because Y no longer charges 1.05 um2 of keeper gate. The weak form that holds every row needs a long keeper nfet and a two-finger pull-up, and costs 87.7 fJ. The split keeper needs a stronger pull-up too, as the review's probe predicted. With one 1.00 um finger the pull-up carries 51 uA at sf_n40C_1v95, where the nfet is fast and the pfet slow, and no keeper that still holds the node at the other corners loses to it by 2.0. A pull-up of 1.50 um (two fingers of 0.75 um) with a 2.50 um tie nfet gives 2.33 there, the hardest corner. The pull-down has margin to spare at every corner, so it is cut to 0.42 um, which saves charge on `_O` and on the inputs.
 
-The energy differences between the split candidates that hold are small (about 1 fJ across them). Candidates of 17 and 18 sites hold within 2 fJ of the chosen one. The chosen cell is 19 sites wide, against 10 for the first sizes and 8 for maj3_1. Most of the width is the two ties, which sit in separate columns because their gates go to opposite rails.
+The energy differences between the split candidates that hold are small. The next one, split_up2_down42_n2_p08, takes 0.2 fJ more and is two sites narrower, and the rule takes the energy first. Two candidates with less energy (57.5 and 57.8 fJ) hold every sign-off row but use the 0.50 um tie pfet whose model fails its check, so they are set aside. The chosen cell is 19 sites wide, against 10 for the first sizes and 8 for maj3_1. Most of the width is the two ties, which sit in separate columns because their gates go to opposite rails.
 
-The noise figure falls with the split keeper, from about 5% to 3%, because Y carries less gate and so the coupled charge on `_O` moves it less. The worst noise corner is the hot, low-supply one (sf_100C_1v60 or ss_100C_1v60), where the keeper is weakest.
+The noise figure falls with the split keeper, from about 5% to about 3.5%, because Y carries less gate and so the coupled charge on `_O` moves it less. The worst noise corner is the hot, low-supply one (sf_100C_1v60 or ss_100C_1v60), where the keeper is weakest.
 
-maj3_1 is used as a C-element in the energy bench, with its C input taken from its own output. The chosen c2_1 takes 1.19 times its energy per cycle at this point. maj3_1 needs no keeper, and its output stage is its own.
+maj3_1 is used as a C-element in the energy bench, with its C input taken from its own output. The chosen c2_1 takes 1.17 times its energy per cycle at this point.
