@@ -139,7 +139,7 @@ def test_real_run_gives_its_logged_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["keeper"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    logged = dict(line.split(" = ") for line in (folder / "post.log").read_text().splitlines())
+    logged = dict(line.split(" = ") for line in (folder / "figures.txt").read_text().splitlines())
     assert list(printed) == list(logged)
     for name, value in logged.items():
         if name.endswith("_switch_ps"):
