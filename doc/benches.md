@@ -92,7 +92,7 @@ The energy bench takes the supply energy of c2_1 and of the kit's maj3_1 over on
 
 ## Results
 
-The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` on the working tree that was then committed as cbc8a41, the commit that sized c2_1 with the keeper study. Every row of c2_1 holds at every corner of both configurations.
+The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit 0229cee, and the same figures came from both runs on the working tree before it was committed. Every row of c2_1 holds at every corner of both configurations.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
