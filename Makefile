@@ -26,6 +26,7 @@ KIT_RESULTS := $(NEAREST:%=build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.do
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
 include block/block.mk
+include block/test.mk
 
 .PHONY: all setup check views unit signoff after-signoff variants test clean $(VARIANTS:%=variant-%)
 
@@ -138,6 +139,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory unit,unit)
 	@$(call timed,$(MAKE) --no-print-directory check,check)
 	@$(call timed,$(MAKE) --no-print-directory -j$(JOBS) all block,views)
+	@$(call timed,$(MAKE) --no-print-directory block-test,block-test)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff)
 	@$(call timed,$(MAKE) --no-print-directory after-signoff,after-signoff)
 	@$(call timed,$(MAKE) --no-print-directory variants,variants)

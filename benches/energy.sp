@@ -1,10 +1,15 @@
-* energy: supply energy over one output cycle of c2_1 and the kit's maj3_1, 53 ps inputs and 3.4 fF loads
+* energy: supply energy over one output cycle of c2_1, ac2p_1, c2rn_1 and the kit's maj3_1, 53 ps inputs and 3.4 fF loads
 
 * Each cell has its own supply, so its energy is read alone. maj3_1 is used as a C-element, with
-* its C input taken from its own output, so both cells see the same inputs and make the same edges.
+* its C input taken from its own output, so it sees the same inputs as c2_1 and makes the same edges.
+* ac2p_1's output falls with A rather than B. c2rn_1's RESET_B is held high by a source of its
+* own, which keeps the charge into that gate off the cell's supply.
 vgnd vgnd 0 0
 vpwr_c2_1 vpwr_c2_1 0 {vdd}
+vpwr_ac2p_1 vpwr_ac2p_1 0 {vdd}
+vpwr_c2rn_1 vpwr_c2rn_1 0 {vdd}
 vpwr_maj3_1 vpwr_maj3_1 0 {vdd}
+vreset reset_b 0 {vdd}
 
 * A rises, B rises (output rises), A falls, B falls (output falls); 53.1 ps from 20% to 80%
 va a 0 pwl(0 0 500p 0 588.5p {vdd} 2500p {vdd} 2588.5p 0)
@@ -12,34 +17,60 @@ vb b 0 pwl(0 0 1500p 0 1588.5p {vdd} 3500p {vdd} 3588.5p 0)
 
 xc2_1 a b y_c2_1 vgnd vgnd vpwr_c2_1 vpwr_c2_1 umkeep__c2_1
 cload_c2_1 y_c2_1 0 3.38867f
+xac2p_1 a b y_ac2p_1 vgnd vgnd vpwr_ac2p_1 vpwr_ac2p_1 umkeep__ac2p_1
+cload_ac2p_1 y_ac2p_1 0 3.38867f
+xc2rn_1 a b reset_b y_c2rn_1 vgnd vgnd vpwr_c2rn_1 vpwr_c2rn_1 umkeep__c2rn_1
+cload_c2rn_1 y_c2rn_1 0 3.38867f
 xmaj3_1 a b x_maj3_1 vgnd vgnd vpwr_maj3_1 vpwr_maj3_1 x_maj3_1 sky130_fd_sc_hd__maj3_1
 cload_maj3_1 x_maj3_1 0 3.38867f
 
-* both outputs start low, as the inputs are
-.ic v(y_c2_1)=0 v(x_maj3_1)=0
+* every output starts low, as the inputs are
+.ic v(y_c2_1)=0 v(y_ac2p_1)=0 v(y_c2rn_1)=0 v(x_maj3_1)=0
 
 .control
 tran 1p 4.5n 0 2p
 let supply = v(vpwr_c2_1)[0]
 meas tran charge_c2_1 integ i(vpwr_c2_1) from=0.4n to=4.5n
+meas tran charge_ac2p_1 integ i(vpwr_ac2p_1) from=0.4n to=4.5n
+meas tran charge_c2rn_1 integ i(vpwr_c2rn_1) from=0.4n to=4.5n
 meas tran charge_maj3_1 integ i(vpwr_maj3_1) from=0.4n to=4.5n
 meas tran high_c2_1 max v(y_c2_1) from=2n to=2.5n
+meas tran high_ac2p_1 max v(y_ac2p_1) from=2n to=2.5n
+meas tran high_c2rn_1 max v(y_c2rn_1) from=2n to=2.5n
 meas tran high_maj3_1 max v(x_maj3_1) from=2n to=2.5n
 meas tran low_c2_1 max v(y_c2_1) from=4.4n to=4.5n
+meas tran low_ac2p_1 max v(y_ac2p_1) from=4.4n to=4.5n
+meas tran low_c2rn_1 max v(y_c2rn_1) from=4.4n to=4.5n
 meas tran low_maj3_1 max v(x_maj3_1) from=4.4n to=4.5n
 let c2_1_cycle_fj = -charge_c2_1 * supply * 1e15
+let ac2p_1_cycle_fj = -charge_ac2p_1 * supply * 1e15
+let c2rn_1_cycle_fj = -charge_c2rn_1 * supply * 1e15
 let maj3_1_cycle_fj = -charge_maj3_1 * supply * 1e15
 let c2_1_ratio = c2_1_cycle_fj / maj3_1_cycle_fj
+let ac2p_1_ratio = ac2p_1_cycle_fj / maj3_1_cycle_fj
+let c2rn_1_ratio = c2rn_1_cycle_fj / maj3_1_cycle_fj
 let c2_1_high_pct = high_c2_1 / supply * 100
+let ac2p_1_high_pct = high_ac2p_1 / supply * 100
+let c2rn_1_high_pct = high_c2rn_1 / supply * 100
 let maj3_1_high_pct = high_maj3_1 / supply * 100
 let c2_1_low_pct = low_c2_1 / supply * 100
+let ac2p_1_low_pct = low_ac2p_1 / supply * 100
+let c2rn_1_low_pct = low_c2rn_1 / supply * 100
 let maj3_1_low_pct = low_maj3_1 / supply * 100
 echo "c2_1_cycle_fj = $&c2_1_cycle_fj"
+echo "ac2p_1_cycle_fj = $&ac2p_1_cycle_fj"
+echo "c2rn_1_cycle_fj = $&c2rn_1_cycle_fj"
 echo "maj3_1_cycle_fj = $&maj3_1_cycle_fj"
 echo "c2_1_ratio = $&c2_1_ratio"
+echo "ac2p_1_ratio = $&ac2p_1_ratio"
+echo "c2rn_1_ratio = $&c2rn_1_ratio"
 echo "c2_1_high_pct = $&c2_1_high_pct"
+echo "ac2p_1_high_pct = $&ac2p_1_high_pct"
+echo "c2rn_1_high_pct = $&c2rn_1_high_pct"
 echo "maj3_1_high_pct = $&maj3_1_high_pct"
 echo "c2_1_low_pct = $&c2_1_low_pct"
+echo "ac2p_1_low_pct = $&ac2p_1_low_pct"
+echo "c2rn_1_low_pct = $&c2rn_1_low_pct"
 echo "maj3_1_low_pct = $&maj3_1_low_pct"
 .endc
 .end

@@ -24,7 +24,7 @@ First review
      - high
      - A fault that changes only the rules was stopped by the generator's own rule check, so sign-off saw a failed build or stale views.
      - ``umkeep check`` is its own make target, and no view writer calls it.
-     - ``make check`` runs before sign-off in CI. The faults ``c2_1_pulldown`` (fails logic) and ``c2_1_pulldown_check`` (fails ``make check``) plant a rules-only change and are both caught in ``signoff run``. The ac2p and c2rn swap faults wait for their cells.
+     - ``make check`` runs before sign-off in CI. The faults ``c2_1_pulldown`` (fails logic) and ``c2_1_pulldown_check`` (fails ``make check``) plant a rules-only change and are both caught in ``signoff run``. The same holds for ``ac2p_swap`` and ``c2rn_swap`` (fail logic) and ``ac2p_swap_check`` and ``c2rn_swap_check`` (fail ``make check``), each a swap of two inputs in one cell's rules.
    * - R3
      - high
      - ``make`` wrote into the committed folders, so the rebuilt check compared a file with itself.
@@ -64,7 +64,7 @@ First review
      - medium
      - Every planted fault would rerun characterisation and the block flow in its copy.
      - A fault's build remakes only the patched cell's GDS, CDL and Verilog.
-     - The ``c2_1_pulldown`` fault's build names only c2_1's views. Its time is in ``doc/runtime.md``.
+     - Each fault's build names only its own cell's GDS, CDL and Verilog, with the typical Liberty held by ``make -o``. The faults' time is in ``doc/runtime.md``.
    * - R11
      - medium
      - The parser took nfets from 0.36 um. Magic extracts a standard-cell nfet under 0.42 um as sky130_fd_pr__special_nfet_01v8, whose models cover only L of 0.15 to 0.18 um, so a narrow long keeper stops ngspice with "could not find a valid modelname". The first wording of this finding said that nfet_01v8 has no bin below 0.42 um. That is false, because its bins start at 0.36 um and the KLayout deck allows a 0.36 um gate inside areaid.sc (difftap.2), and it was corrected after the first landing.
@@ -134,7 +134,7 @@ One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench an
      - high
      - Resetting only one pipeline stage leaves stage 2's C-element at x.
      - Every data C-element is c2rn_1, c2_1 goes where both inputs are low during reset, and ac2p_1's A is low during reset.
-     - Not built yet. The rule stands in the pipeline row of ``signoff/pending``.
+     - Every rail of the block's pipeline and of the wchb and ring benches is c2rn_1, on one reset. In the block's environment, ac2p_1's A is the output's completion and c2_1 joins two acknowledges, all low during reset (``block/README.md``). ``make block-test`` simulates the block at gate level in Icarus Verilog and fails on any x or z after reset. The routed check holds all three cells.
    * - R16
      - medium
      - The noise rows have no corner list, so sign-off holds them at every corner, but the bench ran the aggressor only at the fast corner.

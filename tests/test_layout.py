@@ -4,7 +4,7 @@ import pytest
 from pathlib import Path
 
 from umkeep import prs
-from umkeep.layout.cell import edge_faults, generate, implant_faults
+from umkeep.layout.cell import draw_pin, edge_faults, generate, implant_faults, via_room
 from umkeep.layout.primitives import row_span
 from umkeep.layout.shapes import LayoutError, Rect, distance, merged, violations
 
@@ -160,18 +160,52 @@ def test_touching_pieces_count_as_one_area(layer, first, second):
 
 # pins
 
-def test_each_pin_reaches_two_free_track_points(cell, layout):
-    inner_met1 = [rect for rect in layout.rects if rect.layer == "met1" and rect.net not in RAILS]
+# An mcon's met1 pad is 0.23 by 0.29 um (ct.1 with m1.4 and m1.5), either way round, and must keep
+# m1.2 (0.14 um) from every met1 of the cell, since the LEF gives the inner met1 as an obstruction.
+PADS = ((0.115, 0.145), (0.145, 0.115))
+
+
+def via_fits(x, y, met1):
+    return any(all(distance(Rect("met1", x - half_x, y - half_y, x + half_x, y + half_y), rect) >= 0.14 - 1e-6
+                   for rect in met1) for half_x, half_y in PADS)
+
+
+def pin_points(layout, port):
+    """Track points that the pin's li1 holds and no inner met1 overlaps, and those of them with room for a via."""
+    met1 = [rect for rect in layout.rects if rect.layer == "met1"]
+    inner_met1 = [rect for rect in met1 if rect.net not in RAILS]
+    own = [rect for rect in layout.rects if rect.layer == "li1" and rect.net == port]
     points = [(round(0.23 + 0.46 * i, 3), round(0.17 + 0.34 * j, 3))
-              for i in range(int(layout.width / 0.46)) for j in range(8)]
+              for i in range(round(layout.width / 0.46)) for j in range(8)]
+    free = [(x, y) for x, y in points
+            if any(holds(rect, x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI) for rect in own)
+            and not any(overlaps(rect, x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI) for rect in inner_met1)]
+    return free, [(x, y) for x, y in free if via_fits(x, y, met1)]
+
+
+@pytest.mark.parametrize("source", ["c2_1", "ac2p_1", "c2rn_1"])
+def test_each_pin_reaches_two_free_track_points_one_with_room_for_a_via(source):
+    cell = prs.read(Path(__file__).parent.parent / "cells" / f"{source}.prs")
+    layout = generate(cell)
     for port in cell.inputs + cell.outputs:
-        own = [rect for rect in layout.rects if rect.layer == "li1" and rect.net == port]
-        free = []
-        for x, y in points:
-            square = (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
-            if any(holds(rect, *square) for rect in own) and not any(overlaps(rect, *square) for rect in inner_met1):
-                free.append((x, y))
-        assert len(free) >= 2, f"pin {port} reaches {free}"
+        free, roomy = pin_points(layout, port)
+        assert len(free) >= 2 and roomy, f"pin {port} reaches {free}, with room for a via at {roomy}"
+
+
+@pytest.mark.parametrize("gap, fits", [(0.14, True), (0.135, False)])
+def test_via_room_between_met1(gap, fits):
+    # trunks above and below at the gap from a pad standing upright, and one to the left at the gap
+    # from a pad lying down, so the pad fits one way round only at the limit
+    x, y = 1.15, 1.19
+    met1 = [Rect("met1", 0.0, y - 0.115 - gap - 0.14, 3.0, y - 0.115 - gap, "n"),
+            Rect("met1", 0.0, y + 0.115 + gap, 3.0, y + 0.115 + gap + 0.14, "k"),
+            Rect("met1", x - 0.145 - gap - 0.14, 1.0, x - 0.145 - gap, 1.4, "m")]
+    assert via_room(x, y, met1) == fits
+    assert via_fits(x, y, met1) == fits
+
+
+def test_via_room_counts_the_net_own_met1():
+    assert not via_room(1.15, 1.19, [Rect("met1", 1.0, 1.12, 2.0, 1.26, "Y")])
 
 
 # cell edge
@@ -324,3 +358,26 @@ def test_li1_has_no_notch(source):
 
 def test_c2_1_li1_has_no_notch(layout):
     assert notches(layout.rects) == []
+
+
+# pin access
+
+def crowded_pin(gap):
+    """Pin A on li1 over the track points (0.23, 0.51) and (0.23, 0.85), with met1 of another net
+    below the first and above the second at `gap` from a lying via pad, so an upright pad is 0.03 um
+    closer. Foreign li1 above and beside the pin leaves it no other track point."""
+    return [Rect("li1", 0.145, 0.425, 0.315, 0.935, "A"),
+            Rect("li1", 0.145, 1.2, 0.315, 2.72, "B"), Rect("li1", 0.605, 0.0, 0.775, 2.72, "B"),
+            Rect("met1", 0.0, 0.395 - gap - 0.14, 0.92, 0.395 - gap, "B"),
+            Rect("met1", 0.0, 0.965 + gap, 0.92, 0.965 + gap + 0.14, "B")]
+
+
+def test_pin_without_room_for_a_via_is_refused():
+    with pytest.raises(LayoutError, match="0 with room for a via"):
+        draw_pin("A", crowded_pin(0.135), 0.92)
+
+
+def test_pin_with_room_for_a_via_is_drawn():
+    pins, labels = draw_pin("A", crowded_pin(0.14), 0.92)
+    assert len([rect for rect in pins if rect.layer == "li1_pin"]) >= 2
+    assert labels[0].text == "A"

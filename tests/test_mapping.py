@@ -142,9 +142,10 @@ def test_glue_maps_onto_the_kit_around_the_c_element(tmp_path):
                           'as a third input of umkeep__c2_1 and takes function "IQ" as a function of that input.')
 def test_function_naming_the_state_node_stops_the_mapping(tmp_path):
     text = our_liberty().read_text()
+    count = text.count('state_function : "IQ"')
     wrong = text.replace('state_function : "IQ"', 'function : "IQ"')
-    if wrong.count('function : "IQ"') != 1 or "state_function" in wrong:
-        pytest.fail(f'{OURS} does not have exactly one state_function : "IQ" to replace')
+    if count == 0 or wrong.count('function : "IQ"') != count or "state_function" in wrong:
+        pytest.fail(f'{OURS} has no state_function : "IQ" to replace, or another state_function')
     copy = tmp_path / OURS.name
     copy.write_text(wrong)
 

@@ -73,17 +73,23 @@ def generate(cell):
     devices = netlist.devices(cell)
     ports = cell.inputs + cell.outputs
     check_ties(cell, devices)
-    attempts = placer.orders(devices)
-    if not attempts:
-        raise LayoutError(f"{cell.name}: no column order")
     errors = []
-    for columns in attempts:
-        for widen in (False, True):
-            try:
-                return build(cell, columns, devices, ports, widen)
-            except (router.RouteError, LayoutError) as error:
-                errors.append(str(error))
-    raise LayoutError(f"{cell.name}: no order routes; first failure: {errors[0]}")
+    tried = set()
+    for limit in (placer.MOST_ORDERS, placer.MORE_ORDERS):
+        attempts = placer.orders(devices, limit)
+        if not attempts:
+            raise LayoutError(f"{cell.name}: no column order")
+        for columns in attempts:
+            key = placer.order_key(columns)
+            if key in tried:
+                continue
+            tried.add(key)
+            for widen in (False, True):
+                try:
+                    return build(cell, columns, devices, ports, widen)
+                except (router.RouteError, LayoutError) as error:
+                    errors.append(str(error))
+    raise LayoutError(f"{cell.name}: no order routes in {len(tried)} orders; first failure: {errors[0]}")
 
 
 def crossing_columns(placement, rails, every):
@@ -414,18 +420,39 @@ def covers(rects, x, y, margin):
     return any(r.x1 - 1e-6 <= x - margin and x + margin <= r.x2 + 1e-6 and r.y1 - 1e-6 <= y - margin and y + margin <= r.y2 + 1e-6 for r in rects)
 
 
+def via_room(x, y, met1):
+    """True where the block's router can drop an mcon on a track point: its met1 pad, one way round
+    or the other, keeps m1.2 from every met1 of the cell. The net's own inner met1 counts too,
+    because the LEF gives it as an obstruction."""
+    side = round(rule("mcon_size") / 2 + rule("met1_mcon_enclosure"), 3)
+    for half_x, half_y in ((side, VIA_PAD_HALF), (VIA_PAD_HALF, side)):
+        pad = Rect("met1", x - half_x, y - half_y, x + half_x, y + half_y)
+        if all(distance(pad, rect) >= rule("met1_space") - TOLERANCE for rect in met1):
+            return True
+    return False
+
+
 def draw_pin(port, rects, width):
-    """li1 pin shapes over at least two track points that no inner met1 covers, widening the net's li1 if needed."""
+    """li1 pin shapes over at least two track points that no inner met1 covers, one of them with
+    room for a via, widening the net's li1 if needed."""
     half = rule("li_width") / 2
     own = [rect for rect in rects if rect.layer == "li1" and rect.net == port]
     foreign = [rect for rect in rects if rect.layer == "li1" and rect.net != port]
-    inner_met1 = [rect for rect in rects if rect.layer == "met1" and rect.net not in RAILS]
+    met1 = [rect for rect in rects if rect.layer == "met1"]
+    inner_met1 = [rect for rect in met1 if rect.net not in RAILS]
     points = [point for point in track_points(width) if not covers(inner_met1, point[0], point[1], -half)]
+    roomy = {point for point in points if via_room(point[0], point[1], met1)}
     chosen = [point for point in points if covers(own, point[0], point[1], half)]
+
+    def enough():
+        return len(chosen) >= 2 and any(point in roomy for point in chosen)
+
     added = []
-    if len(chosen) < 2:
+    if not enough():
         for x, y in sorted(points, key=lambda point: min(distance(Rect("li1", point[0], point[1], point[0], point[1]), rect) for rect in own)):
             if (x, y) in chosen:
+                continue
+            if len(chosen) >= 2 and (x, y) not in roomy:
                 continue
             for rect in own:
                 cx = min(max(x, rect.x1 + half), rect.x2 - half)
@@ -444,10 +471,13 @@ def draw_pin(port, rects, width):
                 own.append(extension)
                 chosen.append((x, y))
                 break
-            if len(chosen) >= 2:
+            if enough():
                 break
-    if len(chosen) < 2:
-        raise LayoutError(f"pin {port} covers {len(chosen)} free li1 track point(s); two are needed")
+    if not enough():
+        reachable = sum(1 for point in chosen if point in roomy)
+        raise LayoutError(f"pin {port} covers {len(chosen)} free li1 track point(s), {reachable} with room for a via; "
+                          f"two, one with room, are needed")
+    chosen.sort(key=lambda point: point not in roomy)
     pin_rects = added + [Rect("li1_pin", x - half, y - half, x + half, y + half, port) for x, y in chosen]
     x, y = chosen[0]
     return pin_rects, [Label("li1_label", port, x, y)]

@@ -12,8 +12,10 @@ RAILS = ("VGND", "VPWR")
 # the p row for VPWR and the n row for VGND, so its column may hold a transistor in the other row only.
 TIE_ROW = {"VPWR": "p", "VGND": "n"}
 
-# bounds of the path search: orders handed to the router, and complete paths looked at
+# bounds of the path search: orders handed to the router, then a wider pass once those all fail,
+# and complete paths looked at
 MOST_ORDERS = 24
+MORE_ORDERS = 256
 MOST_PATHS = 4000
 
 

@@ -2,7 +2,15 @@
 
 Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract, Liberty at three corners from our own ngspice runs, and a one-page datasheet beside the nearest kit cell. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
 
-Today the library holds one cell, `umkeep__c2_1`, a C-element with a split weak-feedback staticizer, sized by the keeper study in `doc/studies/c2_1_keeper.md`. `cells/LIBRARY` lists the cells in build order.
+Today the library holds three cells, listed in build order in `cells/LIBRARY`.
+
+| Cell | Inputs | Y rises when | Y falls when | Nearest kit cell |
+|---|---|---|---|---|
+| `umkeep__c2_1` | A, B | A and B are high | A and B are low | maj3_1 |
+| `umkeep__ac2p_1` | A, B | A and B are high | A is low | maj3_1 |
+| `umkeep__c2rn_1` | A, B, RESET_B | A, B and RESET_B are high | A and B are low, or RESET_B is low | maj3_1 |
+
+Each holds Y between its two conditions on a split weak-feedback staticizer, sized by the keeper study in `doc/studies/c2_1_keeper.md` for c2_1 and by the keeper bench for the other two. In ac2p_1, B acts on the rising edge only. In c2rn_1, RESET_B low clears Y, and the Liberty gives RESET_B to Y as its own arc.
 
 ## Set-up and use
 
@@ -12,7 +20,8 @@ On a fresh machine of the project's kind, from the repository's root:
 |---|---|
 | `make` | makes the Python environment in `.venv` and writes every view of every listed cell under `build/`, characterisation included |
 | `make block` | places and routes the block in `block/` with the OpenROAD flow scripts, into `build/block/` |
-| `make test` | runs the unit tests, `umkeep check`, every view and the block, `signoff run` on both configurations, the tests that read the sign-off runs (`tests/after_signoff`) and `make variants`, in that order, and prints each step's time |
+| `make block-test` | simulates the block's netlist at gate level in Icarus Verilog |
+| `make test` | runs the unit tests, `umkeep check`, every view and the block, the block's gate-level test, `signoff run` on both configurations, the tests that read the sign-off runs (`tests/after_signoff`) and `make variants`, in that order, and prints each step's time |
 | `make variants` | runs sign-off's drawn checks and logic on each variant of the library in `tests/cases/variants/` |
 
 `make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
@@ -21,15 +30,17 @@ On a fresh machine of the project's kind, from the repository's root:
 
 `signoff extract` writes the netlist that sign-off itself simulates, and `umkeep characterize` runs ngspice on exactly that netlist at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. Each input pin gets one deck, which loads the models once and steps through a 5 by 5 grid of input slews and loads taken from the kit's own table index. In one transient the pin moves the output up and down and also moves once with the output still, so the delay, slew and energy of both edges and the hidden energy come from one run. The decks run in a pool with one single-threaded ngspice a core, and a run that fails, or an output that does not settle at the value the behaviour gives, stops the build with the deck's path. `umkeep liberty` writes one file a corner in the kit's units and thresholds, with a statetable and `state_function` for a state-holding output, and the Verilog model takes its specify delays from the middle of the typical tables.
 
+Every input that moves the output gets its own delay arc, taken at the slowest side state that the behaviour allows. In c2rn_1 the arcs from A and B are taken with RESET_B high, since only then do they move Y, and RESET_B to Y is an arc of its own: its fall is the clear, and its rise is the release with A and B both high. The Liberty carries no recovery or removal time between RESET_B rising and the data inputs, because sign-off's liberty and arcs checks pass every arc of c2rn_1 without one and ask for none.
+
 The nearest kit cell named in a cell source (`nearest maj3_1`) is characterised the same way at the typical corner, from a file in `cells/kit/` that gives its behaviour only, and `umkeep datasheet` sets the two side by side in `doc/datasheets/`.
 
 The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, KLayout, Yosys and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the rest.
 
 ## Block and benches
 
-The block in `block/` is where our cells meet the kit's in a routed design. Today it holds a four-stage 1-bit dual-rail WCHB pipeline of c2_1 and the kit's nor2_1, placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it (`block/README.md`).
+The block in `block/` is where our cells meet the kit's in a routed design. Today it holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, and an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, sign-off's routed check runs DRC and LVS on it, and a gate-level test in Icarus Verilog checks that it leaves reset with no x and passes bits in order (`block/README.md`).
 
-The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. The energy bench takes the supply energy of c2_1 and of maj3_1 over one output cycle. `doc/benches.md` describes each bench and its results.
+The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. The energy bench takes the supply energy of each cell and of maj3_1 over one output cycle. `doc/benches.md` describes each bench and its results.
 
 ## Sign-off
 

@@ -2,48 +2,72 @@
 
 The block is where our row cells meet the kit's in a placed and routed design. It is written as a structural netlist (`umkeep_block.v`) and taken to GDS by the OpenROAD flow scripts on the sky130hd platform, with our LEF, GDS and typical Liberty from `build/` added to the kit's. Sign-off's `routed` check then runs DRC and LVS on the result and checks that it holds every row cell as it is drawn now.
 
-Today the top, `umkeep_block`, holds one part, a four-stage 1-bit dual-rail WCHB pipeline in the submodule `wchb_pipeline` (instance `pipeline`). A voter part will be added beside it in the same top.
+The top, `umkeep_block`, holds a four-stage 1-bit dual-rail WCHB pipeline (`wchb_pipeline`, instance `pipeline`) and the environment on its right (`output_join`, instance `environment`). A voter part will be added beside them in the same top.
 
 ## The WCHB pipeline
 
 Each stage k holds one dual-rail bit on the rails t_k and f_k and tells the stage on its left whether it is empty on e_k.
 
 ```
-umkeep__c2_1 stage2_true (.A(t1), .B(e3), .Y(t2));
-umkeep__c2_1 stage2_false (.A(f1), .B(e3), .Y(f2));
+umkeep__c2rn_1 stage2_true (.A(t1), .B(e3), .RESET_B(reset_b), .Y(t2));
+umkeep__c2rn_1 stage2_false (.A(f1), .B(e3), .RESET_B(reset_b), .Y(f2));
 sky130_fd_sc_hd__nor2_1 stage2_enable (.A(t2), .B(f2), .Y(e2));
 ```
 
-A rail's C-element (`umkeep__c2_1`) rises when its data arrives from the left and the right stage is empty (e_{k+1} high), and falls when the left rail has returned to zero and the right stage has taken the bit (e_{k+1} low). In between it holds its value, and the kit has no C-element, so every rail is one of ours. The NOR (`sky130_fd_sc_hd__nor2_1`) raises e_k when both rails are low, so a stage asks for new data once it has passed its bit on and returned to neutral. Each e_k drives both C-elements of stage k-1, so a stage's enable is the acknowledge of the one before it.
+A rail's C-element rises when its data arrives from the left and the right stage is empty (e_{k+1} high), and falls when the left rail has returned to zero and the right stage has taken the bit (e_{k+1} low). In between it holds its value. The NOR (`sky130_fd_sc_hd__nor2_1`) raises e_k when both rails are low, so a stage asks for new data once it has passed its bit on and returned to neutral. Each e_k drives both C-elements of stage k-1, so a stage's enable is the acknowledge of the one before it.
+
+Every rail is a `umkeep__c2rn_1`, whose RESET_B clears it. A C-element powers up in either state, and clearing only the first stage would not be enough: stage 2 would then see A = 0 from stage 1 and B = x from stage 3's NOR, and hold x. With every rail cleared while `reset_b` is low, every enable is high and the pipeline leaves reset empty.
 
 | Instance | Cell | Inputs | Output |
 |---|---|---|---|
-| `stage<k>_true` | `umkeep__c2_1` | t_{k-1}, e_{k+1} | t_k |
-| `stage<k>_false` | `umkeep__c2_1` | f_{k-1}, e_{k+1} | f_k |
+| `stage<k>_true` | `umkeep__c2rn_1` | t_{k-1}, e_{k+1}, reset_b | t_k |
+| `stage<k>_false` | `umkeep__c2rn_1` | f_{k-1}, e_{k+1}, reset_b | f_k |
 | `stage<k>_enable` | `sky130_fd_sc_hd__nor2_1` | t_k, f_k | e_k |
 
-Here t_0 and f_0 are `l_t` and `l_f`, e_5 is `r_e`, and e_1, t_4 and f_4 leave the block as `l_e`, `r_t` and `r_f`.
+Here t_0 and f_0 are `l_t` and `l_f`, e_5 is the environment's `r_e`, and e_1, t_4 and f_4 leave the block as `l_e`, `r_t` and `r_f`.
+
+## The environment
+
+The pipeline's output goes both to the consumer outside the block, which acknowledges each bit on `r_a`, and to a gate inside the block that lets a bit through only while `accept` is high. Stage 4 is acknowledged once both have taken the bit, and enabled again once both have let it go, which is a two-way fork's acknowledge.
+
+| Instance | Cell | Inputs | Output | Why this cell |
+|---|---|---|---|---|
+| `output_valid` | `sky130_fd_sc_hd__or2_1` | t_4, f_4 | valid | completion of the dual-rail bit |
+| `output_gate` | `umkeep__ac2p_1` | valid (A), accept (B) | taken | taken rises once the bit is valid and accept is high, and falls as soon as the bit returns to neutral, whatever accept does. A low accept therefore stalls the pipeline between bits, never in the middle of a handshake. A symmetric C-element here would hold taken high until accept fell, so a steady accept would deadlock the second bit |
+| `output_acknowledge` | `umkeep__c2_1` | taken, r_a | acknowledge | joins the two acknowledges: it rises when both are high and falls when both are low |
+| `output_enable` | `sky130_fd_sc_hd__inv_1` | acknowledge | r_e | stage 4's enable |
+
+Both state-holding cells of the environment come out of reset in a known state without a reset pin of their own. While `reset_b` is low, t_4 and f_4 are low, so valid is low and ac2p_1's A low clears taken. Both inputs of c2_1 are then low (the consumer holds `r_a` low during reset), so its own guard clears acknowledge, and r_e is high.
+
+The consumer must keep the four-phase protocol on `r_a`, and `accept` must change cleanly, because a runt pulse on it while a bit is valid can leave taken between the rails.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
+| `reset_b` | input | active-low reset, clears every rail of the pipeline |
 | `l_t` | input | true rail of the data from the left |
 | `l_f` | input | false rail of the data from the left |
 | `l_e` | output | enable to the left, high when stage 1 is empty and ready for data |
 | `r_t` | output | true rail of the data to the right |
 | `r_f` | output | false rail of the data to the right |
-| `r_e` | input | enable from the right, high when the right side is ready for data |
+| `r_a` | input | the right consumer's acknowledge, high once it has taken the bit, low once the bit has returned to neutral; low during reset |
+| `accept` | input | lets bits leave the pipeline while high |
+
+## Gate-level test
+
+`make block-test` simulates the block netlist in Icarus Verilog with our Verilog models from `build/verilog/` and the kit's functional models. It holds `reset_b` low, checks that no port and no inner net of the pipeline or the environment is x or z after reset, passes a fixed sequence of bits through with `accept` high, then holds `accept` low until the pipeline is full (two bits, because each WCHB stage is a half buffer) and checks that the bits come out in order once it rises. `make test` runs it.
 
 ## What the flow adds
 
-The design has no clock, and the enable loops are combinational loops to STA. `constraint.sdc` times the ports against a 10 ns virtual clock, which the longest path (3.7 ns once STA has broken the loops) meets with room to spare, so the flow's timing repair finds nothing to fix and no stage cell is resized. The flow does buffer every port, with one `sky130_fd_sc_hd__clkdlybuf4s50_1` each, and adds a tap cell every 14 um of each row and fill cells. Synthesis flattens the top, so the cells keep their names under the instance (`pipeline.stage1_true`). The die is 49.68 um by 48.96 um, set by hand in `config.mk` because the power grid's met4 straps need a core at least about 29 um wide. The routed block has 214 instances (8 C-elements, 4 NORs, 6 port buffers, 16 taps and 180 fill cells).
+The design has no clock, and the enable loops are combinational loops to STA. `constraint.sdc` times the ports against a 10 ns virtual clock, well above the longest path that STA finds once it has broken the loops, so the flow's timing repair finds nothing to fix and no stage cell is resized. The flow buffers the ports, adds a tap cell every 14 um of each row and fills the rest. Synthesis flattens the top, so the cells keep their names under the instance (`pipeline.stage1_true`). The die is set by hand in `config.mk`, because the power grid's met4 straps need a core at least about 29 um wide.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
 | `make block` | runs the flow in `build/block/flow` and copies `6_final.odb` and `6_final.gds` to `build/block/` |
-| `signoff run signoff/umkeep.toml --only routed` | DRC in Magic and KLayout, LVS of the routed GDS against the block's netlist, and the check that the block uses `umkeep__c2_1` as it is drawn now |
+| `make block-test` | the gate-level test in Icarus Verilog |
+| `signoff run signoff/umkeep.toml --only routed` | DRC in Magic and KLayout, LVS of the routed GDS against the block's netlist, and the check that the block uses every row cell as it is drawn now |
 
 `make block` needs the cells' LEF, GDS and typical Liberty, so on a fresh clone it builds them first, characterisation at the typical corner included, and `make -j` runs the flow while the slow and fast corners are characterised. Every run starts the flow from an empty folder, and `doc/runtime.md` gives its time in CI. The flow uses as many cores as `nproc` gives, and `make block BLOCK_CORES=4` holds it to fewer on a shared machine.

@@ -4,15 +4,15 @@ The benches are plain ngspice decks in `benches/`. `signoff run` runs each one a
 
 ## wchb
 
-The wchb bench is a four-stage 1-bit dual-rail WCHB pipeline with an eager environment. Each stage has a `umkeep__c2_1` on each rail and a kit `sky130_fd_sc_hd__nor2_1` for its enable, wired as in the block (`block/README.md`). Nets follow one rule so that the analysis can group them: the rails of channel k are `dk_t` and `dk_f`, and the enable of stage k is `ek`.
+The wchb bench is a four-stage 1-bit dual-rail WCHB pipeline with an eager environment. Each stage has a `umkeep__c2rn_1` on each rail and a kit `sky130_fd_sc_hd__nor2_1` for its enable, wired as in the block (`block/README.md`). Nets follow one rule so that the analysis can group them: the rails of channel k are `dk_t` and `dk_f`, and the enable of stage k is `ek`.
 
 | Part | Cells | What it does |
 |---|---|---|
 | source | two and3_1, two inv_1, dfxtp_1 | sends a token as soon as stage 1 is empty (e1 high) and withdraws it once stage 1 has taken it (e1 low). The flip-flop toggles on each falling e1, so the tokens alternate between true and false |
-| stages 1 to 4 | eight c2_1, four nor2_1 | the pipeline |
+| stages 1 to 4 | eight c2rn_1, four nor2_1 | the pipeline, cleared while `reset_b` is low |
 | sink | nor2_1 | acknowledges every token at once (e5) |
 
-A start signal holds the source off for the first 200 ps, and `.ic` starts every rail low. The run is 50 ns long with a 5 ps largest step, and the deck writes every node with `wrdata`, the inner node `_O` of each C-element included (`xd1_t.o`, as the extraction names it).
+`reset_b` is low for the first 100 ps and rises by 150 ps, which clears every rail, and a start signal holds the source off until 200 ps. Only the source's flip-flop, a kit cell with no reset, starts from `.ic`. The run is 50 ns long with a 5 ps largest step, and the deck writes every node with `wrdata`, the inner node `_O` of each C-element included (`xd1_t.o`, as the extraction names it).
 
 The post step turns each waveform into events where it crosses half the supply, and takes each node's fan-in from the deck's instance lines: a kit cell's output is driven by all of its inputs, and one of our cells adds its inner nodes, driven by the variables of their rules. A C-element therefore counts as two transitions (`_O`, then Y), and a nor2 as one. From the last event of the run, the tracer follows each event back to its last-arriving input until the chain repeats, and the repeating part is the critical cycle. Both rails of a channel stand for one signal, so a cycle that passes the true rail on one token and the false rail on the next is one cycle and not two.
 
@@ -37,11 +37,11 @@ The reference (Quasi-delay-insensitive circuit, section "Weak condition half buf
 
 This is the hand count's cycle: three C-element resets, one set and the two enable edges between them. As a second calculation, the same cycle from the typical Liberty, taken at the bench's loads (4.4 fF on a rail, which drives a C-element's A and its own NOR, and 4.5 fF on an enable, which drives two B pins), gives 392 ps for each reset (A to Y falling), 236 ps for the set (B to Y rising), and 145 ps and 81 ps for the NOR's rise and fall from the kit's own table, 1638 ps in all, against 1630 ps measured.
 
-The split keeper of c2_1's present sizes fights less, so its resets are faster, and the cycle that the bench now traces at tt_025C_1v80 runs through the sets of stages 2 and 3 instead: `d3_t+ e3- xd2_t.o+ d2_t- e2+ xd1_f.o- d1_f+ xd2_f.o- d2_f+ xd3_f.o- d3_f+`, still 10 transitions, 1278 ps summed against 1269 ps measured.
+With c2_1's split keeper the resets were faster, and the cycle moved to the sets of stages 2 and 3. Every rail is now a c2rn_1, whose pull-down stack has a third nfet, so its sets are slower still, and the cycle that the bench traces at tt_025C_1v80 is `xd3_f.o- d3_f+ e3- xd2_f.o+ d2_f- e2+ xd1_t.o- d1_t+ xd2_t.o- d2_t+ xd3_t.o-`, three sets, one reset and the two enable edges between them, still 10 transitions, 1566 ps summed against 1575 ps measured.
 
 ## ring
 
-The ring bench closes the same stages into rings of four and of six. Stage 1 takes its true rail from an or2 of the last stage's true rail and an injector, an and2 that offers a true token whenever stage 1 is empty. The last stage's enable is stage 1's, through an and2 with a close signal. Until 20 ns that signal holds the last stage off, so the injector fills the ring through stage 1 until stage 1 stays full and the injector stalls. The link is then closed, and the full ring must stay where it is.
+The ring bench closes the same stages into rings of four and of six, on the same reset, so both rings start empty. Stage 1 takes its true rail from an or2 of the last stage's true rail and an injector, an and2 that offers a true token whenever stage 1 is empty. The last stage's enable is stage 1's, through an and2 with a close signal. Until 20 ns that signal holds the last stage off, so the injector fills the ring through stage 1 until stage 1 stays full and the injector stalls. The link is then closed, and the full ring must stay where it is.
 
 The post step counts the stages that hold a token at the end of the 30 ns run, a stage holding one when either rail is above half the supply. It refuses a ring in which any node still moves in the last quarter of the run, and a stage with both rails high. A WCHB ring of N stages holds N/2 tokens, because every token needs an empty stage behind it (the same reference section), so the figures must be 2 and 3.
 
@@ -56,12 +56,18 @@ Note that the injector and the last stage never compete for stage 1. An injector
 
 The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, and that the keeper holds the node against coupled noise. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, where the skewed and cold corners are the hard cases for one edge or the other. Every instance is a copy of the extracted cell, and the deck reaches the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`).
 
-| Part | Instances of c2_1 | What it does |
+| Part | Instances of each cell | What it does |
 |---|---|---|
-| fight | four | Y is held at the stored value by a source, and `_O` is forced to half the supply by another. The operating point gives the current into `_O` with the inputs in a holding state (A = 1, B = 0, both networks off) and in each state that switches the node (A = B = 0 for the up edge, A = B = 1 for the down edge). |
+| fight | one a state | Y is held at the stored value by a source, and `_O` is forced to half the supply by another. The operating point gives the current into `_O` with the inputs in a holding state (both networks off) and in each state that switches the node. |
 | threshold | one | `_O` is swept from 0 to the supply with Y free, and the output's switching threshold is where Y equals `_O`. |
-| switching | two | From the held state, one input moves at 0.5 ns to the state that switches the node, and `_O` must pass the threshold and end more than 10% of the supply past it. |
+| switching | one a switching state | From the held state, the inputs move at 0.5 ns to the state that switches the node, and `_O` must pass the threshold and end more than 10% of the supply past it. |
 | noise | two | With the inputs holding, an aggressor that swings the full supply with 20 ps edges couples onto `_O` through 1 fF, rising at 2 ns and falling at 4 ns, once with 0 stored and once with 1. Y has no load but its own wiring, which is the worst case. |
+
+| Cell | Holding state | Up edge switches at | Down edge switches at |
+|---|---|---|---|
+| c2_1 | A = 1, B = 0 | A = B = 0 | A = B = 1 |
+| ac2p_1 | A = 1, B = 0 | A = 0 with B low, and with B high | A = B = 1 |
+| c2rn_1 | A = 1, B = 0, RESET_B = 1 | A = B = 0 with RESET_B high, and RESET_B = 0 with A high or B high | A = B = RESET_B = 1 |
 
 The keeper current is the current into the node in the holding state. A switching state adds the network's, so the network current is the difference, and the ratio is the network's over the keeper's. A cell with several switching states is judged at its weakest, the one with the least ratio. The post step (`python -m umkeep.analysis keeper`) reads the three files that the deck writes and prints these figures for each cell.
 
@@ -82,23 +88,23 @@ As a second calculation, `tests/after_signoff/test_keeper_second.py` builds the 
 
 ## energy
 
-The energy bench takes the supply energy of c2_1 and of the kit's maj3_1 over one output cycle, each on its own supply, with inputs of 53.1 ps (20% to 80%) and 3.39 fF on each output, a point of the kit's table index. A rises, B rises and the output rises, then A falls, B falls and the output falls. maj3_1 is used as a C-element, with its C input taken from its own output, so both cells make the same edges from the same inputs. The figure is the charge that VPWR gives from 0.4 ns to the end of the run, times the supply, and it includes the charge of the load.
+The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1 and the kit's maj3_1 over one output cycle, each on its own supply, with inputs of 53.1 ps (20% to 80%) and 3.39 fF on each output, a point of the kit's table index. A rises, B rises and the output rises, then A falls, B falls and the output falls. maj3_1 is used as a C-element, with its C input taken from its own output, and c2rn_1's RESET_B is held high by a source of its own, so every cell makes one rise and one fall from the same inputs. ac2p_1's output falls with A, the others' with B. The figure is the charge that VPWR gives from 0.4 ns to the end of the run, times the supply, and it includes the charge of the load.
 
 | Figure | Meaning |
 |---|---|
-| `c2_1_cycle_fj`, `maj3_1_cycle_fj` | supply energy over the cycle |
-| `c2_1_ratio` | the first over the second, judged by the stretch row `energy_c2_1`, which gates nothing |
-| `c2_1_high_pct`, `c2_1_low_pct` and the same for maj3_1 | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
+| `c2_1_cycle_fj`, `ac2p_1_cycle_fj`, `c2rn_1_cycle_fj`, `maj3_1_cycle_fj` | supply energy over the cycle |
+| `c2_1_ratio`, `ac2p_1_ratio`, `c2rn_1_ratio` | each cell's over maj3_1's, judged by the stretch rows `energy_c2_1`, `energy_ac2p_1` and `energy_c2rn_1`, which gate nothing |
+| `c2_1_high_pct`, `c2_1_low_pct` and the same for the other cells | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
 
 ## Results
 
-The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit 0229cee, and the same figures came from both runs on the working tree before it was committed. Every row of c2_1 holds at every corner of both configurations.
+The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` on the working tree of the commit that added ac2p_1 and c2rn_1, before it was committed. Every row of c2_1, ac2p_1 and c2rn_1 holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 10 | 1269 | 0.732 | 2 | 3 |
-| ss_100C_1v60 | 10 | 2048 | 0.656 | 2 | 3 |
-| ff_n40C_1v95 | 10 | 913 | 0.768 | 2 | 3 |
+| tt_025C_1v80 | 10 | 1575 | 0.611 | 2 | 3 |
+| ss_100C_1v60 | 10 | 2673 | 0.541 | 2 | 3 |
+| ff_n40C_1v95 | 10 | 1091 | 0.656 | 2 | 3 |
 
 The keeper rows of c2_1 hold with the least up ratio 2.33 at sf_n40C_1v95, where the pfet pull-up is slow and the nfet keeper fast, and the least down ratio 6.22 at fs_100C_1v60. The noise rows are judged at the three corners of the main configuration, and the bench prints the figure at the skewed ones too.
 
@@ -114,8 +120,22 @@ The keeper rows of c2_1 hold with the least up ratio 2.33 at sf_n40C_1v95, where
 
 The second simulation of the networks and keepers alone, from the schematic sizes, gives 2.327 and 14.547 at sf_n40C_1v95 against the bench's 2.327 and 14.55.
 
-| Corner | c2_1 (fJ per cycle) | maj3_1 (fJ per cycle) | Ratio |
-|---|---|---|---|
-| tt_025C_1v80 | 58.6 | 50.2 | 1.17 |
-| ss_100C_1v60 | 46.0 | 39.8 | 1.16 |
-| ff_n40C_1v95 | 69.3 | 58.3 | 1.19 |
+ac2p_1 and c2rn_1 keep c2_1's split keeper. ac2p_1's pull-up is A's pfet alone, 0.75 um wide, which conducts about as much as c2_1's series pair of 1.50 um devices, and its pull-down is c2_1's. c2rn_1 keeps c2_1's pull-up pair with a 1.50 um reset pfet beside it, and its pull-down stack has a third 0.42 um nfet for RESET_B. Its weakest up state is therefore c2_1's (A = B = 0), and its down ratio is about two thirds of c2_1's. The least ratio of the three cells is ac2p_1's up ratio, 2.30 at sf_n40C_1v95.
+
+| Corner | Configuration | ac2p_1 up | ac2p_1 down | ac2p_1 noise (%) | c2rn_1 up | c2rn_1 down | c2rn_1 noise (%) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | both | 4.47 | 10.03 | 3.20 | 4.51 | 7.09 | 2.05 |
+| ss_100C_1v60 | umkeep | 6.03 | 9.18 | 3.63 | 5.87 | 6.28 | 2.31 |
+| ff_n40C_1v95 | umkeep | 3.08 | 9.96 | 2.89 | 3.29 | 7.23 | 1.89 |
+| sf_n40C_1v95 | skew | 2.30 | 14.55 | 3.14 | 2.33 | 10.65 | 2.08 |
+| fs_n40C_1v95 | skew | 4.43 | 6.89 | 2.85 | 4.61 | 4.91 | 1.79 |
+| sf_100C_1v60 | skew | 4.48 | 15.23 | 3.57 | 4.38 | 10.66 | 2.33 |
+| fs_100C_1v60 | skew | 8.40 | 6.22 | 3.40 | 8.39 | 4.24 | 2.15 |
+
+The energy over one output cycle, in fJ, with each cell's ratio to maj3_1 in parentheses:
+
+| Corner | c2_1 | ac2p_1 | c2rn_1 | maj3_1 |
+|---|---|---|---|---|
+| tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 50.2 |
+| ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 39.8 |
+| ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 58.3 |

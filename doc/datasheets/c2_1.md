@@ -18,7 +18,7 @@ Y is set by `A & B` and reset by `~A & ~B`. Between the two it holds its value, 
 
 | Pin | Direction | Capacitance at tt (fF) |
 |---|---|---|
-| A | input | 3.05 |
+| A | input | 3.08 |
 | B | input | 3.34 |
 | Y | output | |
 
@@ -43,7 +43,7 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 | Output slew, fall (ps) | 84.7 | 95.3 |
 | Energy from VPWR, output rise (fJ) | 48.15 | 36.67 |
 | Energy from VPWR, output fall (fJ) | 32.00 | 21.67 |
-| Energy from VPWR, full output cycle (fJ) | 80.15 | 58.34 |
+| Energy from VPWR, full output cycle (fJ) | 80.16 | 58.34 |
 | Leakage, mean of the states (pW) | 18.97 | 22.67 |
 | Leakage, least to greatest state (pW) | 12.45 to 26.83 | 15.78 to 26.72 |
 
