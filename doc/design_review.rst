@@ -134,7 +134,7 @@ One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench an
      - high
      - Resetting only one pipeline stage leaves stage 2's C-element at x.
      - Every data C-element is c2rn_1, c2_1 goes where both inputs are low during reset, and ac2p_1's A is low during reset.
-     - Every rail of the block's pipeline and of the wchb and ring benches is c2rn_1, on one reset. In the block's environment, ac2p_1's A is the output's completion and c2_1 joins two acknowledges, all low during reset (``block/README.md``). ``make block-test`` simulates the block at gate level in Icarus Verilog and fails on any x or z after reset. The routed check holds all three cells.
+     - Every rail of the block's pipeline and of the wchb and ring benches is c2rn_1, on one reset. In the block's environment, ac2p_1's A is the output's completion and c2_1 joins two acknowledges, all low during reset (``block/README.md``). ``make block-test`` simulates the block at gate level in Icarus Verilog and fails on any x or z after reset, and the planted fault ``block_reset_open`` shows it failing when one rail's reset is left open. The routed check holds all three cells.
    * - R16
      - medium
      - The noise rows have no corner list, so sign-off holds them at every corner, but the bench ran the aggressor only at the fast corner.

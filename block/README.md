@@ -56,7 +56,7 @@ The consumer must keep the four-phase protocol on `r_a`, and `accept` must chang
 
 ## Gate-level test
 
-`make block-test` simulates the block netlist in Icarus Verilog with our Verilog models from `build/verilog/` and the kit's functional models. It holds `reset_b` low, checks that no port and no inner net of the pipeline or the environment is x or z after reset, passes a fixed sequence of bits through with `accept` high, then holds `accept` low until the pipeline is full (two bits, because each WCHB stage is a half buffer) and checks that the bits come out in order once it rises. `make test` runs it.
+`make block-test` simulates the block netlist in Icarus Verilog with our Verilog models from `build/verilog/` and the kit's functional models. It holds `reset_b` low, checks that no port and no inner net of the pipeline or the environment is x or z after reset, passes a fixed sequence of bits through with `accept` high, then holds `accept` low until the pipeline is full (two bits, because each WCHB stage is a half buffer) and checks that the bits come out in order once it rises. `make test` runs it. The planted fault `block_reset_open` (`tests/faults/block_reset_open.patch`) leaves the RESET_B of stage 3's true rail open in a copy of the project, and sign-off's faults check holds that the test then fails with nets x or z after reset.
 
 ## What the flow adds
 

@@ -98,7 +98,7 @@ The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1 and the kit's m
 
 ## Results
 
-The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` on the working tree of the commit that added ac2p_1 and c2rn_1, before it was committed. Every row of c2_1, ac2p_1 and c2rn_1 holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
+The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Every row of c2_1, ac2p_1 and c2rn_1 holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
