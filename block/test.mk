@@ -1,8 +1,8 @@
-# Gate-level test of the block in Icarus Verilog (included by the project Makefile)
+# Gate-level test of the block in Icarus Verilog (included by the project Makefile, whose
+# VERILOG lists every cell's model)
 
 BLOCK_TEST := build/block/test
 BLOCK_TEST_BENCH := tests/cases/block/umkeep_block_test.v
-BLOCK_TEST_MODELS := build/verilog/umkeep__c2_1.v build/verilog/umkeep__c2rn_1.v build/verilog/umkeep__ac2p_1.v
 BLOCK_TEST_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BLOCK_TEST_KIT_MODELS := $(BLOCK_TEST_KIT)/primitives.v $(BLOCK_TEST_KIT)/sky130_fd_sc_hd.v
 # the kit's functional models, with unit delay on its sequential cells
@@ -20,10 +20,10 @@ block-test: $(BLOCK_TEST)/umkeep_block_test.vvp
 	if grep -q FAIL $(BLOCK_TEST)/result.txt; then exit 1; fi; \
 	if ! grep -qx 'BLOCK TEST PASS' $(BLOCK_TEST)/result.txt; then echo "block-test: no PASS line"; exit 1; fi
 
-$(BLOCK_TEST)/umkeep_block_test.vvp: $(BLOCK_TEST_BENCH) block/umkeep_block.v $(BLOCK_TEST_MODELS) $(BLOCK_TEST_KIT_MODELS) block/test.mk
+$(BLOCK_TEST)/umkeep_block_test.vvp: $(BLOCK_TEST_BENCH) block/umkeep_block.v $(VERILOG) $(BLOCK_TEST_KIT_MODELS) block/test.mk
 	mkdir -p $(@D)
 	iverilog -g2012 $(BLOCK_TEST_DEFINES) -s umkeep_block_test -o $@ \
-	    $(BLOCK_TEST_KIT_MODELS) $(BLOCK_TEST_MODELS) block/umkeep_block.v $(BLOCK_TEST_BENCH)
+	    $(BLOCK_TEST_KIT_MODELS) $(VERILOG) block/umkeep_block.v $(BLOCK_TEST_BENCH)
 
 # the including Makefile keeps its own first target as the default
 .DEFAULT_GOAL := $(BLOCK_TEST_DEFAULT_GOAL)

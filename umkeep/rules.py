@@ -110,6 +110,7 @@ TEMPLATE["npc_top"] = round(TEMPLATE["strap_licon_bottom"] + rule("licon_size") 
 # pads over one cut, half their length along the cut's ends
 LANDING_HALF = round(rule("licon_size") / 2 + rule("li_licon_enclosure_end"), 3)     # li1 over a licon
 VIA_PAD_HALF = round(rule("mcon_size") / 2 + rule("met1_mcon_enclosure_end"), 3)    # met1 over an mcon
+VIA_PAD_SIDE = round(rule("mcon_size") / 2 + rule("met1_mcon_enclosure"), 3)        # the same pad, across its ends
 
 GRID = 0.005
 

@@ -7,7 +7,7 @@ import gdstk
 from umkeep import netlist
 from umkeep.layout import placer, primitives, router, template
 from umkeep.layout.shapes import Label, LayoutError, Rect, distance, violations
-from umkeep.rules import LANDING_HALF, LAYER, VIA_PAD_HALF, row_width, rule, template as value
+from umkeep.rules import LANDING_HALF, LAYER, VIA_PAD_HALF, VIA_PAD_SIDE, row_width, rule, template as value
 
 RAILS = placer.RAILS
 TOLERANCE = 1e-6
@@ -424,8 +424,7 @@ def via_room(x, y, met1):
     """True where the block's router can drop an mcon on a track point: its met1 pad, one way round
     or the other, keeps m1.2 from every met1 of the cell. The net's own inner met1 counts too,
     because the LEF gives it as an obstruction."""
-    side = round(rule("mcon_size") / 2 + rule("met1_mcon_enclosure"), 3)
-    for half_x, half_y in ((side, VIA_PAD_HALF), (VIA_PAD_HALF, side)):
+    for half_x, half_y in ((VIA_PAD_SIDE, VIA_PAD_HALF), (VIA_PAD_HALF, VIA_PAD_SIDE)):
         pad = Rect("met1", x - half_x, y - half_y, x + half_x, y + half_y)
         if all(distance(pad, rect) >= rule("met1_space") - TOLERANCE for rect in met1):
             return True
