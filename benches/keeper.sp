@@ -1,4 +1,4 @@
-* keeper: fight currents, switching and aggressor noise on the storage node of each staticized cell
+* keeper: fight currents, switching and aggressor noise on the storage node of each staticized cell, and the latch write
 
 * supply, levels and input edges
 vpwr vpwr 0 {vdd}
@@ -126,12 +126,42 @@ cn_c2rn_1_1 aggressor xn_c2rn_1_1.o 1f
 .ic v(xs_c2rn_1_up_on1.o)=0 v(xs_c2rn_1_up_on2.o)=0 v(xs_c2rn_1_up_on3.o)=0 v(xs_c2rn_1_down_on1.o)={vdd}
 .ic v(xn_c2rn_1_0.o)=0 v(xn_c2rn_1_1.o)={vdd}
 
+* dicelat_1: the write stack of each X node against its weak pull-up. While GATE is high, D = 0 turns
+* on the stacks of X0 and X2 (through _D) and D = 1 those of X1 and X3. The nodes that D writes are
+* forced to half the supply and the other two to 0, which turns their pull-ups on and their interlock
+* nfets off, as in the stored state that the write overturns. With GATE low (hold) the current into a
+* node is its pull-up's alone, and with GATE high (on1) its stack adds its own, so the ratio is the
+* difference over the hold current.
+
+* write fight
+xw_dicelat_1_0_hold low low qw_dicelat_1_0_hold vgnd vgnd vpwr vpwr umkeep__dicelat_1
+xw_dicelat_1_0_on1 low high qw_dicelat_1_0_on1 vgnd vgnd vpwr vpwr umkeep__dicelat_1
+xw_dicelat_1_1_hold high low qw_dicelat_1_1_hold vgnd vgnd vpwr vpwr umkeep__dicelat_1
+xw_dicelat_1_1_on1 high high qw_dicelat_1_1_on1 vgnd vgnd vpwr vpwr umkeep__dicelat_1
+vwrite_dicelat_1_x0_hold xw_dicelat_1_0_hold.x0 0 {vdd/2}
+vwrite_dicelat_1_x2_hold xw_dicelat_1_0_hold.x2 0 {vdd/2}
+vwrite_dicelat_1_x0_on1 xw_dicelat_1_0_on1.x0 0 {vdd/2}
+vwrite_dicelat_1_x2_on1 xw_dicelat_1_0_on1.x2 0 {vdd/2}
+vwrite_dicelat_1_x1_hold xw_dicelat_1_1_hold.x1 0 {vdd/2}
+vwrite_dicelat_1_x3_hold xw_dicelat_1_1_hold.x3 0 {vdd/2}
+vwrite_dicelat_1_x1_on1 xw_dicelat_1_1_on1.x1 0 {vdd/2}
+vwrite_dicelat_1_x3_on1 xw_dicelat_1_1_on1.x3 0 {vdd/2}
+vlow_dicelat_1_0_hold_x1 xw_dicelat_1_0_hold.x1 0 0
+vlow_dicelat_1_0_hold_x3 xw_dicelat_1_0_hold.x3 0 0
+vlow_dicelat_1_0_on1_x1 xw_dicelat_1_0_on1.x1 0 0
+vlow_dicelat_1_0_on1_x3 xw_dicelat_1_0_on1.x3 0 0
+vlow_dicelat_1_1_hold_x0 xw_dicelat_1_1_hold.x0 0 0
+vlow_dicelat_1_1_hold_x2 xw_dicelat_1_1_hold.x2 0 0
+vlow_dicelat_1_1_on1_x0 xw_dicelat_1_1_on1.x0 0 0
+vlow_dicelat_1_1_on1_x2 xw_dicelat_1_1_on1.x2 0 0
+
 .control
 set wr_vecnames
 set wr_singlescale
 op
 let supply = v(vpwr)
 wrdata keeper_fight.txt i(vnode_c2_1_up_hold) i(vnode_c2_1_up_on1) i(vnode_c2_1_down_hold) i(vnode_c2_1_down_on1) i(vnode_ac2p_1_up_hold) i(vnode_ac2p_1_up_on1) i(vnode_ac2p_1_up_on2) i(vnode_ac2p_1_down_hold) i(vnode_ac2p_1_down_on1) i(vnode_c2rn_1_up_hold) i(vnode_c2rn_1_up_on1) i(vnode_c2rn_1_up_on2) i(vnode_c2rn_1_up_on3) i(vnode_c2rn_1_down_hold) i(vnode_c2rn_1_down_on1)
+wrdata keeper_write.txt i(vwrite_dicelat_1_x0_hold) i(vwrite_dicelat_1_x0_on1) i(vwrite_dicelat_1_x1_hold) i(vwrite_dicelat_1_x1_on1) i(vwrite_dicelat_1_x2_hold) i(vwrite_dicelat_1_x2_on1) i(vwrite_dicelat_1_x3_hold) i(vwrite_dicelat_1_x3_on1)
 dc vsweep 0 $&supply 0.002
 wrdata keeper_threshold.txt v(yt_c2_1) v(yt_ac2p_1) v(yt_c2rn_1)
 tran 1p 6n 0 1p

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second review of the plan followed, and a third read its changes after the first landing. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, and a fourth read the section on the DICE latch and the voter. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -100,11 +100,11 @@ The second review read the plan and the specification without simulating. Each c
    * - S3
      - Setup found where the stored value is lost lets data that meets it reach Q late, by about the latch's time constant times the log of the remaining margin. Sign-off's own test of the arc passes.
      - End the bisection where the delay to Q has grown by 10% or the value is lost, whichever comes first.
-     - Not built yet. The rule stands in the setup row of ``signoff/pending``.
+     - Fixed for dicelat_1 and the kit's dlxtp_1 (R18). The bisection's tests are in ``tests/test_constraints.py``.
    * - S4
      - gglat_1's guard node and dicelat_1's write are never simulated at the skewed corners, where a node that switches at ff can stick at sf or fs.
      - Add both to the keeper bench at every skewed corner, on both edges, held to the same 2.0 ratio in a project test.
-     - The keeper bench and the skew configuration exist, with c2_1 in them. gglat_1 and dicelat_1 are not built, so the rule stands in the keeper bench row of ``signoff/pending``.
+     - dicelat_1's write is in the keeper bench on all four nodes, which covers both values of D, and the locked row ``keeper_write_dicelat_1`` holds it to 2.0 at every corner of both configurations (R20). gglat_1 is not built, so its guard node stands in the keeper bench row of ``signoff/pending``.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -145,3 +145,43 @@ One reviewer read the plan's changes (narrow nfets, fingers, the keeper bench an
      - The order of work put vote3e_1 ahead of dicelat_1.
      - dicelat_1 comes before vote3e_1, and the voter part is built once, complete.
      - ``signoff/pending`` lists the cells in that order.
+
+Review of the DICE latch and the voter
+--------------------------------------
+
+One reviewer read the plan's section on the DICE latch and the voter, the write row, the dice_cut fault and the order of work, and ran ngspice on a schematic probe of the latch and on the kit's dlxtp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R18
+     - high
+     - The setup rule measured growth of the delay from GATE to Q. For a latch that delay is negative whenever D is in time, so 10% growth came far too early, and sign-off's arcs check, which disturbs each constraint 30% short, saw the latch still capture. Near the limit Q reached the rail and fell back 705 ps after GATE.
+     - The growing delay is the one from D to Q, and the value is judged on Q 2 ns after GATE falls. The bisection ends at whichever comes first. The least pulse width of GATE is judged by the same settled value.
+     - ``tests/test_constraints.py`` covers growth reached first, the value lost first, a value that reaches the rail and falls back, a bisection that does not close, and a failed measurement. ``tests/after_signoff/test_setup_second.py`` compares one setup value with a sweep of the D edge in fixed steps. Sign-off's arcs check passes on dicelat_1 and dlxtp_1 at three corners, each constraint failing 30% short of it.
+   * - R19
+     - high
+     - Critical charges read from the strike sweep alone make the sense strikes fail on a correct cell, and dicelat_1's single-node figure never flips.
+     - Every critical charge is bisected to 1% between sweep points, and the sense strikes apply to critical charges only.
+     - Not built yet. The strike bench has its row in ``signoff/pending``.
+   * - R20
+     - medium
+     - No locked row held dicelat_1's write ratio, which was 1.13 at fs_100C_1v60 with the probe's sizes.
+     - ``keeper_write_dicelat_1`` (at least 2.0) is in both locked limits files, and the pull-ups were lengthened to 0.35 um by the study in ``doc/studies/dicelat_1_write.md``.
+     - The keeper bench on the extracted cell, in both configurations. The least ratio is 2.32 at fs_100C_1v60. ``tests/after_signoff/test_keeper_second.py`` compares it at that corner with the devices simulated alone.
+   * - R21
+     - medium
+     - No static gate on A, B, C and the majority's own nodes gives vote3e_1's flag E.
+     - E from a NOR3 node and the gate E = ~(A&B&C | NOR3), or one gate on the inputs and their inverted copies.
+     - Not built yet. vote3e_1 has its row in ``signoff/pending``.
+   * - R22
+     - medium
+     - The four later cells had no place in the block, so the routed check fails the day each lands.
+     - Each of them is placed in the block in its own issue.
+     - dicelat_1's place is the voter part, which comes with vote3e_1, so ``umkeep:routed:uses/umkeep__dicelat_1`` stands in ``signoff/pending`` with that reason.

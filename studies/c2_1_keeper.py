@@ -9,12 +9,9 @@ corner. The table in doc/studies/c2_1_keeper.md is written from those runs.
     python3 studies/c2_1_keeper.py [--jobs N] [--only NAME ...] [--table-only]
 """
 
-import argparse
-import concurrent.futures
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -23,19 +20,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from umkeep import lef, netlist, prs  # noqa: E402
-from umkeep.characterize import deck  # noqa: E402
 from umkeep.analysis import keeper  # noqa: E402
 from umkeep.rules import template  # noqa: E402
+from study import PYTHON, StudyError, commit, figures, run  # noqa: E402
+import study  # noqa: E402
 
 SOURCE = ROOT / "cells" / "c2_1.prs"
 RUNS = ROOT / "build" / "studies" / "c2_1"
 TABLE = ROOT / "doc" / "studies" / "c2_1_keeper.md"
-PYTHON = ROOT / ".venv" / "bin" / "python"
 CELL = "umkeep__c2_1"
 SKEW_CORNERS = ("tt_025C_1v80", "sf_n40C_1v95", "fs_n40C_1v95", "sf_100C_1v60", "fs_100C_1v60")
 MAIN_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TYPICAL = "tt_025C_1v80"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # candidates: name, staticizer form, and the sizes that differ from cells/c2_1.prs as it was first drawn
 START = {
@@ -89,10 +85,6 @@ CANDIDATES = [
 ]
 
 
-class StudyError(Exception):
-    """A candidate that cannot be drawn, run or read."""
-
-
 def sizes_of(form, changes):
     sizes = dict(START)
     if form == "split":
@@ -111,30 +103,6 @@ def source(form, sizes):
     for (node, edge), (width, length) in sizes.items():
         rows.append(f"  {node:<6} {edge:<6} {width:.2f}  {length:.2f}")
     return head + "\n" + "\n".join(rows) + "\n"
-
-
-def run(command, log, allowed=(0,)):
-    """Run a command into its log. `signoff sim` exits 1 when a row is missed, which a candidate may do,
-    so its figures are judged from the run folders instead."""
-    with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if result.returncode not in allowed:
-        raise StudyError(f"{' '.join(command)} exited {result.returncode}; see {log}")
-
-
-def figures(path):
-    """Every 'name = number' line of a run's log."""
-    found = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def draw_and_run(name, form, changes):
@@ -193,59 +161,13 @@ def collect(name):
     return result
 
 
-def corners():
-    """Process, supply and temperature of every corner of both configurations, from the locked limits."""
-    found = {}
-    for path in ("signoff/umkeep.limits.toml", "signoff/skew.limits.toml"):
-        with open(ROOT / path, "rb") as stream:
-            for corner in tomllib.load(stream)["corner"]:
-                found[corner["name"]] = deck.Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"])
-    return found
-
-
-def model_check(devices, corner, folder):
-    """True when ngspice's own check of the model parameters passes for every device at the corner.
-
-    Sign-off's runs skip this check (ng_nomodcheck), and our characteriser keeps it, so a device
-    whose model fails it can be signed off but never characterised."""
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* model check at {corner.name}", f'.lib "{deck.models()}" {corner.process}', f".temp {corner.temp:g}",
-             "vdrain drain 0 0.5"]
-    for index, (model, width, length) in enumerate(sorted(devices)):
-        bulk = "0" if "nfet" in model else "drain"
-        lines.append(f"x{index} drain 0 0 {bulk} {model} w={width:g} l={length:g}")
-    lines += [".op", ".end"]
-    path = folder / f"{corner.name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / f"{corner.name}.log").write_text(result.stdout + result.stderr)
-    return "Fatal error" not in result.stdout + result.stderr and result.returncode == 0
-
-
 def model_faults(jobs):
-    """(model, width, length) of each candidate device whose model fails its check, by corner.
-
-    One run a corner holds every device; a corner that fails is run again one device at a time."""
+    """(model, width, length) of each candidate device whose model fails its check, by corner."""
     devices = set()
     for name, form, changes in CANDIDATES:
         cell = prs.parse(source(form, sizes_of(form, changes)), name)
         devices |= {(device.model, device.width, device.length) for device in netlist.devices(cell)}
-    folder = RUNS / "models"
-    faults = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        whole = {name: pool.submit(model_check, devices, corner, folder / "all")
-                 for name, corner in corners().items()}
-        single = {}
-        for name, future in whole.items():
-            if not future.result():
-                for device in sorted(devices):
-                    tag = f"{device[0].split('__')[-1]}_{device[1]:g}_{device[2]:g}"
-                    single[(name, device)] = pool.submit(model_check, {device}, corners()[name], folder / tag)
-        for (name, device), future in single.items():
-            if not future.result():
-                faults.setdefault(name, set()).add(device)
-    return faults
+    return study.model_faults(devices, RUNS / "models", jobs)
 
 
 def limits():
@@ -285,13 +207,8 @@ def pick(results, rows):
 
 def table(results, rows, chosen, commit):
     corners = SKEW_CORNERS + MAIN_CORNERS[1:]
-    lines = [
-        "<!-- Generated by studies/c2_1_keeper.py; do not edit by hand. -->",
-        "",
-        "| Candidate | Form | Sizes | Sites | Up ratio, " + ", ".join(corners) + " | Down ratio, same corners"
-        " | Worst noise (%) | Energy per cycle (fJ) | Holds |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
+    lines = study.heading("studies/c2_1_keeper.py", ["Candidate", "Form", "Sizes", "Sites", "Up ratio, " + ", ".join(corners),
+                                                     "Down ratio, same corners", "Worst noise (%)", "Energy per cycle (fJ)", "Holds"])
     for name, form, changes in CANDIDATES:
         if name not in results:
             continue
@@ -304,9 +221,8 @@ def table(results, rows, chosen, commit):
         mark = "**" if name == chosen else ""
         if result["stuck"]:
             sizes += f"; the node never switches at {', '.join(result['stuck'])}"
-        for corner, devices in result["models"].items():
-            shown = ", ".join(f"{model.split('__')[-1]} {width:g}/{length:g}" for model, width, length in devices)
-            sizes += f"; the model of {shown} fails its parameter check at {corner}"
+        for note in study.model_notes(result["models"]):
+            sizes += f"; {note}"
         lines.append(f"| {mark}{name}{mark} | {form} | {sizes} | {result['sites']} | {ups} | {downs} "
                      f"| {noise:.2f} at {noise_corner} | {result['energy']['c2_1_cycle_fj']:.1f} "
                      f"| {'yes' if judge(result, rows) else 'no'} |")
@@ -317,26 +233,11 @@ def table(results, rows, chosen, commit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="studies/c2_1_keeper.py")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("--only", nargs="*", help="run only these candidates")
-    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the last runs")
-    arguments = parser.parse_args(argv)
+    arguments = study.options("studies/c2_1_keeper.py", os.cpu_count()).parse_args(argv)
 
     chosen_names = set(arguments.only or [name for name, _, _ in CANDIDATES])
-    if not arguments.table_only:
-        failures = []
-        with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            futures = {pool.submit(draw_and_run, name, form, changes): name
-                       for name, form, changes in CANDIDATES if name in chosen_names}
-            for future in concurrent.futures.as_completed(futures):
-                try:
-                    print(f"ran {future.result()}", flush=True)
-                except StudyError as error:
-                    failures.append(str(error))
-                    print(f"failed: {error}", flush=True)
-        if failures:
-            return 1
+    if not arguments.table_only and not study.run_all(draw_and_run, CANDIDATES, chosen_names, arguments.jobs):
+        return 1
 
     rows = limits()
     faults = model_faults(arguments.jobs)
@@ -345,26 +246,9 @@ def main(argv=None):
         if name in results:
             cell = prs.parse(source(form, sizes_of(form, changes)), name)
             used = {(device.model, device.width, device.length) for device in netlist.devices(cell)}
-            results[name]["models"] = {corner: sorted(used & found) for corner, found in faults.items() if used & found}
+            results[name]["models"] = study.used_models(used, faults)
     chosen = pick(results, rows)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    text = table(results, rows, chosen, commit)
-    write_table(text)
-    print(text)
-    print(f"chosen: {chosen}")
-    return 0
-
-
-def write_table(text):
-    """Put the table between the document's markers, or start the document with it."""
-    begin, end = "<!-- table begins -->\n", "<!-- table ends -->\n"
-    TABLE.parent.mkdir(parents=True, exist_ok=True)
-    document = TABLE.read_text() if TABLE.exists() else begin + end
-    if begin not in document or end not in document:
-        raise StudyError(f"{TABLE} has no table markers")
-    head, rest = document.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    TABLE.write_text(head + begin + text + end + tail)
+    return study.finish(TABLE, table(results, rows, chosen, commit()), chosen)
 
 
 if __name__ == "__main__":

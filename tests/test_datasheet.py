@@ -145,3 +145,52 @@ def test_whole_datasheet_from_tables(tmp_path, layout):
     assert "| Area (um2) | 23.773 | 10.010 |" in sheet
     assert "| Delay, output rise (ps) | 300.0 | 350.0 |" in sheet
     assert (tmp_path / "sheets" / "c2_1.svg").is_file()
+
+
+# latch figures
+
+def latch_result():
+    grid3 = lambda value: [[value + 0.1 * row + 0.01 * column for column in range(3)] for row in range(3)]
+    found = result(0.2, 0.3)
+    found["arcs"] = [arc("D", 0.2, 0.02), arc("GATE", 0.3, 0.04)]
+    found["hidden"] = [{"pin": "GATE", "edge": "rise", "energy": [0.001] * len(grid.SLEWS)},
+                       {"pin": "GATE", "edge": "fall", "energy": [0.005] * len(grid.SLEWS)}]
+    found["constraints"] = {"output": "Q", "enable": "GATE", "data": "D", "slews": [0.01, 0.5, 1.5],
+                            "setup": {"rise": grid3(0.3), "fall": grid3(0.5)},
+                            "hold": {"rise": grid3(-0.2), "fall": grid3(-0.4)},
+                            "pulse": {"high": [0.2, 0.4, 1.2]}}
+    return found
+
+
+def test_latch_figures_take_the_middle_of_the_constraint_tables():
+    figures = datasheet.latch_figures(latch_result(), VDD)
+    assert figures["setup_rise"] == pytest.approx(410.0)
+    assert figures["setup_fall"] == pytest.approx(610.0)
+    assert figures["hold_rise"] == pytest.approx(-90.0)
+    assert figures["hold_fall"] == pytest.approx(-290.0)
+    assert figures["pulse"] == pytest.approx(400.0)
+    assert figures["slew"] == pytest.approx(500.0)
+
+
+def test_write_energy_by_hand():
+    # GATE rising: 40 fJ on each edge, plus the load's charge on the rising one, halved; GATE falling: 5 fJ
+    load = grid.LOADS[grid.MIDDLE[1]]
+    expected = ((0.04 + load * VDD * VDD) + 0.04) / 2 + 0.005
+    assert datasheet.latch_figures(latch_result(), VDD)["write"] == pytest.approx(expected * 1e3)
+
+
+def test_cell_without_constraints_has_no_latch_figures():
+    assert datasheet.latch_figures(result(0.2, 0.3), VDD) is None
+
+
+@pytest.mark.parametrize("broken", ["no_gate_fall", "two_gate_falls", "one_edge"])
+def test_latch_figures_with_a_missing_part_fail(broken):
+    found = latch_result()
+    if broken == "no_gate_fall":
+        found["hidden"] = found["hidden"][:1]
+    elif broken == "two_gate_falls":
+        found["hidden"].append(dict(found["hidden"][1]))
+    else:
+        del found["arcs"][1]["fall"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.latch_figures(found, VDD)

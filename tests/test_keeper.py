@@ -13,6 +13,7 @@ from umkeep.analysis.__main__ import main
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "keeper"
 TWO_CELLS = CASES / "two_cells"
+WRITE_RUN = CASES / "dicelat_1_fs_100C_1v60"
 
 
 def case(name):
@@ -90,6 +91,45 @@ def test_fight_picks_the_weakest_state():
     assert found["c3_1"]["down"]["ratio"] == pytest.approx(1.5)
 
 
+# write fight
+
+def test_write_nodes_are_the_weak_pull_ups():
+    assert keeper.write_nodes("dicelat_1") == ["x0", "x1", "x2", "x3"]
+
+
+def test_write_of_a_series_stack():
+    # two series 0.42/0.15 write nfets, both on, against one 0.42/0.15 hvt pull-up at fs_100C_1v60
+    found = keeper.write(str(WRITE_RUN / keeper.WRITE))["dicelat_1"]
+    for node in ("x0", "x1", "x2", "x3"):
+        assert found[node]["keeper"] == pytest.approx(45.408e-6, rel=1e-4)
+        assert found[node]["network"] == pytest.approx(45.408e-6 + 6.0918e-6, rel=1e-4)
+        assert found[node]["ratio"] == pytest.approx(1.1342, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, ratios", [
+    ("write_least_x0", {"x0": 1.5, "x1": 2.5, "x2": 3.0, "x3": 4.0}),
+    ("write_least_x3", {"x0": 4.0, "x1": 3.0, "x2": 2.5, "x3": 1.5}),
+])
+def test_write_ratio_is_the_least_of_the_nodes(tmp_path, name, ratios):
+    printed = keeper.figures(broken_run(tmp_path, keeper.WRITE, name), 1.8)
+    for node, value in ratios.items():
+        assert printed[f"dicelat_1_write_{node}_ratio"] == pytest.approx(value)
+    assert printed["dicelat_1_write_ratio"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("name, ratio, passes", [("write_1999", 1.999, False), ("write_2001", 2.001, True)])
+def test_write_ratio_at_the_limit(tmp_path, name, ratio, passes):
+    printed = keeper.figures(broken_run(tmp_path, keeper.WRITE, name), 1.8)
+    assert printed["dicelat_1_write_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert printed["dicelat_1_write_x2_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert keeper.holds(printed["dicelat_1_write_ratio"], 2.0, "min") is passes
+
+
+def test_write_nodes_of_a_garbled_source_fail():
+    with pytest.raises(keeper.KeeperError, match=r"garbled_rule\.prs:\d+: "):
+        keeper.write_nodes("garbled_rule", CASES.parent)
+
+
 # threshold and switching
 
 def test_switching_times_each_state():
@@ -121,6 +161,11 @@ TWO_CELL_FIGURES = {
     "c3_1_up_keeper_ua": 20, "c3_1_up_network_ua": 30, "c3_1_up_ratio": 1.5, "c3_1_up_switch_ps": 230.56,
     "c3_1_down_keeper_ua": 20, "c3_1_down_network_ua": 30, "c3_1_down_ratio": 1.5, "c3_1_down_switch_ps": 119.44,
     "c3_1_threshold_v": 1.0, "c3_1_noise_0_pct": 4, "c3_1_noise_1_pct": 8, "c3_1_noise_pct": 8,
+    "dicelat_1_write_x0_pullup_ua": 10, "dicelat_1_write_x0_stack_ua": 30, "dicelat_1_write_x0_ratio": 3,
+    "dicelat_1_write_x1_pullup_ua": 10, "dicelat_1_write_x1_stack_ua": 25, "dicelat_1_write_x1_ratio": 2.5,
+    "dicelat_1_write_x2_pullup_ua": 10, "dicelat_1_write_x2_stack_ua": 30, "dicelat_1_write_x2_ratio": 3,
+    "dicelat_1_write_x3_pullup_ua": 10, "dicelat_1_write_x3_stack_ua": 40, "dicelat_1_write_x3_ratio": 4,
+    "dicelat_1_write_ratio": 2.5,
 }
 
 
@@ -131,15 +176,20 @@ def test_figures_of_two_cells():
         assert found[name] == pytest.approx(value, rel=1e-4), name
 
 
-def test_real_run_gives_its_logged_figures(monkeypatch, capsys):
+def test_real_run_gives_its_logged_figures(tmp_path, monkeypatch, capsys):
     # The committed sweep and tran files keep every 20th row, with every row near the
     # threshold and the aggressor edges, so the switching times may move by up to 2 %.
-    folder = CASES / "c2_1_tt"
+    # The c2_1 run predates the write fight, which comes from a run of its own.
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "c2_1_tt", folder)
+    shutil.copy(WRITE_RUN / keeper.WRITE, folder)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["keeper"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    logged = dict(line.split(" = ") for line in (folder / "figures.txt").read_text().splitlines())
+    logged = {}
+    for run in (CASES / "c2_1_tt", WRITE_RUN):
+        logged.update(line.split(" = ") for line in (run / "figures.txt").read_text().splitlines())
     assert list(printed) == list(logged)
     for name, value in logged.items():
         if name.endswith("_switch_ps"):
@@ -164,9 +214,18 @@ def test_real_run_gives_its_logged_figures(monkeypatch, capsys):
     (keeper.TRAN, "tran_stalls_near_threshold", "c2_1 up at on1: the storage node ends at 0.900 V"),
     (keeper.TRAN, "tran_noise_off_rail", "c2_1 holding 0: the output starts at 0.900 V"),
     (keeper.TRAN, "tran_one_stored_value", "c3_1 is not run holding both values"),
+    (keeper.WRITE, "write_garbled_number", "a row is not all numbers"),
+    (keeper.WRITE, "write_misnamed_column", r"i\(vwrite_dicelat_1_x0_stack\) is not a forced storage node"),
+    (keeper.WRITE, "write_no_hold", "dicelat_1 x1 has no hold state"),
+    (keeper.WRITE, "write_pullup_pulls_down", "gives -10 uA, so it does not hold the node"),
+    (keeper.WRITE, "write_missing_node", r"dicelat_1 is forced on nodes \['x0', 'x1', 'x2'\], and its weak pull-ups are on \['x0', 'x1', 'x2', 'x3'\]"),
+    (keeper.WRITE, "write_extra_node", r"forced on nodes \['x0', 'x1', 'x2', 'x3', 'x4'\]"),
+    (keeper.WRITE, "write_unknown_cell", r"nolatch_1\.prs: No such file"),
+    (keeper.WRITE, "write_no_weak_pullup", r"c2_1\.prs: no node has a weak pull-up"),
     (keeper.FIGHT, None, "No such file"),
     (keeper.THRESHOLD, None, "No such file"),
     (keeper.TRAN, None, "No such file"),
+    (keeper.WRITE, None, "No such file"),
 ])
 def test_broken_run_fails(tmp_path, capsys, file, replacement, message):
     folder = broken_run(tmp_path, file, replacement)

@@ -183,7 +183,7 @@ def pin_points(layout, port):
     return free, [(x, y) for x, y in free if via_fits(x, y, met1)]
 
 
-@pytest.mark.parametrize("source", ["c2_1", "ac2p_1", "c2rn_1"])
+@pytest.mark.parametrize("source", ["c2_1", "ac2p_1", "c2rn_1", "dicelat_1"])
 def test_each_pin_reaches_two_free_track_points_one_with_room_for_a_via(source):
     cell = prs.read(Path(__file__).parent.parent / "cells" / f"{source}.prs")
     layout = generate(cell)

@@ -173,3 +173,105 @@ def test_committed_verilog_delays_lie_inside_the_committed_tables():
             rows = found[(pin, output)][name][2]
             assert min(map(min, rows)) <= value <= max(map(max, rows))
             assert value == pytest.approx(rows[grid.MIDDLE[0]][grid.MIDDLE[1]], abs=0.0005)
+
+
+# latch
+
+def constraint_table(base):
+    return [[base + 0.1 * gate + 0.01 * data for data in range(3)] for gate in range(3)]
+
+
+def latch_result(cell):
+    found = result(cell)
+    found["leakage"] = [{"when": "!D&GATE&!Q", "power": 0.01}]
+    found["arcs"][1]["sense"] = "non_unate"
+    found["constraints"] = {
+        "output": "Q", "enable": "GATE", "data": "D", "slews": list(grid.CONSTRAINT_SLEWS),
+        "setup": {"rise": constraint_table(0.1), "fall": constraint_table(0.2)},
+        "hold": {"rise": constraint_table(-0.1), "fall": constraint_table(-0.2)},
+        "pulse": {"high": [0.08, 0.55, 1.62]},
+    }
+    return found
+
+
+@pytest.fixture(scope="module")
+def dicelat_1():
+    return prs.read(ROOT / "cells" / "dicelat_1.prs")
+
+
+@pytest.fixture(scope="module")
+def latch_text(dicelat_1):
+    return liberty.write("umkeep__tt_025C_1v80", CORNER, [(dicelat_1, latch_result(dicelat_1), 36.0)])
+
+
+def group(text, start, name):
+    """The text of the first group called `name` after `start`."""
+    begin = text.index(name, text.index(start))
+    depth, index = 0, text.index("{", begin)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[begin:index + 1]
+        index += 1
+
+
+def constraint_values(text):
+    rows = re.search(r'values\(([^;]*)\);', text).group(1)
+    return [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]*)"', rows)]
+
+
+def test_latch_group_replaces_the_statetable(latch_text):
+    assert 'latch ("IQ", "IQN") {\n            data_in : "D";\n            enable : "GATE";\n        }' in latch_text
+    output = group(latch_text, 'cell ("umkeep__dicelat_1")', 'pin ("Q")')
+    assert 'function : "IQ";' in output
+    assert "statetable" not in latch_text and "state_function" not in latch_text
+    assert 'pin ("IQ")' not in latch_text
+
+
+def test_latch_arcs_are_combinational_from_d_and_rising_edge_from_gate(latch_text):
+    output = group(latch_text, 'cell ("umkeep__dicelat_1")', 'pin ("Q")')
+    timings = re.findall(r'related_pin : "(\w+)";\s*timing_sense : "(\w+)";\s*timing_type : "(\w+)";', output)
+    assert timings == [("D", "positive_unate", "combinational"), ("GATE", "non_unate", "rising_edge")]
+
+
+@pytest.mark.parametrize("kind, offset", [("setup", 0.1), ("hold", -0.1)])
+def test_setup_and_hold_against_gate_falling(latch_text, kind, offset):
+    data = group(latch_text, 'cell ("umkeep__dicelat_1")', 'pin ("D")')
+    timing = next(part for part in data.split("timing () {")[1:] if f'timing_type : "{kind}_falling";' in part)
+    assert 'related_pin : "GATE";' in timing
+    for edge, base in (("rise", offset), ("fall", 2 * offset)):
+        found = group(timing, "", f"{edge}_constraint")
+        assert '("constraint_3x3")' in found
+        assert sum(constraint_values(found), []) == pytest.approx(sum(constraint_table(base), []))
+        assert re.search(r"index_1\(([^)]*)\)", found).group(1) == liberty.row(grid.CONSTRAINT_SLEWS)
+
+
+def test_pulse_width_of_gate_high(latch_text):
+    gate = group(latch_text, 'cell ("umkeep__dicelat_1")', 'pin ("GATE")')
+    assert 'clock : "true";' in gate
+    timing = group(gate, "", "timing ()")
+    assert 'related_output_pin : "Q";' in timing and 'timing_type : "min_pulse_width";' in timing
+    found = group(timing, "", "rise_constraint")
+    assert '("constraint_3")' in found
+    assert constraint_values(found) == [pytest.approx([0.08, 0.55, 1.62])]
+    assert "index_2" not in found
+
+
+def test_constraint_templates_only_with_a_latch(text, latch_text):
+    for name in ("constraint_3", "constraint_3x3"):
+        assert f'lu_table_template ("{name}")' in latch_text
+        assert f'lu_table_template ("{name}")' not in text
+    assert 'variable_2 : "constrained_pin_transition";' in latch_text
+
+
+def test_latch_without_constraints_is_refused(dicelat_1):
+    found = latch_result(dicelat_1)
+    del found["constraints"]
+    with pytest.raises(liberty.LibertyError, match="no setup, hold or pulse width"):
+        liberty.write("lib", CORNER, [(dicelat_1, found, 36.0)])
+
+
+def test_reader_and_specify_take_the_latch_arcs(dicelat_1, latch_text):
+    assert set(liberty.delays(latch_text, "umkeep__dicelat_1")) == {("D", "Q"), ("GATE", "Q")}
+    lines = verilog.timing(dicelat_1, latch_text)
+    assert any(line.strip().startswith("(GATE => Q)") for line in lines)

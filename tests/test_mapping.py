@@ -144,7 +144,8 @@ def test_function_naming_the_state_node_stops_the_mapping(tmp_path):
     text = our_liberty().read_text()
     count = text.count('state_function : "IQ"')
     wrong = text.replace('state_function : "IQ"', 'function : "IQ"')
-    if count == 0 or wrong.count('function : "IQ"') != count or "state_function" in wrong:
+    # a latch's Q has function "IQ" of its own, which the replacement leaves as it is
+    if count == 0 or wrong.count('function : "IQ"') != text.count('function : "IQ"') or "state_function" in wrong:
         pytest.fail(f'{OURS} has no state_function : "IQ" to replace, or another state_function')
     copy = tmp_path / OURS.name
     copy.write_text(wrong)

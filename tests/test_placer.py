@@ -3,10 +3,14 @@ from pathlib import Path
 import pytest
 
 from umkeep import netlist, prs
-from umkeep.layout.placer import gaps, orders, place
+from collections import Counter
+
+from umkeep.layout.placer import RAILS, gaps, orders, paths, place
+from umkeep.rules import VIA_PAD_HALF, LANDING_HALF
 from umkeep.rules import rule
 
 C2_1 = prs.read(Path(__file__).parent.parent / "cells" / "c2_1.prs")
+DICE = prs.read(Path(__file__).parent.parent / "cells" / "dicelat_1.prs")
 # c2_1's rules with a plain weak keeper, whose orders come from the Euler path search alone
 WEAK = prs.read(Path(__file__).parent / "cases" / "width_042.prs")
 TOLERANCE = 1e-6
@@ -133,3 +137,46 @@ def test_placement_keeps_a_lane_for_each_tie():
         for (gap, contact_row, side), x in placement.contact.items():
             if contact_row == row:
                 assert abs(x - lane) >= rule("li_width") + rule("li_space") - TOLERANCE
+
+
+# orders with few open nets, and lanes at every strap
+
+def most_open(columns, devices):
+    """Greatest count of nets that have devices on both sides of a cut between two columns."""
+    total = Counter(net for device in devices for net in (device.gate, device.drain, device.source) if net not in RAILS)
+    placed = Counter()
+    most = 0
+    for column in columns:
+        for slot in (column.n, column.p):
+            if slot:
+                placed.update(net for net in (slot.device.gate, slot.device.drain, slot.device.source) if net not in RAILS)
+        most = max(most, sum(1 for net, count in placed.items() if count < total[net]))
+    return most
+
+
+def test_open_nets_keep_within_the_cut():
+    devices = netlist.devices(DICE)
+    found = paths(devices, 8, joined_first=True, cut=6)
+    assert found
+    assert all(most_open(columns, devices) <= 6 for columns in found)
+
+
+@pytest.mark.parametrize("cut, found", [(2, True), (1, False)], ids=["at_least_cut", "past_it"])
+def test_cut_just_past_the_least_leaves_no_order(cut, found):
+    devices = netlist.devices(WEAK)
+    least = min(most_open(columns, devices) for columns in paths(devices, 64, joined_first=True))
+    assert least == 2
+    assert bool(paths(devices, 8, joined_first=True, cut=cut)) == found
+
+
+def test_lanes_keep_every_routed_strap_clear_of_the_row_contacts():
+    devices = netlist.devices(DICE)
+    columns = paths(devices, 1, joined_first=True, cut=6)[0]
+    placement = place(columns, devices, DICE.inputs + DICE.outputs, lanes=("n",))
+    apart = max(LANDING_HALF + rule("li_space") + rule("li_width") / 2, 2 * VIA_PAD_HALF + rule("met1_space"))
+    for index, column in enumerate(columns):
+        for (gap, row, side), x in placement.contact.items():
+            if row == "n" and gap in (index, index + 1):
+                assert abs(x - placement.strap[index]) >= apart - TOLERANCE
+    plain = place(columns, devices, DICE.inputs + DICE.outputs)
+    assert plain.width < placement.width

@@ -55,6 +55,13 @@ FAULTS = [
     ("garbled_size", 19, "cannot read size line 'Y   -      0.52'"),
     ("split_no_tie", 14, "no size for '_O tie+'"),
     ("weak_with_tie", 23, "size for '_O tie-', which no rule or staticizer has"),
+    ("weak_both", 14, "'X0+' and 'X0-' are both weak and both conduct at GATE=0 X1=1 X3=0 _D=0, so neither wins"),
+    ("weak_none", 14, "'X0+' and 'X0-' both conduct at GATE=0 X1=1 X3=0 _D=0"),
+    ("weak_open", 14, "cannot read the mark in '[weak ~X3 -> X0+'"),
+    ("weak_misspelt", 14, "unknown mark '[wek]'"),
+    ("weak_inverter", 23, "weak mark on 'Q+', but 'Q+' and 'Q-' never both conduct"),
+    ("dice_floating", 14, "'X0' is state-holding and has no staticizer line: it floats in the reachable state D=0 GATE=0 _D=1 X0=0"),
+    ("dice_keeper", 24, "weak staticizer on 'X0', which is driven in every reachable state"),
 ]
 
 
@@ -200,3 +207,17 @@ def test_device_refused_with_its_reason(tmp_path, node, edge, width, length, wor
         prs.read(path)
     assert str(caught.value).startswith(f"{path}:{line}: ")
     assert words in str(caught.value)
+
+
+def test_dice_write_is_weak_only_on_its_pull_ups():
+    cell = prs.read(CELLS / "dicelat_1.prs")
+    assert [rule.node + rule.edge for rule in cell.rules if rule.weak] == ["X0+", "X1+", "X2+", "X3+"]
+    assert cell.staticizers == {}
+
+
+def test_c2_1_still_needs_its_staticizer():
+    text = (CELLS / "c2_1.prs").read_text()
+    kept = "\n".join(line for line in text.splitlines() if not line.strip().startswith("staticizer")
+                     and not line.split()[1:2] in (["keep-"], ["keep+"], ["tie-"], ["tie+"]))
+    with pytest.raises(prs.PrsError, match="'_O' is state-holding and has no staticizer line: it floats in the reachable state"):
+        prs.parse(kept, "c2_1 without staticizer")

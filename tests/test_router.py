@@ -1,7 +1,7 @@
 import pytest
 
 from umkeep.layout.router import (Channel, Net, RouteError, Terminal, Track, constraints, density, feasible,
-                                  has_cycle, route)
+                                  find_cycle, has_cycle, route, search, untangle)
 from umkeep.rules import rule
 
 ALL = frozenset({"top", "middle", "bottom"})
@@ -197,3 +197,58 @@ def test_branch_past_an_li1_trunk(crosses, routes):
     else:
         with pytest.raises(RouteError, match="no track for"):
             route([trunk, rising], rows())
+
+
+# thorough routing
+
+def crossed_pair(reach=ALL):
+    """Two nets whose n and p contacts swap places between two columns, so the nets and their
+    shortest dogleg pieces both form a vertical constraint cycle."""
+    first = Net("first", [Terminal(1.0, "n", reach), Terminal(3.0, "p", reach), Terminal(5.0, "strap", reach)])
+    second = Net("second", [Terminal(1.0, "p", reach), Terminal(3.0, "n", reach)])
+    return [first, second]
+
+
+def test_find_cycle_names_its_nets():
+    assert set(find_cycle({("a", "b"), ("b", "c"), ("c", "a"), ("c", "d")})) == {"a", "b", "c"}
+    assert find_cycle({("a", "b"), ("b", "c"), ("a", "c")}) is None
+
+
+def test_untangle_drops_the_link_on_the_cycle():
+    pieces = untangle(crossed_pair(), channel())
+    assert not has_cycle(constraints(pieces, channel()))
+    assert sorted(piece.link for piece in pieces if piece.parent == "first") == [(1.0, 5.0), (3.0, 5.0)]
+
+
+def test_crossed_pair_routes_only_when_thorough():
+    # Vias of the two nets meet in the crossed columns, so their tracks there are never neighbours.
+    five = Channel(tracks=[Track(f"t{index}", "met1", 3.0 - 0.5 * index) for index in range(5)],
+                   lane=0.34, trunk_space=0.4, via_space=0.2, cut_space=0.36, branch_space=0.34)
+    names = frozenset(track.name for track in five.tracks)
+    with pytest.raises(RouteError, match="vertical constraint cycle"):
+        route(crossed_pair(names), five)
+    result = route(crossed_pair(names), five, thorough=True)
+    level = {name: -int(track[1:]) for name, track in result.track.items()}
+    upper = next(name for name, piece in result.pieces.items() if piece.link == (3.0, 5.0))
+    lower = next(name for name, piece in result.pieces.items() if piece.link == (1.0, 5.0))
+    assert level[upper] > level["second"] > level[lower]
+
+
+def test_search_fills_every_track():
+    result = search(stacked(3), set(), channel(3))
+    assert sorted(result.track.values()) == ["bottom", "middle", "top"]
+
+
+def test_search_without_room_fails():
+    with pytest.raises(RouteError, match="no assignment of the pieces to tracks exists"):
+        search(stacked(4), set(), channel(3))
+
+
+# three nets that all cross: the first takes one try, the second two and the third three
+@pytest.mark.parametrize("limit, routes", [(6, True), (5, False)], ids=["at_limit", "past_limit"])
+def test_search_gives_up_after_its_count_of_tries(limit, routes):
+    if routes:
+        assert len(search(stacked(3), set(), channel(3), limit).track) == 3
+    else:
+        with pytest.raises(RouteError, match="no assignment within 5 tries"):
+            search(stacked(3), set(), channel(3), limit)

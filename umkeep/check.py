@@ -19,13 +19,15 @@ def conducts(tree, values):
     return 0 if tree is None else prs.evaluate(tree, values)
 
 
-def resolve(up, down, previous):
-    """Value of a node from its pull-up and pull-down, either of which may be unknown."""
+def resolve(up, down, previous, weak=None):
+    """Value of a node from its pull-up and pull-down, either of which may be unknown.
+
+    `weak` is the edge ("+" or "-") of a network that loses when both conduct."""
     outcomes = set()
     for pull_up in (0, 1) if up is None else (up,):
         for pull_down in (0, 1) if down is None else (down,):
             if pull_up and pull_down:
-                outcomes.add(None)
+                outcomes.add({"+": 0, "-": 1}.get(weak))
             elif pull_up:
                 outcomes.add(1)
             elif pull_down:
@@ -43,8 +45,8 @@ def settle(networks, values):
     seen = {tuple(values[node] for node in networks)}
     for _ in range(STEP_LIMIT):
         updated = dict(values)
-        for node, (up, down) in networks.items():
-            updated[node] = resolve(conducts(up, values), conducts(down, values), values[node])
+        for node, (up, down, *weak) in networks.items():
+            updated[node] = resolve(conducts(up, values), conducts(down, values), values[node], *weak)
         if updated == values:
             return values, None
         state = tuple(updated[node] for node in networks)
@@ -59,11 +61,65 @@ def show(values, names):
     return " ".join(f"{name}={'X' if values[name] is None else values[name]}" for name in names)
 
 
+def weak_edge(cell, node):
+    for edge in "+-":
+        rule = cell.rule(node, edge)
+        if rule is not None and rule.weak:
+            return edge
+    return None
+
+
+def networks(cell):
+    """node -> (pull-up guard, pull-down guard, weak edge or None)."""
+    return {node: (guard(cell, node, "+"), guard(cell, node, "-"), weak_edge(cell, node)) for node in cell.nodes}
+
+
+def vectors_of(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def stored_nodes(cell):
+    """Settled node values of every stored state: from each input vector that fixes the outputs,
+    the rules settled from unknown nodes. Vectors whose rules do not settle are left to compare()."""
+    rules = networks(cell)
+    behaviour = {output: (cell.behaviour[output]["set"], cell.behaviour[output]["reset"]) for output in cell.outputs}
+    found = []
+    for prefix in vectors_of(cell):
+        stored, reason = settle(behaviour, {**prefix, **dict.fromkeys(cell.outputs)})
+        if reason or any(stored[output] is None for output in cell.outputs):
+            continue
+        held, reason = settle(rules, {**prefix, **dict.fromkeys(cell.nodes)})
+        if not reason and held not in found:
+            found.append(held)
+    return found
+
+
+def floating(cell):
+    """node -> the first reachable settled state, shown, in which neither of its networks conducts.
+
+    The states are those reached from every stored state through every input vector, and from
+    each state reached in turn, so a node that floats only after some history is found too."""
+    rules = networks(cell)
+    order = stored_nodes(cell)
+    seen = [dict(state) for state in order]
+    found = {}
+    for state in order:
+        for node, (up, down, _) in rules.items():
+            if node not in found and conducts(up, state) == 0 and conducts(down, state) == 0:
+                found[node] = show(state, cell.inputs + cell.nodes)
+        for vector in vectors_of(cell):
+            after, reason = settle(rules, {**state, **vector})
+            if not reason and after not in seen:
+                seen.append(after)
+                order.append(after)
+    return found
+
+
 def compare(cell):
     """Mismatches, and the stored output states that the vectors were applied from."""
-    rules = {node: (guard(cell, node, "+"), guard(cell, node, "-")) for node in cell.nodes}
+    rules = networks(cell)
     behaviour = {output: (cell.behaviour[output]["set"], cell.behaviour[output]["reset"]) for output in cell.outputs}
-    vectors = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    vectors = vectors_of(cell)
     unknown_outputs = dict.fromkeys(cell.outputs)
     unknown_nodes = dict.fromkeys(cell.nodes)
     found = []
@@ -97,9 +153,12 @@ def compare(cell):
             if reason:
                 found.append(f"{where}: rules {reason}")
                 continue
-            for node, (up, down) in rules.items():
+            for node, (up, down, weak) in rules.items():
                 if conducts(up, given) == 1 and conducts(down, given) == 1:
-                    found.append(f"{where}: '{node}+' and '{node}-' both conduct")
+                    if weak:
+                        found.append(f"{where}: '{node}{weak}' is weak and still fights '{node}{'-' if weak == '+' else '+'}' once settled")
+                    else:
+                        found.append(f"{where}: '{node}+' and '{node}-' both conduct")
             wrong = [output for output in cell.outputs if wanted[output] is None or given[output] != wanted[output]]
             if wrong:
                 found.append(f"{where}: rules give {show(given, wrong)}, behaviour gives {show(wanted, wrong)}")

@@ -84,6 +84,29 @@ def summary(result, vdd):
     }
 
 
+def latch_figures(result, vdd):
+    """Setup, hold and pulse width at the middle of the constraint tables, and the energy of a write:
+    GATE rising with Q moving (mean of both edges, the load's charge included) and GATE falling."""
+    found = result.get("constraints")
+    if found is None:
+        return None
+    middle = len(found["slews"]) // 2
+    load = grid.LOADS[grid.MIDDLE[1]]
+    arcs = pin_figures(result, found["enable"])
+    if set(arcs) != {"rise", "fall"}:
+        raise DatasheetError(f"{result['cell']}: {found['enable']} moves {found['output']} on one edge only")
+    moving = sum(arcs[edge]["energy"] + (load * vdd * vdd if edge == "rise" else 0.0) for edge in arcs) / 2
+    closing = [entry["energy"][grid.MIDDLE[0]] for entry in result["hidden"]
+               if entry["pin"] == found["enable"] and entry["edge"] == "fall"]
+    if len(closing) != 1:
+        raise DatasheetError(f"{result['cell']}: no single hidden energy of {found['enable']} falling")
+    figures = {f"{kind}_{edge}": found[kind][edge][middle][middle] * 1e3 for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    figures["pulse"] = found["pulse"]["high"][middle] * 1e3
+    figures["write"] = (moving + closing[0]) * 1e3
+    figures["slew"] = found["slews"][middle] * 1e3
+    return figures
+
+
 def function_table(cell):
     lines = ["| " + " | ".join(cell.inputs) + " | " + " | ".join(f"{output} next" for output in cell.outputs) + " |",
              "|" + "---|" * (len(cell.inputs) + len(cell.outputs))]
@@ -182,6 +205,16 @@ def write(cell, results, lef_path, gds, out):
         lines.append(f"| Output slew, {edge} (ps) | {mine['slew'][edge]:.1f} | {theirs['slew'][edge]:.1f} |")
     for edge in ("rise", "fall"):
         lines.append(f"| Energy from VPWR, output {edge} (fJ) | {mine['drawn'][edge]:.2f} | {theirs['drawn'][edge]:.2f} |")
+    mine_latch = latch_figures(ours, vdd)
+    theirs_latch = latch_figures(kit, vdd)
+    if (mine_latch is None) != (theirs_latch is None):
+        raise DatasheetError(f"{cell.name} and {cell.nearest}: only one has setup and hold tables")
+    if mine_latch:
+        rows = (("setup_rise", "Setup, D rising (ps)"), ("setup_fall", "Setup, D falling (ps)"),
+                ("hold_rise", "Hold, D rising (ps)"), ("hold_fall", "Hold, D falling (ps)"),
+                ("pulse", "Least pulse width, GATE high (ps)"), ("write", "Energy from VPWR per write (fJ)"))
+        for key, label in rows:
+            lines.append(f"| {label} | {mine_latch[key]:.1f} | {theirs_latch[key]:.1f} |")
     mine_cycle = mine["drawn"]["rise"] + mine["drawn"]["fall"]
     theirs_cycle = theirs["drawn"]["rise"] + theirs["drawn"]["fall"]
     lines += [
@@ -192,6 +225,16 @@ def write(cell, results, lef_path, gds, out):
         "",
         "## Where the figures come from",
         "",
+    ]
+    if mine_latch:
+        lines += [
+            f"Setup and hold are taken against GATE falling, with GATE and D slews of {mine_latch['slew']:.0f} ps, the middle of the "
+            "constraint tables. Each comes from a bisection on the D edge, judged on Q 2 ns after GATE falls, and a negative hold "
+            "means that D may change that long before GATE falls. The pulse width is the least GATE high time that stores a new "
+            "value. A write is GATE rising with Q moving, the mean of both edges with the load's charge, and GATE falling.",
+            "",
+        ]
+    lines += [
         f"Both columns were made by `umkeep characterize` at {CORNER} on the netlists that `signoff extract signoff/umkeep.toml` "
         f"writes, `build/extracted/{cell.full_name}.spice` and `build/extracted/{kit_name}.spice`, with the combined sky130 models. "
         f"The tables are `{ours_path}` and `{kit_path}`, and the decks sit beside them, one folder for each input pin and one for leakage. "

@@ -1,14 +1,15 @@
 """Liberty of every library cell at one corner, in the kit's units and thresholds, and a reader for its delays.
 
-An output whose reset is exactly the negation of its set gets a function. A state-holding
-output gets a statetable whose internal node it names in state_function, because ABC stops
-on a function that names a statetable node."""
+An output whose reset is exactly the negation of its set gets a function. A latch gets a
+latch group with its setup, hold and pulse width, as the kit's dlxtp_1 has them. Any other
+state-holding output gets a statetable whose internal node it names in state_function,
+because ABC stops on a function that names a statetable node."""
 
 import itertools
 import re
 
 from umkeep import prs
-from umkeep.characterize import grid
+from umkeep.characterize import grid, plan
 
 POWER_PINS = (
     ("VGND", "primary_ground", "VNB"),
@@ -31,11 +32,11 @@ def row(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(name, template, values, indent):
+def table(name, template, values, indent, index_1=grid.SLEWS, index_2=grid.LOADS):
     pad = " " * indent
-    lines = [f'{pad}{name} ("{template}") {{', f"{pad}    index_1({row(grid.SLEWS)});"]
+    lines = [f'{pad}{name} ("{template}") {{', f"{pad}    index_1({row(index_1)});"]
     if isinstance(values[0], list):
-        lines.append(f"{pad}    index_2({row(grid.LOADS)});")
+        lines.append(f"{pad}    index_2({row(index_2)});")
         rows = [row(line) for line in values]
         lines.append(f"{pad}    values(" + (", \\\n" + pad + "        ").join(rows) + ");")
     else:
@@ -97,8 +98,30 @@ def statetable(cell, output):
             "        }"]
 
 
+def constraint_groups(pin, latch, constraints):
+    """Setup and hold groups on the data pin, or the pulse width group on the enable pin."""
+    slews = constraints["slews"]
+    lines = []
+    if pin == latch.data:
+        for kind in ("setup", "hold"):
+            lines.append("            timing () {")
+            lines += table("fall_constraint", "constraint_3x3", constraints[kind]["fall"], 16, slews, slews)
+            lines.append(f'                related_pin : "{latch.enable}";')
+            lines += table("rise_constraint", "constraint_3x3", constraints[kind]["rise"], 16, slews, slews)
+            lines += [f'                timing_type : "{kind}_falling";', "            }"]
+    elif pin == latch.enable:
+        lines += ["            timing () {", f'                related_output_pin : "{latch.output}";',
+                  f'                related_pin : "{latch.enable}";']
+        lines += table("rise_constraint", "constraint_3", constraints["pulse"]["high"], 16, slews)
+        lines += ['                timing_type : "min_pulse_width";', "            }"]
+    return lines
+
+
 def cell_group(cell, result, area):
     name = cell.full_name
+    latch = plan.latch(cell)
+    if latch and "constraints" not in result:
+        raise LibertyError(f"{name} is a latch, but its results at {result['corner']['name']} hold no setup, hold or pulse width")
     lines = [f'    cell ("{name}") {{']
 
     # leakage
@@ -108,6 +131,9 @@ def cell_group(cell, result, area):
     average = sum(entry["power"] for entry in result["leakage"]) / len(result["leakage"])
     lines += [f"        area : {number(area)};", f"        cell_leakage_power : {number(average)};",
               '        driver_waveform_fall : "ramp";', '        driver_waveform_rise : "ramp";']
+    if latch:
+        lines += ['        latch ("IQ", "IQN") {', f'            data_in : "{latch.data}";',
+                  f'            enable : "{latch.enable}";', "        }"]
     for pin, kind, bias in POWER_PINS:
         lines.append(f'        pg_pin ("{pin}") {{')
         lines.append(f'            pg_type : "{kind}";')
@@ -121,8 +147,10 @@ def cell_group(cell, result, area):
     hidden = {(entry["pin"], entry["edge"]): entry["energy"] for entry in result["hidden"]}
     for pin in cell.inputs:
         capacitance = result["capacitance"][pin]
-        lines += [f'        pin ("{pin}") {{', f"            capacitance : {number(capacitance['both'])};",
-                  '            direction : "input";', f"            fall_capacitance : {number(capacitance['fall'])};"]
+        lines += [f'        pin ("{pin}") {{', f"            capacitance : {number(capacitance['both'])};"]
+        if latch and pin == latch.enable:
+            lines.append('            clock : "true";')
+        lines += ['            direction : "input";', f"            fall_capacitance : {number(capacitance['fall'])};"]
         if (pin, "rise") in hidden or (pin, "fall") in hidden:
             lines.append("            internal_power () {")
             for edge in ("fall", "rise"):
@@ -130,12 +158,14 @@ def cell_group(cell, result, area):
                     lines += table(f"{edge}_power", "power_inputs_5", hidden[(pin, edge)], 16)
             lines.append("            }")
         lines += [f"            max_transition : {number(MAXIMUM_INPUT_SLEW)};", '            related_ground_pin : "VGND";',
-                  '            related_power_pin : "VPWR";', f"            rise_capacitance : {number(capacitance['rise'])};",
-                  "        }"]
+                  '            related_power_pin : "VPWR";', f"            rise_capacitance : {number(capacitance['rise'])};"]
+        if latch:
+            lines += constraint_groups(pin, latch, result["constraints"])
+        lines.append("        }")
 
     # state nodes
     for output in cell.outputs:
-        if not combinational(cell, output):
+        if not combinational(cell, output) and not latch:
             lines += [f'        pin ("{node(cell, output)}") {{', '            direction : "internal";',
                       f'            internal_node : "{node(cell, output)}";', "        }"]
 
@@ -146,6 +176,8 @@ def cell_group(cell, result, area):
         entry = cell.behaviour[output]
         if combinational(cell, output):
             lines.append(f'            function : "{expression(entry["set"])}";')
+        elif latch:
+            lines.append('            function : "IQ";')
         for arc in arcs:
             lines += ["            internal_power () {"]
             if "fall" in arc:
@@ -157,7 +189,7 @@ def cell_group(cell, result, area):
         lines += [f"            max_capacitance : {number(grid.LOADS[-1])};",
                   '            power_down_function : "(!VPWR + VGND)";',
                   '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
-        if not combinational(cell, output):
+        if not combinational(cell, output) and not latch:
             lines.append(f'            state_function : "{node(cell, output)}";')
         for arc in arcs:
             lines.append("            timing () {")
@@ -165,15 +197,34 @@ def cell_group(cell, result, area):
                 if edge in arc:
                     lines += table(delay, "delay_5x5", arc[edge]["delay"], 16)
                     lines += table(slew, "delay_5x5", arc[edge]["slew"], 16)
+            arc_type = "rising_edge" if latch and arc["pin"] == latch.enable else "combinational"
             lines += [f'                related_pin : "{arc["pin"]}";', f'                timing_sense : "{arc["sense"]}";',
-                      '                timing_type : "combinational";', "            }"]
+                      f'                timing_type : "{arc_type}";', "            }"]
         lines.append("        }")
 
     for output in cell.outputs:
-        if not combinational(cell, output):
+        if not combinational(cell, output) and not latch:
             lines += statetable(cell, output)
     lines += ["    }", ""]
     return lines
+
+
+def constraint_templates(wanted):
+    """Templates of the setup, hold and pulse width tables, declared only in a library that has a latch."""
+    if not wanted:
+        return []
+    return [
+        '    lu_table_template ("constraint_3") {',
+        '        variable_1 : "related_pin_transition";',
+        '        index_1("1, 2, 3");',
+        "    }",
+        '    lu_table_template ("constraint_3x3") {',
+        '        variable_1 : "related_pin_transition";',
+        '        variable_2 : "constrained_pin_transition";',
+        '        index_1("1, 2, 3");',
+        '        index_2("1, 2, 3");',
+        "    }",
+    ]
 
 
 def write(library, corner, cells):
@@ -213,6 +264,7 @@ def write(library, corner, cells):
         '        index_1("1, 2, 3, 4, 5");',
         '        index_2("1, 2, 3, 4, 5");',
         "    }",
+        *constraint_templates(any(plan.latch(cell) for cell, _, _ in cells)),
         '    lu_table_template ("driver_waveform_template") {',
         '        variable_1 : "input_net_transition";',
         '        variable_2 : "normalized_voltage";',

@@ -23,6 +23,7 @@ KIND = {"-": "n", "keep-": "n", "tie-": "n", "+": "p", "keep+": "p", "tie+": "p"
 # its rail, so the feedback node carries only the short keeper gates.
 KEEPERS = ("weak", "split")
 STATICIZERS = KEEPERS + ("combinational",)
+MARKS = ("weak",)
 
 # supply pins in the kit's CDL order, and those at the supply's high side
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -45,6 +46,7 @@ class Rule:
     edge: str          # "+" or "-"
     guard: tuple       # expression tree
     line: int
+    weak: bool = False  # meant to lose a fight with the node's other network
 
 
 @dataclass
@@ -363,6 +365,15 @@ def read_rules(cell, section, path):
                 raise PrsError(path, number, f"staticizer on '{words[1]}' given twice")
             cell.staticizers[words[1]] = (words[2], number)
             continue
+        weak = False
+        if line.startswith("["):
+            mark = re.match(r"\[([^\]\s]*)\]\s*(.*)$", line)
+            if not mark:
+                raise PrsError(path, number, f"cannot read the mark in '{line}': expected '[weak]' before the guard")
+            if mark.group(1) not in MARKS:
+                raise PrsError(path, number, f"unknown mark '[{mark.group(1)}]': the only mark is '[weak]'")
+            weak = True
+            line = mark.group(2)
         match = re.match(r"(.+?)\s*->\s*([A-Za-z_][A-Za-z0-9_]*)([+-])$", line)
         if not match:
             raise PrsError(path, number, f"cannot read rule '{line}': expected 'GUARD -> NODE+' or 'GUARD -> NODE-'")
@@ -387,7 +398,7 @@ def read_rules(cell, section, path):
             if positive != wanted:
                 sense = "positive literals (nfets)" if wanted else "negated literals (pfets)"
                 raise PrsError(path, number, f"'{node}{edge}' guard uses '{'' if positive else '~'}{name}'; a pull-{'down' if wanted else 'up'} takes {sense}")
-        cell.rules.append(Rule(node, edge, guard, number))
+        cell.rules.append(Rule(node, edge, guard, number, weak))
     if not cell.rules:
         raise PrsError(path, start, "section 'rules' has no rules")
 
@@ -464,26 +475,41 @@ def check(cell, sections, path):
         if output not in driven:
             raise PrsError(path, sections["rules"][0], f"output '{output}' is never driven")
 
-    # state-holding nodes and their staticizers
+    # fights: a weak network may lose to a strong one, never to another weak one
     for node in cell.nodes:
         up = cell.rule(node, "+")
         down = cell.rule(node, "-")
         names = sorted(variables(up.guard) | variables(down.guard))
-        holds = False
+        fight = None
         for values in itertools.product((0, 1), repeat=len(names)):
             state = dict(zip(names, values))
-            pull_up = evaluate(up.guard, state)
-            pull_down = evaluate(down.guard, state)
-            if pull_up and pull_down:
-                shown = " ".join(f"{name}={state[name]}" for name in names)
-                raise PrsError(path, up.line, f"'{node}+' and '{node}-' both conduct at {shown}")
-            if not pull_up and not pull_down:
-                holds = True
+            if evaluate(up.guard, state) and evaluate(down.guard, state):
+                fight = " ".join(f"{name}={state[name]}" for name in names)
+                break
+        if fight and up.weak and down.weak:
+            raise PrsError(path, up.line, f"'{node}+' and '{node}-' are both weak and both conduct at {fight}, so neither wins")
+        if fight and not (up.weak or down.weak):
+            raise PrsError(path, up.line, f"'{node}+' and '{node}-' both conduct at {fight}")
+        weak = up if up.weak else down if down.weak else None
+        if weak and not fight:
+            raise PrsError(path, weak.line, f"weak mark on '{node}{weak.edge}', but '{node}+' and '{node}-' never both conduct, "
+                                            f"so there is no fight for it to lose")
+
+    # staticizers, judged over the settled states that the cell can reach
+    from umkeep import check as switch
+    if not switch.stored_nodes(cell):
+        raise PrsError(path, sections["rules"][0], "the rules settle in no stored state, so no staticizer can be judged")
+    floating = switch.floating(cell)
+    for node in cell.nodes:
+        up = cell.rule(node, "+")
+        names = sorted(variables(up.guard) | variables(cell.rule(node, "-").guard))
+        holds = node in floating
         if holds and node not in cell.staticizers:
-            raise PrsError(path, up.line, f"'{node}' is state-holding and has no staticizer line")
+            raise PrsError(path, up.line, f"'{node}' is state-holding and has no staticizer line: "
+                                          f"it floats in the reachable state {floating[node]}")
         kind, number = cell.staticizers.get(node, (None, None))
         if kind in KEEPERS and not holds:
-            raise PrsError(path, number, f"{kind} staticizer on '{node}', which is combinational")
+            raise PrsError(path, number, f"{kind} staticizer on '{node}', which is driven in every reachable state")
         if kind == "combinational":
             feedback = {node, cell.feedback(node)} - {None}
             if holds or not feedback & set(names):

@@ -4,15 +4,20 @@ The deck names its parts by one rule, so that a new cell needs no code here. The
 a fight instance is forced by vnode_CELL_EDGE_STATE, where EDGE is up or down and STATE is hold
 (both networks off) or onN (a state in which the network switches the node). The threshold
 instance's output is yt_CELL, the switching instances are xs_CELL_EDGE_STATE with outputs
-ys_CELL_EDGE_STATE, and the noise instances' outputs are yn_CELL_0 and yn_CELL_1."""
+ys_CELL_EDGE_STATE, and the noise instances' outputs are yn_CELL_0 and yn_CELL_1. A latch's write
+fight forces each storage node by vwrite_CELL_NODE_STATE, with STATE hold (GATE low) or on1."""
 
 import re
+from pathlib import Path
 
 import numpy
 
+from umkeep import prs
 from umkeep.characterize import measure
 
+CELLS = Path(__file__).resolve().parent.parent.parent / "cells"
 FIGHT = "keeper_fight.txt"
+WRITE = "keeper_write.txt"
 THRESHOLD = "keeper_threshold.txt"
 TRAN = "keeper_tran.txt"
 EDGES = ("up", "down")
@@ -21,6 +26,7 @@ EDGES = ("up", "down")
 SETTLED = 0.1
 
 CURRENT = re.compile(r"^i\(vnode_(\w+)_(up|down)_(hold|on\d+)\)$")
+WRITTEN = re.compile(r"^i\(vwrite_(\w+)_([^\W_]+)_(hold|on\d+)\)$")
 SWITCHED = re.compile(r"^v\(xs_(\w+)_(up|down)_(on\d+)\.(\w+)\)$")
 OUTPUT = re.compile(r"^v\(yt_(\w+)\)$")
 NOISE = re.compile(r"^v\(yn_(\w+)_([01])\)$")
@@ -58,43 +64,87 @@ def ratio(keeper, network):
     return network / keeper
 
 
-def fight(path):
-    """Keeper and network currents and their ratio, for each cell and edge at its weakest switching state.
+def forced(path, pattern):
+    """Current into each forced storage node of an operating point, keyed by the cell and the part
+    that `pattern` names (an edge, or a node of a latch), then by state.
 
-    The current into the node is minus the forcing source's. With both networks off it is the
-    keeper's alone, positive where the keeper pulls down (the up edge) and negative where it pulls
-    up. A switching state adds the network, so the network's current is the difference."""
+    The current into the node is minus the forcing source's."""
     names, table = read_table(path)
     if table.shape[0] != 1:
         raise KeeperError(f"{path}: an operating point has one row, not {table.shape[0]}")
     into = {}
     for name, value in zip(names[1:], table[0, 1:]):
-        match = CURRENT.match(name)
+        match = pattern.match(name)
         if not match:
             raise KeeperError(f"{path}: column {name} is not a forced storage node")
-        cell, edge, state = match.groups()
-        into.setdefault((cell, edge), {})[state] = -float(value)
+        cell, part, state = match.groups()
+        into.setdefault((cell, part), {})[state] = -float(value)
     if not into:
         raise KeeperError(f"{path}: no forced storage node")
+    return into
 
+
+def weakest(path, cell, part, states, sense):
+    """Keeper and network currents and their ratio at the switching state with the least ratio.
+
+    `sense` is 1 where the network pulls the node up and the keeper pulls it down. With both
+    networks off the current is the keeper's alone. A switching state adds the network, so the
+    network's current is the difference."""
+    if "hold" not in states:
+        raise KeeperError(f"{path}: {cell} {part} has no hold state")
+    switching = sorted(state for state in states if state != "hold")
+    if not switching:
+        raise KeeperError(f"{path}: {cell} {part} has no switching state")
+    keeper = sense * states["hold"]
+    found = None
+    for state in switching:
+        network = sense * (states["hold"] - states[state])
+        fought = {"state": state, "states": switching, "keeper": keeper, "network": network,
+                  "ratio": ratio(keeper, network)}
+        if found is None or fought["ratio"] < found["ratio"]:
+            found = fought
+    return found
+
+
+def fight(path):
+    """Keeper and network currents and their ratio, for each cell and edge at its weakest switching state.
+
+    The keeper pulls down on the up edge, so its current into the node is positive there, and
+    negative on the down edge."""
     figures = {}
-    for (cell, edge), states in sorted(into.items()):
-        if "hold" not in states:
-            raise KeeperError(f"{path}: {cell} {edge} has no hold state")
-        switching = sorted(state for state in states if state != "hold")
-        if not switching:
-            raise KeeperError(f"{path}: {cell} {edge} has no switching state")
-        sense = 1 if edge == "up" else -1
-        keeper = sense * states["hold"]
-        weakest = None
-        for state in switching:
-            network = sense * (states["hold"] - states[state])
-            found = {"state": state, "states": switching, "keeper": keeper, "network": network,
-                     "ratio": ratio(keeper, network)}
-            if weakest is None or found["ratio"] < weakest["ratio"]:
-                weakest = found
-        figures.setdefault(cell, {})[edge] = weakest
+    for (cell, edge), states in sorted(forced(path, CURRENT).items()):
+        figures.setdefault(cell, {})[edge] = weakest(path, cell, edge, states, 1 if edge == "up" else -1)
     return figures
+
+
+def write_nodes(cell, sources=CELLS):
+    """Nodes of a latch whose pull-up is marked weak, which its write stacks must overpower, in lower case."""
+    try:
+        source = prs.read(Path(sources) / f"{cell}.prs")
+    except OSError as error:
+        raise KeeperError(f"{error.filename}: {error.strerror}") from None
+    except prs.PrsError as error:
+        raise KeeperError(str(error)) from None
+    nodes = sorted(node.lower() for node in source.nodes if source.rule(node, "+") and source.rule(node, "+").weak)
+    if not nodes:
+        raise KeeperError(f"{source.path}: no node has a weak pull-up")
+    return nodes
+
+
+def write(path, sources=CELLS):
+    """Write-stack and weak pull-up currents and their ratio on each node of each latch.
+
+    The stack pulls the node down against the pull-up, as a down edge does. The hold state has GATE
+    low, so its current is the pull-up's alone, and on1 adds the stack. Every node whose pull-up the
+    cell's source marks weak must be forced."""
+    found = {}
+    for (cell, node), states in sorted(forced(path, WRITTEN).items()):
+        found.setdefault(cell, {})[node] = weakest(path, cell, node, states, -1)
+    for cell, nodes in found.items():
+        wanted = write_nodes(cell, sources)
+        if sorted(nodes) != wanted:
+            raise KeeperError(f"{path}: {cell} is forced on nodes {sorted(nodes)}, and its weak pull-ups are on {wanted}")
+    return found
 
 
 def threshold(path):
@@ -189,10 +239,11 @@ def noise(path, vdd):
     return found
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, sources=CELLS):
     """Every figure of one run, as printed names and values."""
     thresholds = threshold(f"{folder}/{THRESHOLD}")
     fights = fight(f"{folder}/{FIGHT}")
+    writes = write(f"{folder}/{WRITE}", sources)
     times = switching(f"{folder}/{TRAN}", thresholds, vdd)
     excursions = noise(f"{folder}/{TRAN}", vdd)
     cells = sorted(fights)
@@ -217,6 +268,12 @@ def figures(folder, vdd):
         for stored, value in sorted(excursions[cell].items()):
             printed[f"{cell}_noise_{stored}_pct"] = value
         printed[f"{cell}_noise_pct"] = max(excursions[cell].values())
+    for cell, nodes in writes.items():
+        for node, found in nodes.items():
+            printed[f"{cell}_write_{node}_pullup_ua"] = found["keeper"] * 1e6
+            printed[f"{cell}_write_{node}_stack_ua"] = found["network"] * 1e6
+            printed[f"{cell}_write_{node}_ratio"] = found["ratio"]
+        printed[f"{cell}_write_ratio"] = worst({node: found["ratio"] for node, found in nodes.items()}, "min")[1]
     return printed
 
 

@@ -1,8 +1,10 @@
 """Characterisation of cells on the netlists that sign-off extracts.
 
 Each cell and corner gets one transient deck for each input pin, which steps through the
-whole grid after loading the models once, and one leakage deck. Every deck runs in its
-own folder in a pool, and the measured windows are assembled into Liberty tables."""
+whole grid after loading the models once, and one leakage deck. A latch also gets three
+ngspice sessions, for the setup and hold of each edge of D and for the pulse width. Every
+deck and session runs in its own folder in a pool, and the measured windows are assembled
+into Liberty tables."""
 
 import json
 import resource
@@ -12,7 +14,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from umkeep.characterize import deck, measure, plan, pool, tables
+from umkeep.characterize import constraints, deck, measure, plan, pool, tables
 from umkeep.characterize.deck import Corner
 
 
@@ -25,9 +27,10 @@ class Task:
     function: plan.Function
     corner: Corner
     folder: str
-    pin: str = None                      # None for the leakage deck
+    pin: str = None                      # None for the leakage deck and the constraint sessions
     events: list = field(default_factory=list)
     runs: list = field(default_factory=list)
+    session: str = None                  # a constraint session's name
 
 
 def corners(limits, names):
@@ -58,24 +61,60 @@ def prepare(function, corner, netlist, out):
         (folder / "deck.sp").write_text(text)
         tasks.append(Task(function, corner, str(folder), pin, events, runs))
     folder = base / "leakage"
+    latch = plan.latch(function)
+    states = plan.leakage_states(function)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck.leakage(function, corner, netlist, plan.leakage_states(function)))
+    if latch:
+        (folder / "walk").mkdir()
+        (folder / "walk" / "deck.sp").write_text(deck.walk(function, corner, netlist, states))
+    (folder / "deck.sp").write_text(deck.leakage(function, corner, netlist, states, seeded=bool(latch)))
     tasks.append(Task(function, corner, str(folder)))
+    if latch:
+        for name in constraints.SESSIONS:
+            folder = base / f"constraints_{name}"
+            folder.mkdir(parents=True)
+            (folder / "deck.sp").write_text(deck.constraint(function, corner, netlist))
+            tasks.append(Task(function, corner, str(folder), session=name))
     return tasks
+
+
+def run_leakage(task):
+    """Leakage of every state, after a walk that seeds a latch's operating point."""
+    folder = Path(task.folder)
+    states = plan.leakage_states(task.function)
+    runs = []
+    if plan.latch(task.function):
+        runs.append(pool.simulate(folder / "walk" / "deck.sp"))
+        voltages = measure.node_voltages(folder / "walk" / deck.WALK_NODES)
+        (folder / deck.WALK_NODESETS).write_text(deck.nodesets(voltages))
+    runs.append(pool.simulate(folder / "deck.sp"))
+    figures = measure.leakage(task.function, states, folder / "leakage.txt", task.corner.vdd)
+    return figures, runs[-1] | {"cpu_s": sum(run["cpu_s"] for run in runs), "wall_s": sum(run["wall_s"] for run in runs)}
+
+
+def run_constraint(task):
+    """Constraint tables of one session, measured in an ngspice of its own."""
+    session = pool.Session(Path(task.folder) / "deck.sp")
+    try:
+        simulate = constraints.runner(session, task.function, task.corner.vdd)
+        figures = constraints.table(task.session, simulate, plan.latch(task.function), task.corner.vdd)
+    finally:
+        timing = session.close()
+    return figures, timing
 
 
 def work(task):
     """Run one deck and measure it; every failure names the deck."""
     try:
-        timing = pool.simulate(Path(task.folder) / "deck.sp")
+        if task.session:
+            return run_constraint(task)
         if task.pin is None:
-            figures = measure.leakage(task.function, plan.leakage_states(task.function),
-                                      f"{task.folder}/leakage.txt", task.corner.vdd)
-        else:
-            figures = {}
-            for run in task.runs:
-                windows = measure.point(task.function, task.events, run, task.folder, task.corner.vdd)
-                figures[(run["slew_index"], run["load_index"])] = windows
+            return run_leakage(task)
+        timing = pool.simulate(Path(task.folder) / "deck.sp")
+        figures = {}
+        for run in task.runs:
+            windows = measure.point(task.function, task.events, run, task.folder, task.corner.vdd)
+            figures[(run["slew_index"], run["load_index"])] = windows
     except (pool.RunError, measure.MeasureError) as error:
         raise CharacterizeError(f"{task.folder}/deck.sp: {error}") from None
     return figures, timing
@@ -103,10 +142,14 @@ def characterize(cells, chosen, out):
             mine = [(task, figures, timing) for task, (figures, timing) in zip(tasks, done)
                     if task.corner is corner and task.function is function]
             groups = {task.pin: (task.events, figures) for task, figures, _ in mine if task.pin is not None}
-            leakage = next(figures for task, figures, _ in mine if task.pin is None)
+            leakage = next(figures for task, figures, _ in mine if task.pin is None and task.session is None)
+            found = {task.session: figures for task, figures, _ in mine if task.session}
             try:
                 result = tables.assemble(function, corner, groups, leakage)
-            except tables.TableError as error:
+                latch = plan.latch(function)
+                if latch:
+                    result["constraints"] = constraints.assemble(latch, found)
+            except (tables.TableError, constraints.ConstraintError) as error:
                 raise CharacterizeError(f"{out}/{corner.name}/{function.name}: {error}") from None
             result["runs"] = [timing for _, _, timing in mine]
             path = Path(out) / corner.name / f"{function.name}.json"

@@ -1,4 +1,4 @@
-"""ngspice decks: one transient deck for each pin group, and one operating-point deck for leakage."""
+"""ngspice decks: a transient for each pin group, an operating point for leakage (seeded by a walk for a latch), and the deck of a constraint session."""
 
 import os
 import re
@@ -12,9 +12,18 @@ START = 0.2          # ns of rest before the first event
 LEAD = 0.05          # ns from a window's start to its input ramp
 TAIL = 0.05          # ns past the last window, so it ends inside the run
 
+# files that carry a walk's node voltages into the leakage deck
+WALK_NODES = "walk.nodes"
+WALK_NODESETS = "walk.nodeset"
+
 # time for the output to settle after the ramp; checked in every window
 SETTLE_BASE = 1.0    # ns
 SETTLE_PER_LOAD = 60.0   # ns per pF
+
+# A latch's write can be slow: in dicelat_1 the second pair of nodes rises only through its
+# long weak pull-ups, and Q fell 1.08 ns after D at ss_100C_1v60. A latch's windows therefore
+# get the 2 ns that its constraint trials give Q to settle.
+LATCH_SETTLE_BASE = 2.0  # ns
 
 
 class DeckError(Exception):
@@ -76,14 +85,15 @@ def header(title, corner, netlist):
     ]
 
 
-def window(slew, load):
+def window(function, slew, load):
     """Length of one event's window, in ns."""
-    return LEAD + grid.ramp(slew) + SETTLE_BASE + grid.ramp(slew) + SETTLE_PER_LOAD * load
+    settle = LATCH_SETTLE_BASE if plan.latch(function) else SETTLE_BASE
+    return LEAD + grid.ramp(slew) + settle + grid.ramp(slew) + SETTLE_PER_LOAD * load
 
 
 def schedule(function, events, slew, load):
     """Window start times, the stop time, and the PWL points of every input."""
-    length = window(slew, load)
+    length = window(function, slew, load)
     starts = [START + index * length for index in range(len(events))]
     stop = round(START + len(events) * length + TAIL, 6)
     first = plan.values_of(function, events[0].before)
@@ -126,21 +136,63 @@ def transient(function, corner, netlist, pin, events):
             lines.append(f"wrdata {data} {' '.join(vectors)}")
             lines.append("destroy all")
             runs.append({"slew_index": slew_index, "load_index": load_index, "slew": slew, "load": load,
-                         "data": data, "starts": starts, "stop": stop, "window": window(slew, load)})
+                         "data": data, "starts": starts, "stop": stop, "window": window(function, slew, load)})
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), runs
 
 
-def leakage(function, corner, netlist, states):
-    """Deck text holding one instance for each state, each on its own supply, solved in one operating point."""
-    lines = header(f"umkeep leakage of {function.name} at {corner.name}", corner, netlist)
-    lines = [line for line in lines if not line.startswith(("vvpwr", "vvgnd"))]
+def unpowered_header(title, corner, netlist):
+    """The header without its rails, for decks that give each instance rails of its own."""
+    return [line for line in header(title, corner, netlist) if not line.startswith(("vvpwr", "vvgnd"))]
+
+
+def rails(corner, suffix):
+    return [f"vvpwr{suffix} vpwr{suffix} 0 {corner.vdd:g}", f"vvgnd{suffix} vgnd{suffix} 0 0"]
+
+
+def walk(function, corner, netlist, states):
+    """Deck text that drives one instance from the start to each state and writes every node's voltage at the end.
+
+    A latch's output lies outside the loop that stores its value, so a nodeset on the output
+    alone can leave the operating point between the two stored states. These voltages
+    seed the leakage deck's operating point instead."""
+    lines = unpowered_header(f"umkeep walk to the leakage states of {function.name} at {corner.name}", corner, netlist)
+    first = plan.start(function)
+    stops = [START]
+    for index, key in enumerate(states):
+        suffix = f"_{index}"
+        events = plan.path(function, first, key)
+        if events:
+            _, stop, points = schedule(function, events, grid.SLEWS[0], grid.LOADS[0])
+            stops.append(stop)
+        else:
+            points = {name: [(0.0, level)] for name, level in plan.values_of(function, first).items()}
+        lines += rails(corner, suffix)
+        for name in function.inputs:
+            lines.append(f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 pwl({pwl(points[name], corner.vdd)})")
+        lines.append(instance(function, netlist, suffix))
+    lines += [".control", "set noaskquit", f"tran 1p {max(stops) + SETTLE_BASE:.6f}n 0 {MAXIMUM_STEP}",
+              f"wrnodev {WALK_NODES}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def nodesets(voltages):
+    """.nodeset lines for the nodes inside the cell instances, from (node, volts) pairs."""
+    return "".join(f".nodeset v({node})={volts:g}\n" for node, volts in voltages if node.startswith("xcell_"))
+
+
+def leakage(function, corner, netlist, states, seeded=False):
+    """Deck text holding one instance for each state, each on its own supply, solved in one operating point.
+
+    With `seeded`, the deck reads the nodesets that a walk left in its folder."""
+    lines = unpowered_header(f"umkeep leakage of {function.name} at {corner.name}", corner, netlist)
+    if seeded:
+        lines.append(f'.include "{WALK_NODESETS}"')
     vectors = []
     for index, key in enumerate(states):
         values = plan.values_of(function, key)
         suffix = f"_{index}"
-        lines.append(f"vvpwr{suffix} vpwr{suffix} 0 {corner.vdd:g}")
-        lines.append(f"vvgnd{suffix} vgnd{suffix} 0 0")
+        lines += rails(corner, suffix)
         for name in function.inputs:
             lines.append(f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 {values[name] * corner.vdd:g}")
         lines.append(instance(function, netlist, suffix))
@@ -151,3 +203,12 @@ def leakage(function, corner, netlist, states):
     lines += [".control", "set noaskquit", "set wr_vecnames", "op", f"wrdata leakage.txt {' '.join(vectors)}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def constraint(function, corner, netlist):
+    """Deck text for a session of constraint trials, which are sent to it one at a time."""
+    lines = header(f"umkeep constraints of {function.name} at {corner.name}", corner, netlist)
+    lines += [f"v{name.lower()} {name.lower()} 0 pwl(0 0)" for name in function.inputs]
+    lines.append(instance(function, netlist))
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {grid.LOADS[0]}p" for output in function.outputs]
+    return "\n".join(lines + [".end", ""])

@@ -3,7 +3,8 @@
 The kit's delay tables are 7 by 7. Ours take five of those points on each axis, so every
 entry can be read against the kit's table at the same place. The input slews are the
 index_1 of every sky130_fd_sc_hd delay table. The loads are the index_2 of maj3_1's
-tables, the kit cell nearest to our drive-1 cells."""
+tables, the kit cell nearest to our drive-1 cells. Setup, hold and pulse width take the
+three slews of the kit's own constraint tables, so a latch reads against dlxtp_1."""
 
 KIT_SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 KIT_LOADS = (0.0005, 0.00130167, 0.00338867, 0.00882184, 0.0229662, 0.0597886, 0.15565)
@@ -35,6 +36,10 @@ def pick(values, positions=POSITIONS):
 
 SLEWS = pick(KIT_SLEWS)
 LOADS = pick(KIT_LOADS)
+
+# the fastest edge, one slow edge and the pins' max_transition; the ends of the delay grid
+# cover the same span, and three points keep the bisections to a few hundred trials a corner
+CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)
 
 
 def point(slew_index, load_index):

@@ -5,6 +5,8 @@ the next. A window whose outputs do not settle at the values the behaviour gives
 that is never crossed, or a file that is short or garbled stops the characterisation."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy
 
@@ -43,17 +45,50 @@ def read_waveforms(path, names):
     return waves
 
 
+def read_run(path, names, stop):
+    """Waveforms of a run that must reach `stop` ns."""
+    waves = read_waveforms(path, names)
+    stop *= 1e-9
+    if waves["time"][-1] < stop - END_TOLERANCE * (1 + 1e-6):
+        raise MeasureError(f"{path}: the run stops at {waves['time'][-1]:.4g} s, short of {stop:.4g} s")
+    return waves
+
+
+def node_voltages(path):
+    """(node, volts) of every `.ic v(NODE) = VOLTS` line that ngspice's wrnodev wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    found = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        try:
+            volts = float(match.group(2)) if match else math.nan
+        except ValueError:
+            volts = math.nan
+        if not math.isfinite(volts):
+            raise MeasureError(f"{path}, line {number}: cannot read '{line.strip()}' as a node voltage")
+        found.append((match.group(1), volts))
+    if not found:
+        raise MeasureError(f"{path}: holds no node voltages")
+    return found
+
+
 def value_at(time, values, when):
     return float(numpy.interp(when, time, values))
 
 
-def crossing(time, values, level, rising, begin, end):
-    """First time in [begin, end] that `values` passes `level` in the given sense, interpolated."""
+def crossing(time, values, level, rising, begin, end, final=False):
+    """First time in [begin, end] that `values` passes `level` in the given sense, interpolated; the last with `final`."""
     first = max(int(numpy.searchsorted(time, begin, side="right")) - 1, 0)
     last = min(int(numpy.searchsorted(time, end, side="left")), len(time) - 1)
     if last <= first:
         raise MeasureError(f"no samples around {begin:.4g} to {end:.4g} s")
-    for previous in range(first, last):
+    order = range(first, last)
+    for previous in reversed(order) if final else order:
         current = previous + 1
         low, high = values[previous], values[current]
         if rising and low < level <= high or not rising and low > level >= high:
@@ -121,10 +156,7 @@ def point(function, events, run, folder, vdd):
     names = [f"v({name.lower()})" for name in function.names]
     names += ["i(vvpwr)"] + [f"i(v{name.lower()})" for name in function.inputs]
     path = f"{folder}/{run['data']}"
-    waves = read_waveforms(path, names)
-    stop = run["stop"] * 1e-9
-    if waves["time"][-1] < stop - END_TOLERANCE * (1 + 1e-6):
-        raise MeasureError(f"{path}: the run stops at {waves['time'][-1]:.4g} s, short of {stop:.4g} s")
+    waves = read_run(path, names, run["stop"])
     windows = []
     for index, (event, start) in enumerate(zip(events, run["starts"])):
         begin = start * 1e-9

@@ -44,6 +44,34 @@ class Function:
         return cls(source.full_name, list(source.inputs), list(source.outputs), source.behaviour)
 
 
+@dataclass(frozen=True)
+class Latch:
+    output: str
+    enable: str
+    data: str
+
+
+def latch(cell):
+    """Output, enable and data of a cell that is one latch, open while its enable is high; None otherwise.
+
+    The behaviour is compared with `Q set E & D`, `Q reset E & ~D` over every input value and
+    held output, so any way of writing the same function is found."""
+    if len(cell.inputs) != 2 or len(cell.outputs) != 1:
+        return None
+    output = cell.outputs[0]
+    entry = cell.behaviour[output]
+    for enable, data in itertools.permutations(cell.inputs):
+        for values in itertools.product((0, 1), repeat=3):
+            state = dict(zip((enable, data, output), values))
+            wanted_set = state[enable] and state[data]
+            wanted_reset = state[enable] and 1 - state[data]
+            if (prs.evaluate(entry["set"], state), prs.evaluate(entry["reset"], state)) != (wanted_set, wanted_reset):
+                break
+        else:
+            return Latch(output, enable, data)
+    return None
+
+
 def next_values(function, values):
     """Outputs after one step from `values`; None where set and reset meet."""
     result = dict(values)

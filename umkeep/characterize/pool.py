@@ -22,25 +22,96 @@ def workers():
     return int(os.environ.get("UMKEEP_JOBS") or os.cpu_count() or 1)
 
 
+def single_threaded(folder):
+    """Environment for an ngspice run in `folder` that uses one thread."""
+    # ngspice also splits its own parsing over threads unless told not to
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def timing(deck, before, begin):
+    """Wall and CPU seconds since `before` (os.times) and `begin` (monotonic), with the children reaped."""
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return {"deck": str(deck), "wall_s": time.monotonic() - begin, "cpu_s": cpu}
+
+
 def simulate(deck):
     """Run one deck in its folder; the wall and CPU seconds it took."""
     deck = Path(deck)
-    # ngspice also splits its own parsing over threads unless told not to
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = single_threaded(deck.parent)
     before = os.times()
     begin = time.monotonic()
     with open(deck.parent / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
-    after = os.times()
+    spent = timing(deck, before, begin)
     text = (deck.parent / "run.log").read_text(errors="replace")
     found = FAILURE.search(text)
     if result.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit status {result.returncode}"
         raise RunError(f"{deck}: ngspice failed ({reason}); see {deck.parent / 'run.log'}")
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    return {"deck": str(deck), "wall_s": time.monotonic() - begin, "cpu_s": cpu}
+    return spent
+
+
+class Session:
+    """One ngspice in pipe mode that loads its deck once and then runs commands as they are sent.
+
+    Trials whose times depend on earlier results run here, so the models load once for many
+    runs. Each batch of commands ends with an echo of a mark, and its output is read up to
+    that mark and searched for failures."""
+
+    def __init__(self, deck):
+        self.deck = Path(deck)
+        self.count = 0
+        environment = single_threaded(self.deck.parent)
+        self.log = open(self.deck.parent / "run.log", "w")
+        self.before = os.times()
+        self.begin = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, errors="replace")
+        try:
+            self.command(["set noaskquit"])
+        except RunError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Send lines and wait until ngspice has run them; their output."""
+        self.count += 1
+        mark = f"umkeep_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RunError(f"{self.deck}: ngspice has stopped; see {self.deck.parent / 'run.log'}") from None
+        output = []
+        finished = False
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                finished = True
+                break
+            output.append(line)
+        failed = next((line.strip() for line in output if FAILURE.search(line)), None)
+        if failed or not finished:
+            reason = f"ngspice failed ({failed})" if failed else f"ngspice stopped before it finished '{lines[0]}'"
+            raise RunError(f"{self.deck}: {reason} in batch {self.count}; see {self.deck.parent / 'run.log'}")
+        return "".join(output)
+
+    def close(self):
+        """Quit ngspice; the wall and CPU seconds of the whole session."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        self.process.wait()
+        self.log.close()
+        return timing(self.deck, self.before, self.begin)
 
 
 def run(tasks, worker):

@@ -89,6 +89,16 @@ def generate(cell):
                     return build(cell, columns, devices, ports, widen)
                 except (router.RouteError, LayoutError) as error:
                     errors.append(str(error))
+
+    # Last, orders that keep few nets open between columns, with a li1 lane over the n row at every
+    # strap and the thorough router. Such a cell is wider, so it comes after every plain order.
+    for columns in placer.paths(devices, placer.MOST_ORDERS, joined_first=True, cut=placer.MOST_OPEN):
+        tried.add(placer.order_key(columns))
+        for widen in (False, True):
+            try:
+                return build(cell, columns, devices, ports, widen, lanes=("n",), thorough=True)
+            except (router.RouteError, LayoutError) as error:
+                errors.append(str(error))
     raise LayoutError(f"{cell.name}: no order routes in {len(tried)} orders; first failure: {errors[0]}")
 
 
@@ -118,11 +128,11 @@ def check_ties(cell, devices):
                               f"its li1 to {device.gate} would cross the {row} row under the {row}fet itself")
 
 
-def build(cell, columns, devices, ports, widen):
+def build(cell, columns, devices, ports, widen, lanes=(), thorough=False):
     check_ties(cell, devices)
-    first = placer.place(columns, devices, ports)
+    first = placer.place(columns, devices, ports, lanes=lanes)
     crossings = crossing_columns(first, RAILS, widen)
-    placement = pin_straps(cell, columns, devices, ports, crossings)
+    placement = pin_straps(cell, columns, devices, ports, crossings, lanes)
     width = placement.width
     rects, labels = template.draw(width)
 
@@ -166,9 +176,9 @@ def build(cell, columns, devices, ports, widen):
     for index, landing in sorted({**landings, **tied}.items()):
         channel_items.append((landing.net, landing.x1, landing.x2, landing.y1))
 
-    nets = routing_nets(stubs, through, landings, channel_items, [rect for rect in rects if rect.layer == "li1"])
+    nets = routing_nets(stubs, through, landings, channel_items, [rect for rect in rects if rect.layer == "li1"], thorough)
     channel = channel_for(tracks())
-    result = router.route(list(nets.values()), channel)
+    result = router.route(list(nets.values()), channel, thorough)
     rects += draw_routes(result, stubs, through, landings)
 
     # pins
@@ -214,11 +224,11 @@ def contact_xs(placement, row):
     return [x for (index, contact_row, side), x in placement.contact.items() if contact_row == row]
 
 
-def pin_straps(cell, columns, devices, ports, crossings):
+def pin_straps(cell, columns, devices, ports, crossings, lanes=()):
     """Bring each input's landing over a track x with a free li1 lane over one row, for the pin's second point."""
     pinned = {}
     slack = rule("li_licon_enclosure_end")
-    placement = placer.place(columns, devices, ports, crossings)
+    placement = placer.place(columns, devices, ports, crossings, lanes=lanes)
     for index, column in enumerate(columns):
         if column.gate not in cell.inputs or any(c.gate == column.gate for c in columns[:index]):
             continue
@@ -226,7 +236,7 @@ def pin_straps(cell, columns, devices, ports, crossings):
         candidates = [x for x in tracks_x if x + slack >= placement.strap[index] - 1e-6][:4]
         for x in candidates:
             try:
-                trial = placer.place(columns, devices, ports, crossings, {**pinned, index: (x - slack, x + slack)})
+                trial = placer.place(columns, devices, ports, crossings, {**pinned, index: (x - slack, x + slack)}, lanes)
             except ValueError:
                 continue
             if any(lane(contact_xs(trial, row), x) == x for row in ("n", "p")):
@@ -280,8 +290,10 @@ def row_contacts(stubs, row):
     return [stub.x for stub in stubs.values() if stub.row == row]
 
 
-def routing_nets(stubs, through, landings, channel_items, fixed):
-    """Router nets of the routed contact columns and gate landings. `fixed` holds the li1 drawn so far."""
+def routing_nets(stubs, through, landings, channel_items, fixed, thorough=False):
+    """Router nets of the routed contact columns and gate landings. `fixed` holds the li1 drawn so far.
+    In a `thorough` build a landing with no lane over a row also reaches the tracks that a straight
+    branch from it meets clear of other nets."""
     track_list = tracks()
     names = [track.name for track in track_list]
     channel_y = value("channel_y")
@@ -317,10 +329,14 @@ def routing_nets(stubs, through, landings, channel_items, fixed):
     for index, landing in landings.items():
         reach = set(middle)
         x = (landing.x1 + landing.x2) / 2
-        if lane(row_contacts(stubs, "p"), x) is not None:
-            reach |= upper
-        if lane(row_contacts(stubs, "n"), x) is not None:
-            reach |= lower
+        straight = set()
+        if thorough:
+            straight, _ = branches(primitives.Stub(landing.net, "strap", x, landing.y1, landing.y2), track_list, obstacles)
+        for row, side in (("p", upper), ("n", lower)):
+            if lane(row_contacts(stubs, row), x) is not None:
+                reach |= side
+            else:
+                reach |= side & straight
         add(landing.net, router.Terminal(x, "strap", frozenset(reach)))
 
     # li1 across another net's channel item is closed
@@ -356,6 +372,9 @@ def draw_routes(result, stubs, through, landings):
                 if layer == "met1" and not (landing.y1 <= y - via and y + via <= landing.y2):
                     row = "p" if y > value("channel_y") else "n"
                     center = lane(row_contacts(stubs, row), x)
+                    if center is None:
+                        # no lane through the row: the branch runs straight from the landing, as its reach was found
+                        center = x
                     low, high = (landing.y1, y + via) if row == "p" else (y - via, landing.y2)
                     rects.append(Rect("li1", center - half, low, center + half, high, net))
                     x = center

@@ -4,7 +4,7 @@ from collections import Counter
 from dataclasses import dataclass, field, replace
 from itertools import permutations, product
 
-from umkeep.rules import LANDING_HALF, rule, template, snap
+from umkeep.rules import LANDING_HALF, VIA_PAD_HALF, rule, template, snap
 
 RAILS = ("VGND", "VPWR")
 
@@ -17,6 +17,8 @@ TIE_ROW = {"VPWR": "p", "VGND": "n"}
 MOST_ORDERS = 24
 MORE_ORDERS = 256
 MOST_PATHS = 4000
+# nets open between two columns in the last pass's orders, each a channel track there
+MOST_OPEN = 6
 
 
 @dataclass
@@ -146,13 +148,25 @@ def order_key(columns):
     return tuple((c.gate, c.n and (id(c.n.device), c.n.left), c.p and (id(c.p.device), c.p.left)) for c in columns)
 
 
-def paths(devices, limit=MOST_ORDERS):
-    """Euler paths of both rows with the fewest diffusion breaks, best first, at most `limit` of them."""
+def paths(devices, limit=MOST_ORDERS, joined_first=False, cut=None):
+    """Euler paths of both rows with the fewest diffusion breaks, best first, at most `limit` of them.
+
+    The search tries gates in name order. With `joined_first` it tries, at each column, the moves
+    that continue both rows' diffusion before those that break it, and then those that leave the
+    fewest nets open, and it stops once `limit` paths are found. With `cut` it drops any order in
+    which more than `cut` nets are open between two columns, since each of them takes a channel
+    track there. Both reach the routable paths of a long row (a DICE core) long before the plain
+    search's bound on complete paths."""
     nfets = [device for device in devices if device.kind == "n"]
     pfets = [device for device in devices if device.kind == "p"]
     gates = sorted({device.gate for device in devices})
     found = []
     best = [None]
+    uses = Counter(net for device in devices for net in (device.gate, device.drain, device.source) if net not in RAILS)
+
+    def open_nets(placed):
+        counts = Counter(net for device in placed for net in (device.gate, device.drain, device.source) if net not in RAILS)
+        return sum(1 for net, count in counts.items() if count < uses[net])
 
     def connects(slot_net, device):
         return slot_net is not None and slot_net in (device.drain, device.source)
@@ -171,11 +185,12 @@ def paths(devices, limit=MOST_ORDERS):
                 best[0] = cost
             found.append((cost, list(columns)))
             return
-        if len(found) > MOST_PATHS:
+        if len(found) > (limit if joined_first else MOST_PATHS):
             return
         last = columns[-1] if columns else Column("")
         n_end = last.n.right if last.n else None
         p_end = last.p.right if last.p else None
+        moves = []
         for gate in gates:
             free_n = [d for d in nfets if d.gate == gate and id(d) not in used_n]
             free_p = [d for d in pfets if d.gate == gate and id(d) not in used_p]
@@ -193,12 +208,20 @@ def paths(devices, limit=MOST_ORDERS):
                 for slot_n, cost_n in slots_n:
                     for slot_p, cost_p in slots_p:
                         step = 1 if columns and (cost_n or cost_p) else 0
-                        columns.append(Column(gate, slot_n, slot_p))
-                        search(columns,
-                               used_n | ({id(device_n)} if device_n else set()),
-                               used_p | ({id(device_p)} if device_p else set()),
-                               cost + step)
-                        columns.pop()
+                        moves.append((step, 0, gate, slot_n, slot_p, device_n, device_p))
+        if joined_first:
+            placed = [slot.device for column in columns for slot in (column.n, column.p) if slot]
+            moves = [(step, open_nets(placed + [device for device in (device_n, device_p) if device]), *rest)
+                     for step, _, *rest in moves for device_n, device_p in [rest[-2:]]]
+            moves = [move for move in moves if cut is None or move[1] <= cut]
+            moves.sort(key=lambda move: move[:2])
+        for step, _, gate, slot_n, slot_p, device_n, device_p in moves:
+            columns.append(Column(gate, slot_n, slot_p))
+            search(columns,
+                   used_n | ({id(device_n)} if device_n else set()),
+                   used_p | ({id(device_p)} if device_p else set()),
+                   cost + step)
+            columns.pop()
 
     search([], frozenset(), frozenset(), 0)
     found.sort(key=lambda item: item[0])
@@ -320,8 +343,11 @@ class Placement:
     lane: dict = field(default_factory=dict)       # tied gate column -> x of its li1 lane to the rail
 
 
-def place(columns, devices, ports, crossings=frozenset(), pinned=None):
-    """x of every gate, contact column and strap, packed from the left; `pinned` holds some straps within (low, high)."""
+def place(columns, devices, ports, crossings=frozenset(), pinned=None, lanes=()):
+    """x of every gate, contact column and strap, packed from the left; `pinned` holds some straps within (low, high).
+
+    For each row in `lanes`, every routed gate's strap keeps a li1 lane over that row, clear of the
+    contact columns on both sides, so its branch can reach the tracks over the row."""
     rows = ("n", "p")
     table = gaps(columns, devices, ports)
     system = Constraints()
@@ -433,6 +459,21 @@ def place(columns, devices, ports, crossings=frozenset(), pinned=None):
                         system.at_least(contact(gap, row, side), lane, clear)
                     else:
                         system.at_least(lane, contact(gap, row, side), clear)
+
+    # Lanes for routed straps, whose landings also clear the branches of the contacts beside them.
+    # The strap also keeps a via's reach from each contact, so vias on neighbouring tracks never clash.
+    apart = max(land_half + rule("li_space") + li_half, 2 * VIA_PAD_HALF + rule("met1_space"))
+    for index, column in enumerate(columns):
+        if column.tie_row is not None:
+            continue
+        for row in lanes:
+            for gap, after in ((index, False), (index + 1, True)):
+                for side in ("left", "middle", "right"):
+                    if has_contact(table[gap][row], side):
+                        if after:
+                            system.at_least(contact(gap, row, side), ("strap", index), apart)
+                        else:
+                            system.at_least(("strap", index), contact(gap, row, side), apart)
 
     value = system.solve("origin")
     if value["origin"] > 1e-9:

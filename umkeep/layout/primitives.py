@@ -159,8 +159,10 @@ def gate_strap(column, center, strap):
             rects.append(Rect("poly", center - half, y1 - endcap, center + half, y2 + endcap, net))
             lengths.append(slot.device.length)
 
-    # connector between the rows, through the pad's band
-    half = min(lengths) / 2
+    # Connector between the rows, through the pad's band, as wide as the longer gate: a pad set off
+    # the gate under a longer gate's end, with the connector only as wide as the shorter, leaves a
+    # notch under poly.2.
+    half = max(lengths) / 2
     licon = rule("licon_size")
     licon_bottom = template("strap_licon_bottom")
     licon_top = licon_bottom + licon

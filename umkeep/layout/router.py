@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 
 TOLERANCE = 1e-6
+SEARCH_STEPS = 20000    # track tries of the depth-first assignment before it gives up
+UNTANGLE_TRIES = 40     # links dropped from dogleg trees to break vertical constraint cycles
 
 # vertical order of terminals in one column, top first
 HEIGHT = {"p": 2, "strap": 1, "through": 1, "n": 0}
@@ -36,6 +38,7 @@ class Net:
     terminals: list
     blocked: frozenset = frozenset()   # tracks this net may not use, e.g. li1 across another net's landing
     parent: str = None                 # the net a dogleg piece belongs to
+    link: tuple = None                 # x of the two columns that a dogleg piece joins
 
     @property
     def left(self):
@@ -124,9 +127,10 @@ def columns_of(net):
     return [found[x] for x in sorted(found)]
 
 
-def links(net, channel):
+def links(net, channel, roomy_first=False):
     """The net's columns, and (distance, first, second) for every pair of them that one piece can join,
-    shortest first: the pair shares a track that is li1, or met1 with their vias cut_space apart."""
+    shortest first: the pair shares a track that is li1, or met1 with their vias cut_space apart.
+    With `roomy_first`, pairs that share two tracks or more come before those that share one."""
     layer = {track.name: track.layer for track in channel.tracks}
     columns = columns_of(net)
     found = []
@@ -137,8 +141,8 @@ def links(net, channel):
             apart = columns[second][0].x - columns[first][0].x
             if any(layer.get(track) == "li1" or layer.get(track) == "met1" and apart >= channel.cut_space - TOLERANCE
                    for track in shared):
-                found.append((apart, first, second))
-    return columns, sorted(found)
+                found.append((len(shared) < 2 if roomy_first else False, apart, first, second))
+    return columns, [entry[1:] for entry in sorted(found)]
 
 
 def joined(net, channel):
@@ -165,7 +169,68 @@ def tree(count, found):
     return sorted(chosen)
 
 
-def doglegs(nets, channel):
+def find_cycle(edges):
+    """The nets of one cycle of the vertical constraint graph, or None."""
+    graph = {}
+    for upper, lower in sorted(edges):
+        graph.setdefault(upper, []).append(lower)
+    state = {}
+    trail = []
+
+    def visit(node):
+        state[node] = 1
+        trail.append(node)
+        for following in graph.get(node, ()):
+            if state.get(following) == 1:
+                return trail[trail.index(following):]
+            if state.get(following) is None:
+                found = visit(following)
+                if found:
+                    return found
+        state[node] = 2
+        trail.pop()
+        return None
+
+    for node in sorted(graph):
+        if state.get(node) is None:
+            found = visit(node)
+            if found:
+                return found
+    return None
+
+
+def untangle(nets, channel, roomy_first=False, tries=UNTANGLE_TRIES):
+    """Dogleg pieces with no vertical constraint cycle, found by dropping, one at a time, a link on
+    a cycle from its net's tree while the net's other links still join it; None after `tries`."""
+    dropped = {}
+    for _ in range(tries):
+        pieces = doglegs(nets, channel, dropped, roomy_first)
+        cycle = find_cycle(constraints(pieces, channel))
+        if cycle is None:
+            return pieces
+        by_name = {piece.name: piece for piece in pieces}
+        for name in cycle:
+            piece = by_name[name]
+            if piece.parent is None:
+                continue
+            parent = next(net for net in nets if net.name == piece.parent)
+            trial = dropped.get(parent.name, frozenset()) | {piece.link}
+            columns, found = links(parent, channel, roomy_first)
+            kept = [entry for entry in found if link_of(columns, entry) not in trial]
+            if len(tree(len(columns), kept)) == len(columns) - 1:
+                dropped[parent.name] = trial
+                break
+        else:
+            return None
+    return None
+
+
+def link_of(columns, entry):
+    _, first, second = entry
+    return (columns[first][0].x, columns[second][0].x)
+
+
+def doglegs(nets, channel, dropped=None, roomy_first=False):
     """Split every net of three or more columns into two-column pieces along its shortest links.
 
     Where neighbouring columns share a track this is the split at every inner terminal. A column
@@ -173,17 +238,24 @@ def doglegs(nets, channel):
     joined to a farther one instead, and that piece's trunk passes over the neighbour."""
     pieces = []
     for net in nets:
-        columns, found = links(net, channel)
+        columns, found = links(net, channel, roomy_first)
         if len(columns) < 3:
             pieces.append(net)
             continue
+        banned = (dropped or {}).get(net.name, frozenset())
+        found = [entry for entry in found if link_of(columns, entry) not in banned]
         for index, (first, second) in enumerate(tree(len(columns), found)):
-            pieces.append(Net(f"{net.name}.{index}", columns[first] + columns[second], net.blocked, net.name))
+            pieces.append(Net(f"{net.name}.{index}", columns[first] + columns[second], net.blocked, net.name,
+                              (columns[first][0].x, columns[second][0].x)))
     return pieces
 
 
-def route(nets, channel):
-    """Track of every net with two or more columns; raises RouteError when they don't fit."""
+def route(nets, channel, thorough=False):
+    """Track of every net with two or more columns; raises RouteError when they don't fit.
+
+    The left-edge pass takes the nets whole, then split into doglegs. A `thorough` route also
+    tries dogleg trees that break vertical constraint cycles or keep to links with room, and
+    then a depth-first assignment of each of those piece sets."""
     routable = [net for net in nets if len({t.x for t in net.terminals}) > 1]
     apart = [net.name for net in routable if not joined(net, channel)]
     if apart:
@@ -197,6 +269,11 @@ def route(nets, channel):
     split = doglegs(routable, channel)
     if len(split) != len(routable):
         attempts.append(split)
+    if thorough:
+        for roomy_first in (False, True):
+            untangled = untangle(routable, channel, roomy_first)
+            if untangled is not None and all(untangled != attempt for attempt in attempts):
+                attempts.append(untangled)
     failure = None
     for pieces in attempts:
         edges = constraints(pieces, channel)
@@ -208,18 +285,21 @@ def route(nets, channel):
                 return assign(pieces, edges, channel, order)
             except RouteError as error:
                 failure = str(error)
+    for pieces in attempts if thorough else ():
+        edges = constraints(pieces, channel)
+        if has_cycle(edges):
+            continue
+        try:
+            return search(pieces, edges, channel)
+        except RouteError as error:
+            failure = str(error)
     raise RouteError(f"nets do not fit: {failure}; channel density {most} on {len(channel.tracks)} tracks at x = "
                      + ", ".join(f"{x:.3f}" for x in peak), most, peak)
 
 
-def assign(pieces, edges, channel, order=None):
-    """Constrained left-edge: fill tracks in `order` (default top first), each from the left.
-
-    Top first is the classic form, in which a net waits until every net above it is placed. In
-    another order a net takes a track only while each unplaced net above it (below it) can still
-    reach a track far enough above (below) this one for their branches."""
-    classic = order is None
-    order = order or [track.name for track in channel.tracks]
+def geometry(channel):
+    """Layer and y of each track, the test that one track is far enough above another for branches
+    in one lane, and each met1 track's neighbours."""
     layer = {track.name: track.layer for track in channel.tracks}
     y = {track.name: track.y for track in channel.tracks}
 
@@ -232,7 +312,18 @@ def assign(pieces, edges, channel, order=None):
     for upper, lower in zip(metal, metal[1:]):
         neighbours.setdefault(upper.name, []).append(lower.name)
         neighbours.setdefault(lower.name, []).append(upper.name)
+    return layer, y, above, neighbours
 
+
+def assign(pieces, edges, channel, order=None):
+    """Constrained left-edge: fill tracks in `order` (default top first), each from the left.
+
+    Top first is the classic form, in which a net waits until every net above it is placed. In
+    another order a net takes a track only while each unplaced net above it (below it) can still
+    reach a track far enough above (below) this one for their branches."""
+    classic = order is None
+    order = order or [track.name for track in channel.tracks]
+    layer, y, above, neighbours = geometry(channel)
     result = Result()
     waiting = sorted(pieces, key=lambda net: (net.left, net.right))
     for track in order:
@@ -255,6 +346,42 @@ def assign(pieces, edges, channel, order=None):
     if waiting:
         names = ", ".join(net.name for net in waiting)
         raise RouteError(f"no track for {names}")
+    return result
+
+
+def search(pieces, edges, channel, limit=SEARCH_STEPS):
+    """Depth-first assignment of every piece to a track, the most constrained piece first, for
+    channels where the left-edge pass gets stuck. It gives up after `limit` tries of a track."""
+    order = channel.preference or [track.name for track in channel.tracks]
+    layer, _, above, neighbours = geometry(channel)
+    options = {net.name: [track for track in order if track in feasible(net)] for net in pieces}
+    waiting = sorted(pieces, key=lambda net: (len(options[net.name]), net.left, net.right))
+    result = Result()
+    steps = 0
+
+    def place(index):
+        nonlocal steps
+        if index == len(waiting):
+            return True
+        net = waiting[index]
+        for track in options[net.name]:
+            steps += 1
+            if steps > limit:
+                raise RouteError(f"no assignment within {limit} tries")
+            if not vertical_order_holds(net, track, result, edges, above):
+                continue
+            if not fits(net, track, result, channel, neighbours, layer):
+                continue
+            result.track[net.name] = track
+            result.pieces[net.name] = net
+            if place(index + 1):
+                return True
+            del result.track[net.name]
+            del result.pieces[net.name]
+        return False
+
+    if not place(0):
+        raise RouteError("no assignment of the pieces to tracks exists")
     return result
 
 

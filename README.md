@@ -2,7 +2,7 @@
 
 Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract, Liberty at three corners from our own ngspice runs, and a one-page datasheet beside the nearest kit cell. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
 
-Today the library holds three cells, listed in build order in `cells/LIBRARY`.
+Today the library holds four cells, listed in build order in `cells/LIBRARY`. Three are C-elements.
 
 | Cell | Inputs | Y rises when | Y falls when | Nearest kit cell |
 |---|---|---|---|---|
@@ -11,6 +11,14 @@ Today the library holds three cells, listed in build order in `cells/LIBRARY`.
 | `umkeep__c2rn_1` | A, B, RESET_B | A, B and RESET_B are high | A and B are low, or RESET_B is low | maj3_1 |
 
 Each holds Y between its two conditions on a split weak-feedback staticizer, sized by the keeper study in `doc/studies/c2_1_keeper.md` for c2_1 and by the keeper bench for the other two. In ac2p_1, B acts on the rising edge only. In c2rn_1, RESET_B low clears Y, and the Liberty gives RESET_B to Y as its own arc.
+
+The fourth is a latch hardened against a strike on one node.
+
+| Cell | Pins | Function | Nearest kit cell |
+|---|---|---|---|
+| `umkeep__dicelat_1` | D, GATE, Q | Q follows D while GATE is high and holds once GATE falls | dlxtp_1 |
+
+dicelat_1 stores its bit on four nodes in the dual interlocked (DICE) arrangement. X0 and X2 hold D and X1 and X3 its complement, each node's pull-up is gated by the node before it and its pull-down by the node after it, and Q is an inverter from X1. A write pulls down only. While GATE is high, two series nfets pull X1 and X3 low when D is high, and two more pull X0 and X2 low from an inverted copy of D. The four pull-ups are marked `[weak]` in the source and must lose that fight by a ratio of at least 2.0 at every corner, which the write study in `doc/studies/dicelat_1_write.md` meets with 0.42/0.35 pull-ups. The cell is 29 sites wide, against 12 for dlxtp_1 (see its datasheet).
 
 ## Set-up and use
 
@@ -38,9 +46,9 @@ The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, 
 
 ## Block and benches
 
-The block in `block/` is where our cells meet the kit's in a routed design. Today it holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, and an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, sign-off's routed check runs DRC and LVS on it, and a gate-level test in Icarus Verilog checks that it leaves reset with no x and passes bits in order (`block/README.md`).
+The block in `block/` is where our cells meet the kit's in a routed design. dicelat_1 is not in it yet, because its place is the voter part, which comes with vote3e_1, so sign-off's routed check is open on dicelat_1 and listed in `signoff/pending`. Today the block holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, and an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, sign-off's routed check runs DRC and LVS on it, and a gate-level test in Icarus Verilog checks that it leaves reset with no x and passes bits in order (`block/README.md`).
 
-The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. The energy bench takes the supply energy of each cell and of maj3_1 over one output cycle. `doc/benches.md` describes each bench and its results.
+The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. It also holds each DICE node at half the supply with its write stack on, where the stack's current must be at least 2.0 times the weak pull-up's. The energy bench takes the supply energy of each C-element and of maj3_1 over one output cycle, and of dicelat_1 and dlxtp_1 over two writes. `doc/benches.md` describes each bench and its results.
 
 ## Sign-off
 
@@ -81,6 +89,8 @@ sizes
 
 The behaviour is the specification and the rules are the implementation. The Verilog model is written from the behaviour and the schematic and layout from the rules, so `umkeep check` and sign-off's logic check can catch a wiring mistake in the rules. Lengths are at least 0.15 um and widths at least 0.42 um, except that an nfet may be as narrow as 0.36 um when its length is 0.18 um or less. Magic extracts such an nfet as sky130_fd_pr__special_nfet_01v8, whose models stop at that length.
 
-A state-holding node takes a `staticizer` line. A `weak` staticizer is an inverter from the node's inverse back onto the node, sized by the `keep-` and `keep+` rows. A `split` staticizer puts a transistor whose gate is tied to its own rail between each keeper device and that rail, sized by the `tie-` and `tie+` rows, so the feedback node drives only the short keeper gates. In c2_1 the nfet keeper is a 0.42/0.15 device gated by Y in series with a 0.42/2.50 device gated by VPWR. The layout takes each tied gate's li1 straight to its rail through the other row.
+A rule may carry the mark `[weak]`, as in `[weak] ~X3 -> X0+`, for a network that is meant to lose a fight with the node's other network. `umkeep check` resolves such a fight in favour of the network that is not weak, and it still refuses two strong networks that can both conduct, two weak ones, and a weak mark on a node whose networks never both conduct. The layout marks nothing weak, because a weak network is only a sizing.
+
+A node that floats in some settled state that the cell can reach, from its stored states through every input vector, is state-holding and takes a `staticizer` line. A node that is driven in every reachable state takes none, as each DICE node is. A `weak` staticizer is an inverter from the node's inverse back onto the node, sized by the `keep-` and `keep+` rows. A `split` staticizer puts a transistor whose gate is tied to its own rail between each keeper device and that rail, sized by the `tie-` and `tie+` rows, so the feedback node drives only the short keeper gates. In c2_1 the nfet keeper is a 0.42/0.15 device gated by Y in series with a 0.42/2.50 device gated by VPWR. The layout takes each tied gate's li1 straight to its rail through the other row.
 
 A device wider than its row is folded into the fewest equal fingers that fit, and the CDL lists every finger. The n row holds 0.65 um and the p row 1.00 um, as in the kit's cells. The fingers of a series stack share their midpoints, as in the kit's nand2_2, so `_O + 1.50 0.15` in c2_1 becomes two 0.75 um A fingers from VPWR to one net `_O__p1` and two B fingers from there to `_O`. The limits hold for each finger, so an nfet between 0.65 and 0.72 um, a long nfet that would fold into fingers under 0.42 um, and a width whose fingers fall off the 5 nm grid are refused with the file, line and reason.

@@ -54,7 +54,7 @@ Note that the injector and the last stage never compete for stage 1. An injector
 
 ## keeper
 
-The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, and that the keeper holds the node against coupled noise. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, where the skewed and cold corners are the hard cases for one edge or the other. Every instance is a copy of the extracted cell, and the deck reaches the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`).
+The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, that the keeper holds the node against coupled noise, and that the latch's write stacks overpower its weak pull-ups. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, where the skewed and cold corners are the hard cases for one edge or the other. Every instance is a copy of the extracted cell, and the deck reaches the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`). Note that `_O` is `o` only in the extraction, so `signoff sim --schematic` cannot run the C-elements' part of the deck as it stands.
 
 | Part | Instances of each cell | What it does |
 |---|---|---|
@@ -80,11 +80,23 @@ The keeper current is the current into the node in the holding state. A switchin
 | `c2_1_noise_0_pct`, `c2_1_noise_1_pct` | the largest excursion of Y from its level, in percent of the supply, holding 0 and 1 on `_O` |
 | `c2_1_noise_pct` | the larger of the two |
 
+dicelat_1 has no staticizer, and its fight is the write. While GATE is high, a stack of two series nfets pulls each storage node low against the node's weak pull-up, X1 and X3 when D is high and X0 and X2 (through `_D`) when D is low. The write part has one instance with GATE low and one with GATE high for each value of D. In each of them the two nodes that D writes are forced to half the supply and the other two to 0, so every forced node has its pull-up on and its interlock nfet off, as in the stored state that the write overturns. With GATE low the current into the node is the pull-up's alone, and with GATE high the stack adds its own, so the stack current is the difference, as in the fight above. The X nodes keep their names in the extraction, so `xw_dicelat_1_0_on1.x0` reaches X0 on the schematic and on the layout alike.
+
+The deck writes these currents to a fourth file, `keeper_write.txt`, with one source a node and state (`vwrite_dicelat_1_x0_hold`, `vwrite_dicelat_1_x0_on1`). The post step refuses a latch whose forced nodes are not exactly those whose pull-up the cell source marks `[weak]`.
+
+| Figure | Meaning |
+|---|---|
+| `dicelat_1_write_ratio` | the least of the four nodes' write ratios, judged by `keeper_write_dicelat_1` |
+| `dicelat_1_write_x0_ratio` | X0's write-stack current over its pull-up's, node at half the supply, and the same for X1 to X3 |
+| `dicelat_1_write_x0_stack_ua`, `dicelat_1_write_x0_pullup_ua` | the two currents behind X0's ratio, and the same for X1 to X3 |
+
 A noise run whose output ends away from its rail has lost its value, and its excursion is the whole swing, so the noise row fails. A cell whose node never passes the threshold, a keeper current that does not hold the node, or a missing or garbled file stops the post step with an error, and sign-off counts the row as failed.
 
 Note that the ratio and the switching run say different things. A node whose output threshold is well below half the supply can switch with a ratio under 1, as c2_1's first sizes did at sf_n40C_1v95 (ratio 0.88, and `_O` still crossed 0.75 V after 490 ps). The ratio is the margin that the specification asks for.
 
 As a second calculation, `tests/after_signoff/test_keeper_second.py` builds the pull-up and pull-down networks and the keepers from the schematic sizes alone, drives each at its switching state with the node forced to half the supply, and compares both ratios with the bench's at sf_n40C_1v95 in the skew run. They must agree within 10%, and the test also checks that a ratio of twice or half the value, or the other edge's, falls outside that band.
+
+The same test builds each DICE node's write stack (the term of its pull-down that holds GATE) and its pull-up from the schematic sizes, turns each on alone with the node at half the supply, and compares both currents and their ratio with the bench's at fs_100C_1v60, node by node, within 5%. A ratio of twice or half the value, or the pull-up's current over the stack's, must fall outside that band. With the first sizes the devices alone gave 1.1342 at every node, and the bench 1.134 on the schematic and on the extracted layout. With the chosen sizes the bench gives 2.322 at every node on the extracted layout, and the test passes.
 
 ## energy
 
@@ -96,9 +108,11 @@ The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1 and the kit's m
 | `c2_1_ratio`, `ac2p_1_ratio`, `c2rn_1_ratio` | each cell's over maj3_1's, judged by the stretch rows `energy_c2_1`, `energy_ac2p_1` and `energy_c2rn_1`, which gate nothing |
 | `c2_1_high_pct`, `c2_1_low_pct` and the same for the other cells | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
 
+dicelat_1 and the kit's dlxtp_1 share a D and a GATE source of their own. GATE is high until 200 ps, which stores D low, and then D rises before a GATE pulse and falls before a second one, so each latch makes two writes, Q rising and then falling. `dicelat_1_write_fj` and `dlxtp_1_write_fj` are half the supply energy over the same window, the energy per output transition, and `dicelat_1_ratio` is judged by the stretch row `energy_dicelat_1`. The charge into D and GATE comes from the sources and is not counted, so dlxtp_1 pays for its own clock inverters while dicelat_1's four GATE nfets load the driver. Q's lowest level after the first write and highest after the second are printed as `dicelat_1_high_pct` and `dicelat_1_low_pct`.
+
 ## Results
 
-The figures come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Every row of c2_1, ac2p_1 and c2rn_1 holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
+The figures of c2_1, ac2p_1 and c2rn_1 come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Those of dicelat_1 come from both runs on the working tree before dicelat_1 was committed. Every row of the four cells holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
@@ -139,3 +153,17 @@ The energy over one output cycle, in fJ, with each cell's ratio to maj3_1 in par
 | tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 50.2 |
 | ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 39.8 |
 | ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 58.3 |
+
+dicelat_1's write ratio is the same at all four nodes, because the four are sized alike. Its least is 2.32 at fs_100C_1v60, where the nfet stack is slow and the pfet pull-up fast.
+
+| Corner | Configuration | Write ratio |
+|---|---|---|
+| tt_025C_1v80 | both | 3.85 |
+| ss_100C_1v60 | umkeep | 2.94 |
+| ff_n40C_1v95 | umkeep | 4.16 |
+| sf_n40C_1v95 | skew | 5.75 |
+| fs_n40C_1v95 | skew | 2.74 |
+| sf_100C_1v60 | skew | 5.62 |
+| fs_100C_1v60 | skew | 2.32 |
+
+At tt_025C_1v80 the energy bench gives 86.1 fJ per write for dicelat_1 and 60.4 fJ for dlxtp_1, a ratio of 1.43. The characterisation's own figure, GATE rising with Q moving and then falling, is 88.3 fJ against 62.6 fJ (`doc/datasheets/dicelat_1.md`), so the two ways of measuring agree within 3%.
