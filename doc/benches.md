@@ -112,7 +112,7 @@ dicelat_1 and the kit's dlxtp_1 share a D and a GATE source of their own. GATE i
 
 ## Results
 
-The figures of c2_1, ac2p_1 and c2rn_1 come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Those of dicelat_1 come from both runs on the working tree before dicelat_1 was committed. Every row of the four cells holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
+The figures of c2_1, ac2p_1 and c2rn_1 come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Those of dicelat_1 come from the same two runs in `.ci/run` on a clean clone of commit b42c442. Every row of the four cells holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
 
 | Corner | Transitions | Cycle time (ps) | Error (%) | Tokens of 4 | Tokens of 6 |
 |---|---|---|---|---|---|
@@ -166,4 +166,4 @@ dicelat_1's write ratio is the same at all four nodes, because the four are size
 | sf_100C_1v60 | skew | 5.62 |
 | fs_100C_1v60 | skew | 2.32 |
 
-At tt_025C_1v80 the energy bench gives 86.1 fJ per write for dicelat_1 and 60.4 fJ for dlxtp_1, a ratio of 1.43. The characterisation's own figure, GATE rising with Q moving and then falling, is 88.3 fJ against 62.6 fJ (`doc/datasheets/dicelat_1.md`), so the two ways of measuring agree within 3%.
+At tt_025C_1v80 the energy bench gives 86.3 fJ per write for dicelat_1 and 60.4 fJ for dlxtp_1, a ratio of 1.43. The characterisation's own figure, GATE rising with Q moving and then falling, is 88.3 fJ against 62.6 fJ (`doc/datasheets/dicelat_1.md`), so the two ways of measuring agree within 3%.
