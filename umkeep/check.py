@@ -78,18 +78,29 @@ def vectors_of(cell):
     return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
-def stored_nodes(cell):
-    """Settled node values of every stored state: from each input vector that fixes the outputs,
-    the rules settled from unknown nodes. Vectors whose rules do not settle are left to compare()."""
+def stored_starts(cell):
+    """For each input vector: the vector, the outputs that the behaviour settles to from unknown
+    outputs, the nodes that the rules settle to from unknown nodes, and why either did not settle.
+    The nodes are None where the behaviour leaves an output unknown or does not settle."""
     rules = networks(cell)
     behaviour = {output: (cell.behaviour[output]["set"], cell.behaviour[output]["reset"]) for output in cell.outputs}
-    found = []
     for prefix in vectors_of(cell):
         stored, reason = settle(behaviour, {**prefix, **dict.fromkeys(cell.outputs)})
-        if reason or any(stored[output] is None for output in cell.outputs):
+        if reason:
+            yield prefix, stored, None, f"behaviour outputs {reason}"
+            continue
+        if any(stored[output] is None for output in cell.outputs):
+            yield prefix, stored, None, None
             continue
         held, reason = settle(rules, {**prefix, **dict.fromkeys(cell.nodes)})
-        if not reason and held not in found:
+        yield prefix, stored, None if reason else held, reason and f"rules {reason}"
+
+
+def stored_nodes(cell):
+    """Settled node values of every stored state. Vectors whose rules do not settle are left to compare()."""
+    found = []
+    for _, _, held, _ in stored_starts(cell):
+        if held is not None and held not in found:
             found.append(held)
     return found
 
@@ -120,23 +131,15 @@ def compare(cell):
     rules = networks(cell)
     behaviour = {output: (cell.behaviour[output]["set"], cell.behaviour[output]["reset"]) for output in cell.outputs}
     vectors = vectors_of(cell)
-    unknown_outputs = dict.fromkeys(cell.outputs)
-    unknown_nodes = dict.fromkeys(cell.nodes)
     found = []
     stored_states = []
 
-    for prefix in vectors:
+    for prefix, stored, held, reason in stored_starts(cell):
 
         # stored state from an all-unknown start
-        stored, reason = settle(behaviour, {**prefix, **unknown_outputs})
         if reason:
-            found.append(f"{cell.name}: prefix {show(prefix, cell.inputs)}: behaviour outputs {reason}")
-            continue
-        if any(stored[output] is None for output in cell.outputs):
-            continue
-        held, reason = settle(rules, {**prefix, **unknown_nodes})
-        if reason:
-            found.append(f"{cell.name}: prefix {show(prefix, cell.inputs)}: rules {reason}")
+            found.append(f"{cell.name}: prefix {show(prefix, cell.inputs)}: {reason}")
+        if held is None:
             continue
         stored = {output: stored[output] for output in cell.outputs}
         if stored not in stored_states:

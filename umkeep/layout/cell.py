@@ -93,7 +93,6 @@ def generate(cell):
     # Last, orders that keep few nets open between columns, with a li1 lane over the n row at every
     # strap and the thorough router. Such a cell is wider, so it comes after every plain order.
     for columns in placer.paths(devices, placer.MOST_ORDERS, joined_first=True, cut=placer.MOST_OPEN):
-        tried.add(placer.order_key(columns))
         for widen in (False, True):
             try:
                 return build(cell, columns, devices, ports, widen, lanes=("n",), thorough=True)
