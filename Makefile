@@ -5,7 +5,7 @@ VENV := .venv
 # the package is run from this tree, so a planted fault in a copy of the project is the code that runs
 UMKEEP := PYTHONPATH=. $(VENV)/bin/python -m umkeep.cli
 CELLS := $(shell cat cells/LIBRARY)
-READER := umkeep/prs.py umkeep/cli.py umkeep/__init__.py
+READER := umkeep/prs.py umkeep/switch.py umkeep/cli.py umkeep/__init__.py
 DRAWING := $(READER) umkeep/netlist.py umkeep/rules.py umkeep/lef.py $(wildcard umkeep/layout/*.py)
 SCHEMATIC := $(READER) umkeep/netlist.py umkeep/cdl.py
 MODEL := $(READER) umkeep/verilog.py umkeep/liberty.py umkeep/characterize/grid.py

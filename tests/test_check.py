@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from umkeep import check, prs
+from umkeep import check, prs, switch
 
 CASES = Path(__file__).parent / "cases"
 C2_1 = Path(__file__).parent.parent / "cells" / "c2_1.prs"
@@ -44,7 +44,7 @@ def test_oscillation_fails():
 
 def test_step_limit_fails(monkeypatch):
     cell = prs.read(C2_1)
-    monkeypatch.setattr(check, "STEP_LIMIT", 1)
+    monkeypatch.setattr(switch, "STEP_LIMIT", 1)
     assert any("do not settle within 1 steps" in line for line in check.run(cell))
 
 
@@ -66,34 +66,34 @@ DICE = Path(__file__).parent.parent / "cells" / "dicelat_1.prs"
 
 
 def test_weak_network_loses_a_fight():
-    assert check.resolve(1, 1, 1, "+") == 0
-    assert check.resolve(1, 1, 0, "-") == 1
-    assert check.resolve(1, 1, 1) is None
-    assert check.resolve(None, 1, 1, "+") == 0
-    assert check.resolve(1, None, 0, "+") is None
+    assert switch.resolve(1, 1, 1, "+") == 0
+    assert switch.resolve(1, 1, 0, "-") == 1
+    assert switch.resolve(1, 1, 1) is None
+    assert switch.resolve(None, 1, 1, "+") == 0
+    assert switch.resolve(1, None, 0, "+") is None
 
 
 def test_dice_write_wins_from_both_stored_states():
     cell = prs.read(DICE)
     assert check.run(cell) == []
-    rules = check.networks(cell)
+    rules = switch.networks(cell)
     for stored, written in ((1, 0), (0, 1)):
         start = {"D": stored, "GATE": 1}
-        held, reason = check.settle(rules, {**start, **dict.fromkeys(cell.nodes)})
+        held, reason = switch.settle(rules, {**start, **dict.fromkeys(cell.nodes)})
         assert reason is None and held["Q"] == stored
-        closed, reason = check.settle(rules, {**held, "GATE": 0})
-        written_state, reason = check.settle(rules, {**closed, "D": written, "GATE": 1})
+        closed, reason = switch.settle(rules, {**held, "GATE": 0})
+        written_state, reason = switch.settle(rules, {**closed, "D": written, "GATE": 1})
         assert reason is None
         assert (written_state["X0"], written_state["X1"], written_state["X2"], written_state["X3"], written_state["Q"]) == \
             (written, 1 - written, written, 1 - written, written)
 
 
 def test_dice_nodes_never_float():
-    assert check.floating(prs.read(DICE)) == {}
+    assert switch.floating(prs.read(DICE)) == {}
 
 
 def test_c2_1_node_floats_in_a_reachable_state():
-    assert "_O" in check.floating(prs.read(C2_1))
+    assert "_O" in switch.floating(prs.read(C2_1))
 
 
 def test_weak_fight_left_standing_fails(monkeypatch):

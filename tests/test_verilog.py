@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from umkeep import prs, verilog
+from umkeep import prs, switch, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = [line.split("#", 1)[0].strip() for line in (ROOT / "cells" / "LIBRARY").read_text().splitlines()]
@@ -30,8 +30,8 @@ def reference(cell, output, values):
     names = sorted(prs.variables(entry["set"]) | prs.variables(entry["reset"]) | {output})
     outcomes = set()
     for full in completions(values, names):
-        setting = prs.evaluate(entry["set"], full)
-        resetting = prs.evaluate(entry["reset"], full)
+        setting = switch.evaluate(entry["set"], full)
+        resetting = switch.evaluate(entry["reset"], full)
         if setting and resetting:
             outcomes.add(None)
         elif setting:

@@ -8,7 +8,7 @@ because ABC stops on a function that names a statetable node."""
 import itertools
 import re
 
-from umkeep import prs
+from umkeep import prs, switch
 from umkeep.characterize import grid, plan
 
 POWER_PINS = (
@@ -58,7 +58,7 @@ def combinational(cell, output):
         return False
     for values in itertools.product((0, 1), repeat=len(names)):
         state = dict(zip(names, values))
-        if prs.evaluate(entry["set"], state) == prs.evaluate(entry["reset"], state):
+        if switch.evaluate(entry["set"], state) == switch.evaluate(entry["reset"], state):
             return False
     return True
 

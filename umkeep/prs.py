@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from umkeep import switch
 from umkeep.rules import GRID, row_width
 
 # device limits, each finger on its own
@@ -169,29 +170,11 @@ def variables(tree):
     return set().union(*(variables(child) for child in tree[1]))
 
 
-def evaluate(tree, values):
-    """Three-valued evaluation; values maps names to 0, 1 or None (unknown)."""
-    kind = tree[0]
-    if kind == "var":
-        return values[tree[1]]
-    if kind == "not":
-        value = evaluate(tree[1], values)
-        return None if value is None else 1 - value
-    results = [evaluate(child, values) for child in tree[1]]
-    if kind == "and":
-        if 0 in results:
-            return 0
-        return None if None in results else 1
-    if 1 in results:
-        return 1
-    return None if None in results else 0
-
-
 def next_value(behaviour, output, values):
     """1 on set, 0 on reset, the held value otherwise; None where set and reset meet."""
     entry = behaviour[output]
-    setting = evaluate(entry["set"], values)
-    resetting = evaluate(entry["reset"], values)
+    setting = switch.evaluate(entry["set"], values)
+    resetting = switch.evaluate(entry["reset"], values)
     if setting and resetting:
         return None
     if setting:
@@ -483,7 +466,7 @@ def check(cell, sections, path):
         fight = None
         for values in itertools.product((0, 1), repeat=len(names)):
             state = dict(zip(names, values))
-            if evaluate(up.guard, state) and evaluate(down.guard, state):
+            if switch.evaluate(up.guard, state) and switch.evaluate(down.guard, state):
                 fight = " ".join(f"{name}={state[name]}" for name in names)
                 break
         if fight and up.weak and down.weak:
@@ -496,7 +479,6 @@ def check(cell, sections, path):
                                             f"so there is no fight for it to lose")
 
     # staticizers, judged over the settled states that the cell can reach
-    from umkeep import check as switch
     if not switch.stored_nodes(cell):
         raise PrsError(path, sections["rules"][0], "the rules settle in no stored state, so no staticizer can be judged")
     floating = switch.floating(cell)

@@ -9,7 +9,7 @@ one hidden transition of each edge, so one transient covers the pin's group."""
 import itertools
 from dataclasses import dataclass
 
-from umkeep import prs
+from umkeep import prs, switch
 
 
 class PlanError(Exception):
@@ -65,7 +65,7 @@ def latch(cell):
             state = dict(zip((enable, data, output), values))
             wanted_set = state[enable] and state[data]
             wanted_reset = state[enable] and 1 - state[data]
-            if (prs.evaluate(entry["set"], state), prs.evaluate(entry["reset"], state)) != (wanted_set, wanted_reset):
+            if (switch.evaluate(entry["set"], state), switch.evaluate(entry["reset"], state)) != (wanted_set, wanted_reset):
                 break
         else:
             return Latch(output, enable, data)

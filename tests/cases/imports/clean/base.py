@@ -1,0 +1,3 @@
+import itertools
+
+BOTTOM = list(itertools.repeat(0, 2))

@@ -1,0 +1,8 @@
+import os
+
+from clean import base
+
+
+def middle():
+    from clean import BOTTOM
+    return os.sep, base.BOTTOM, BOTTOM

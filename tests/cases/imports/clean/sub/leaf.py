@@ -1,0 +1,4 @@
+from .. import base
+from ..middle import middle
+
+LEAF = (base.BOTTOM, middle)

@@ -1,0 +1,9 @@
+from pair import reader
+
+
+def judge(text):
+    return text
+
+
+def main(text):
+    return reader.read(text)

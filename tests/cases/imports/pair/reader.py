@@ -1,0 +1,3 @@
+def read(text):
+    from pair import checker as switch
+    return switch.judge(text)

@@ -1,0 +1,1 @@
+"""Three modules in a circle, each joined by another form of import."""

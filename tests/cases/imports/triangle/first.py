@@ -1,0 +1,3 @@
+import triangle.second
+
+VALUE = 1

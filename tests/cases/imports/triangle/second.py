@@ -1,0 +1,3 @@
+from .third import later
+
+VALUE = 2

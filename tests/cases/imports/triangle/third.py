@@ -1,0 +1,3 @@
+def later():
+    from triangle.first import VALUE
+    return VALUE
