@@ -13,7 +13,6 @@ import os
 import re
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +31,13 @@ CELL = "umkeep__c2_1"
 SKEW_CORNERS = ("tt_025C_1v80", "sf_n40C_1v95", "fs_n40C_1v95", "sf_100C_1v60", "fs_100C_1v60")
 MAIN_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TYPICAL = "tt_025C_1v80"
+
+# the locked rows that judge a candidate, and for each limits file the corners that its configuration
+# runs and the rows that it must hold. The noise is judged at the main configuration's corners alone
+# (doc/studies/c2_1_keeper.md), and the skew file has no noise_c2_1 row.
+ROWS = ("keeper_up_c2_1", "keeper_down_c2_1", "noise_c2_1")
+LIMITS = (("signoff/umkeep.limits.toml", MAIN_CORNERS, ROWS),
+          ("signoff/skew.limits.toml", SKEW_CORNERS, ("keeper_up_c2_1", "keeper_down_c2_1")))
 
 # candidates: name, staticizer form, and the sizes that differ from cells/c2_1.prs as it was first drawn
 START = {
@@ -170,18 +176,22 @@ def model_faults(jobs):
     return study.model_faults(devices, RUNS / "models", jobs)
 
 
-def limits():
-    """(figure, sense, bound, corners) of each locked c2_1 keeper and noise row."""
+def limits(files=LIMITS):
+    """(figure, sense, bound, corners) of each locked c2_1 keeper and noise row.
+
+    `files` holds (limits file, the corners its configuration runs, the rows that it must hold). A
+    required row missing from its file stops the study, and a row of ROWS that a file holds without
+    requiring it is judged too."""
     found = []
-    for path, corners in (("signoff/umkeep.limits.toml", MAIN_CORNERS), ("signoff/skew.limits.toml", SKEW_CORNERS)):
-        with open(ROOT / path, "rb") as stream:
-            rows = tomllib.load(stream)["spec"]
+    for path, corners, required in files:
+        rows = [row for row in study.read_limits(path).get("spec", []) if isinstance(row, dict) and row.get("name") in ROWS]
+        named = {row["name"] for row in rows}
+        missing = [name for name in required if name not in named]
+        if missing:
+            raise StudyError(f"{path}: no {', '.join(missing)} row in the locked limits")
         for row in rows:
-            if row["name"] in ("keeper_up_c2_1", "keeper_down_c2_1", "noise_c2_1"):
-                sense = "min" if "min" in row else "max"
-                found.append((row["figure"].split(".", 1)[1], sense, row[sense], corners))
-    if not found:
-        raise StudyError("no c2_1 keeper row in the locked limits")
+            sense, bound = study.sense_and_bound(row, path)
+            found.append((row["figure"].split(".", 1)[1], sense, bound, corners))
     return found
 
 

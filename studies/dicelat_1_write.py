@@ -10,10 +10,9 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 
-from study import (PYTHON, ROOT, StudyError, commit, corners, finish, heading, model_faults, model_notes, options, run, run_all,
-                   used_models)
+from study import (LIMITS, PYTHON, ROOT, StudyError, commit, corners, finish, heading, model_faults, model_notes, options,
+                   read_limits, run, run_all, sense_and_bound, used_models)
 
 from umkeep import lef, netlist, prs
 from umkeep.analysis import keeper
@@ -289,18 +288,18 @@ def collect(name, pull_down, pull_up, every):
     return result
 
 
-def limit():
-    """(sense, bound) of the locked write row, which both configurations must hold alike."""
-    found = set()
-    for path in ("signoff/umkeep.limits.toml", "signoff/skew.limits.toml"):
-        with open(ROOT / path, "rb") as stream:
-            for row in tomllib.load(stream)["spec"]:
-                if row["name"] == ROW:
-                    sense = "min" if "min" in row else "max"
-                    found.add((row["figure"], sense, row[sense]))
-    if len(found) != 1:
-        raise StudyError(f"{ROW} is {'missing from' if not found else 'not alike in'} the locked limits")
-    (figure, sense, bound), = found
+def limit(paths=LIMITS):
+    """(sense, bound) of the locked write row, which every limits file in `paths` must hold alike."""
+    found = {}
+    for path in paths:
+        rows = [row for row in read_limits(path).get("spec", []) if isinstance(row, dict) and row.get("name") == ROW]
+        if not rows:
+            raise StudyError(f"{ROW} is missing from {path}")
+        found[path] = {(row.get("figure"), *sense_and_bound(row, path)) for row in rows}
+    alike = set().union(*found.values())
+    if len(alike) != 1:
+        raise StudyError(f"{ROW} is not alike in {', '.join(str(path) for path in found) or 'no limits file'}")
+    (figure, sense, bound), = alike
     if figure != "keeper.dicelat_1_write_ratio":
         raise StudyError(f"{ROW} judges {figure}, not the write ratio that this study measures")
     return sense, bound

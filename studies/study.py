@@ -49,14 +49,54 @@ def figures(path):
     return found
 
 
-def corners():
-    """Process, supply and temperature of every corner of both configurations, from the locked limits."""
-    found = {}
-    for path in LIMITS:
+def read_limits(path):
+    """The parsed limits file at `path`, taken from the root unless absolute; a file that is missing or
+    is not TOML stops the study with its path."""
+    try:
         with open(ROOT / path, "rb") as stream:
-            for corner in tomllib.load(stream)["corner"]:
-                found[corner["name"]] = deck.Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"])
+            return tomllib.load(stream)
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path}: not TOML: {error}") from None
+
+
+def sense_and_bound(row, path):
+    """(sense, bound) of a limits row, which has one of min and max."""
+    senses = [sense for sense in ("min", "max") if sense in row]
+    if len(senses) != 1:
+        raise StudyError(f"{path}: row {row.get('name')} has {' and '.join(senses) or 'neither min nor max'}, not one of them")
+    return senses[0], row[senses[0]]
+
+
+def corners(paths=LIMITS):
+    """Process, supply and temperature of every corner of both configurations, from the locked limits.
+
+    A corner named in more than one file must be alike in each, since a study runs it once."""
+    found = {}
+    where = {}
+    for path in paths:
+        listed = read_limits(path).get("corner")
+        if not isinstance(listed, list) or not listed:
+            raise StudyError(f"{path}: no [[corner]] table")
+        for index, corner in enumerate(listed, start=1):
+            if not isinstance(corner, dict):
+                raise StudyError(f"{path}: corner number {index} is not a table")
+            missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+            if missing:
+                raise StudyError(f"{path}: corner {corner.get('name', f'number {index}')} has no {', '.join(missing)}")
+            named = deck.Corner(corner["name"], corner["process"], corner["vdd"], corner["temp"])
+            earlier = found.get(named.name)
+            if earlier is not None and earlier != named:
+                raise StudyError(f"corner {named.name} is {described(earlier)} in {where[named.name]} "
+                                 f"but {described(named)} in {path}")
+            found.setdefault(named.name, named)
+            where.setdefault(named.name, path)
     return found
+
+
+def described(corner):
+    return f"process {corner.process}, vdd {corner.vdd} V, temp {corner.temp} C"
 
 
 def model_check(devices, corner, folder):

@@ -1,6 +1,6 @@
+import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -139,28 +139,74 @@ def test_used_models_and_their_notes():
 
 # corners
 
+LIMITS_FOLDER = Path(__file__).parent / "cases" / "studies" / "limits"
+LIMIT_CASES = (str(LIMITS_FOLDER / "main.toml"), str(LIMITS_FOLDER / "skew.toml"))
+
+
+def without(tmp_path, path, name):
+    """Copy of a made-up limits file in `tmp_path` without the [[spec]] row `name`."""
+    blocks = Path(path).read_text().split("\n\n")
+    kept = [block for block in blocks if not (block.startswith("[[spec]]") and f'name = "{name}"' in block)]
+    assert len(kept) == len(blocks) - 1
+    copy = tmp_path / f"{Path(path).stem}_without_{name}.toml"
+    copy.write_text("\n\n".join(kept))
+    assert f'name = "{name}"' not in copy.read_text()
+    return str(copy)
+
+
 CORNER_ROW = '[[corner]]\nname = "{0}"\nprocess = "{1}"\nvdd = {2}\ntemp = {3}\n'
 
 
-def test_corners_of_both_configurations(tmp_path, monkeypatch):
+def test_corners_of_both_configurations(tmp_path):
     (tmp_path / "main.toml").write_text(CORNER_ROW.format("tt_025C_1v80", "tt", 1.8, 25) + CORNER_ROW.format("ss_100C_1v60", "ss", 1.6, 100))
     (tmp_path / "skew.toml").write_text(CORNER_ROW.format("fs_100C_1v60", "fs", 1.6, 100))
-    monkeypatch.setattr(study, "LIMITS", (str(tmp_path / "main.toml"), str(tmp_path / "skew.toml")))
-    assert study.corners() == {"tt_025C_1v80": TYPICAL, "ss_100C_1v60": SLOW,
-                               "fs_100C_1v60": deck.Corner("fs_100C_1v60", "fs", 1.6, 100)}
+    assert study.corners((str(tmp_path / "main.toml"), str(tmp_path / "skew.toml"))) == {
+        "tt_025C_1v80": TYPICAL, "ss_100C_1v60": SLOW, "fs_100C_1v60": deck.Corner("fs_100C_1v60", "fs", 1.6, 100)}
 
 
-@pytest.mark.parametrize("text, error", [
-    (None, FileNotFoundError),
-    ('[[corner]]\nname = "tt_025C_1v80"\nvdd = 1.8.0\n', tomllib.TOMLDecodeError),
-    ('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\ntemp = 25\n', KeyError),
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    ('[[corner]]\nname = "tt_025C_1v80"\nvdd = 1.8.0\n', "not TOML"),
+    ('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\ntemp = 25\n', "corner tt_025C_1v80 has no vdd"),
+    ('kind = "analog"\n', r"no \[\[corner\]\] table"),
 ])
-def test_corners_from_a_missing_or_garbled_file_fail(tmp_path, monkeypatch, text, error):
+def test_corners_from_a_missing_or_garbled_file_fail(tmp_path, text, message):
     if text is not None:
         (tmp_path / "main.toml").write_text(text)
-    monkeypatch.setattr(study, "LIMITS", (str(tmp_path / "main.toml"),))
-    with pytest.raises(error):
-        study.corners()
+    with pytest.raises(study.StudyError, match=re.escape(str(tmp_path / "main.toml")) + ": .*" + message):
+        study.corners((str(tmp_path / "main.toml"),))
+
+
+def test_corners_alike_in_both_files_are_taken_once():
+    every = study.corners(LIMIT_CASES)
+    assert every == {"tt_025C_1v80": TYPICAL, "ss_100C_1v60": SLOW, "fs_100C_1v60": deck.Corner("fs_100C_1v60", "fs", 1.6, 100)}
+
+
+@pytest.mark.parametrize("field, value", [("process", "ff"), ("vdd", 1.81), ("temp", 27)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_unlike_in_two_files_fails_naming_both(field, value, order):
+    paths = (LIMIT_CASES[0], str(LIMITS_FOLDER / f"skew_{field}.toml"))[::order]
+    typical = {"process": "tt", "vdd": 1.8, "temp": 25}
+    shown = [f"process {corner['process']}, vdd {corner['vdd']} V, temp {corner['temp']} C"
+             for corner in (typical, {**typical, field: value})[::order]]
+    message = f"corner tt_025C_1v80 is {shown[0]} in {paths[0]} but {shown[1]} in {paths[1]}"
+    with pytest.raises(study.StudyError, match=f"^{re.escape(message)}$"):
+        study.corners(paths)
+
+
+READERS = {
+    "corners": lambda path: study.corners((LIMIT_CASES[0], path)),
+    "c2_1 rows": lambda path: c2.limits(((LIMIT_CASES[0], c2.MAIN_CORNERS, c2.ROWS), (path, c2.SKEW_CORNERS, c2.ROWS))),
+    "write row": lambda path: dicelat.limit((LIMIT_CASES[0], path)),
+}
+
+
+@pytest.mark.parametrize("reader", sorted(READERS))
+@pytest.mark.parametrize("name, message", [("garbled.toml", "not TOML: "), ("nowhere.toml", "No such file")])
+def test_garbled_or_missing_limits_fail_naming_the_file(reader, name, message):
+    path = str(LIMITS_FOLDER / name)
+    with pytest.raises(study.StudyError, match=f"^{re.escape(path)}: {message}"):
+        READERS[reader](path)
 
 
 def test_locked_limits_hold_every_study_corner():
@@ -427,15 +473,16 @@ RATIO = "keeper.dicelat_1_write_ratio"
 
 
 def limit_files(tmp_path, main, skew):
-    (tmp_path / "signoff").mkdir()
+    paths = []
     for name, row in (("umkeep", main), ("skew", skew)):
-        (tmp_path / "signoff" / f"{name}.limits.toml").write_text(WRITE_ROW.format(*row))
+        paths.append(tmp_path / f"{name}.limits.toml")
+        paths[-1].write_text(WRITE_ROW.format(*row))
+    return paths
 
 
-def test_limit_of_the_write_row(tmp_path, monkeypatch):
-    limit_files(tmp_path, (dicelat.ROW, RATIO, 2.0), (dicelat.ROW, RATIO, 2.0))
-    monkeypatch.setattr(dicelat, "ROOT", tmp_path)
-    assert dicelat.limit() == ("min", 2.0)
+def test_limit_of_the_write_row(tmp_path):
+    paths = limit_files(tmp_path, (dicelat.ROW, RATIO, 2.0), (dicelat.ROW, RATIO, 2.0))
+    assert dicelat.limit(paths) == ("min", 2.0)
 
 
 @pytest.mark.parametrize("main, skew, message", [
@@ -443,15 +490,85 @@ def test_limit_of_the_write_row(tmp_path, monkeypatch):
     (("keeper_up_c2_1", RATIO, 2.0), ("keeper_up_c2_1", RATIO, 2.0), "missing"),
     ((dicelat.ROW, "keeper.dicelat_1_write_x0_ratio", 2.0), (dicelat.ROW, "keeper.dicelat_1_write_x0_ratio", 2.0), "judges"),
 ])
-def test_limit_that_is_not_one_write_row_fails(tmp_path, monkeypatch, main, skew, message):
-    limit_files(tmp_path, main, skew)
-    monkeypatch.setattr(dicelat, "ROOT", tmp_path)
+def test_limit_that_is_not_one_write_row_fails(tmp_path, main, skew, message):
+    paths = limit_files(tmp_path, main, skew)
     with pytest.raises(dicelat.StudyError, match=message):
-        dicelat.limit()
+        dicelat.limit(paths)
+
+
+def test_limit_of_the_made_up_files():
+    assert dicelat.limit(LIMIT_CASES) == ("min", 2.0)
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_limit_missing_from_one_file_fails_naming_it(tmp_path, missing):
+    paths = list(LIMIT_CASES)
+    paths[missing] = without(tmp_path, paths[missing], dicelat.ROW)
+    with pytest.raises(dicelat.StudyError, match=f"^{dicelat.ROW} is missing from {re.escape(str(paths[missing]))}$"):
+        dicelat.limit(paths)
+
+
+def test_limit_without_a_sense_fails_naming_the_file(tmp_path):
+    path = tmp_path / "main.toml"
+    path.write_text(f'[[spec]]\nname = "{dicelat.ROW}"\nfigure = "{RATIO}"\n')
+    with pytest.raises(dicelat.StudyError, match=re.escape(f"{path}: row {dicelat.ROW} has neither min nor max")):
+        dicelat.limit((path, LIMIT_CASES[1]))
 
 
 def test_locked_write_row():
     assert dicelat.limit() == ("min", 2.0)
+
+
+# locked c2_1 keeper rows
+
+def c2_files(main=LIMIT_CASES[0], skew=LIMIT_CASES[1], skew_rows=None):
+    """The study's own table of limits files on other paths, with the skew file's required rows given or as the study's."""
+    (_, main_corners, main_rows), (_, skew_corners, study_skew_rows) = c2.LIMITS
+    return ((main, main_corners, main_rows), (skew, skew_corners, study_skew_rows if skew_rows is None else skew_rows))
+
+
+def test_locked_c2_rows():
+    # the skew file has no noise_c2_1 row: the noise is judged at the main configuration's corners alone
+    assert sorted(c2.limits()) == sorted([
+        ("c2_1_down_ratio", "min", 2.0, c2.MAIN_CORNERS), ("c2_1_up_ratio", "min", 2.0, c2.MAIN_CORNERS),
+        ("c2_1_noise_pct", "max", 10, c2.MAIN_CORNERS),
+        ("c2_1_down_ratio", "min", 2.0, c2.SKEW_CORNERS), ("c2_1_up_ratio", "min", 2.0, c2.SKEW_CORNERS),
+    ])
+
+
+def test_c2_rows_of_the_made_up_files():
+    # a noise_c2_1 row in the skew file is judged at its corners, though the study does not ask for one there
+    assert c2.limits(c2_files()) == [
+        ("c2_1_down_ratio", "min", 2.0, c2.MAIN_CORNERS), ("c2_1_up_ratio", "min", 2.0, c2.MAIN_CORNERS),
+        ("c2_1_noise_pct", "max", 10, c2.MAIN_CORNERS),
+        ("c2_1_down_ratio", "min", 2.5, c2.SKEW_CORNERS), ("c2_1_up_ratio", "min", 2.5, c2.SKEW_CORNERS),
+        ("c2_1_noise_pct", "max", 12, c2.SKEW_CORNERS),
+    ]
+
+
+@pytest.mark.parametrize("row", c2.ROWS)
+@pytest.mark.parametrize("missing", [0, 1])
+def test_c2_row_missing_from_one_file_fails_naming_row_and_file(tmp_path, row, missing):
+    paths = list(LIMIT_CASES)
+    paths[missing] = without(tmp_path, paths[missing], row)
+    with pytest.raises(c2.StudyError, match=f"^{re.escape(str(paths[missing]))}: no {row} row in the locked limits$"):
+        c2.limits(c2_files(*paths, skew_rows=c2.ROWS))
+
+
+@pytest.mark.parametrize("row, fails", [("keeper_up_c2_1", True), ("keeper_down_c2_1", True), ("noise_c2_1", False)])
+def test_c2_rows_that_the_skew_file_must_hold(tmp_path, row, fails):
+    skew = without(tmp_path, LIMIT_CASES[1], row)
+    if fails:
+        with pytest.raises(c2.StudyError, match=f"^{re.escape(str(skew))}: no {row} row"):
+            c2.limits(c2_files(skew=skew))
+    else:
+        assert [corners for figure, _, _, corners in c2.limits(c2_files(skew=skew)) if figure == "c2_1_noise_pct"] == [c2.MAIN_CORNERS]
+
+
+def test_c2_rows_missing_together_are_named_together(tmp_path):
+    main = without(tmp_path, without(tmp_path, LIMIT_CASES[0], "keeper_up_c2_1"), "noise_c2_1")
+    with pytest.raises(c2.StudyError, match=f"^{re.escape(str(main))}: no keeper_up_c2_1, noise_c2_1 row"):
+        c2.limits(c2_files(main=main))
 
 
 # pull-up length sweep
