@@ -91,6 +91,133 @@ def test_fight_picks_the_weakest_state():
     assert found["c3_1"]["down"]["ratio"] == pytest.approx(1.5)
 
 
+# currents of the wrong sign
+
+def wrdata(path, currents):
+    """One-row wrdata table of an operating point: `currents` gives the current into each forced node by
+    column name, and the table holds its forcing source's current, which is minus that."""
+    path.write_text(" vpwr " + "  ".join(currents) + "\n  1.8000000000e+00 "
+                    + " ".join(f"{-value:.17e}" for value in currents.values()) + "\n")
+    return str(path)
+
+
+def fight_table(tmp_path, edge, keeper_ua, networks_ua):
+    """Fight of c2_1 on one edge, from the keeper's current and each switching state's network current,
+    in uA and each in the sense that moves the node its own way."""
+    sense = 1 if edge == "up" else -1
+    hold = sense * keeper_ua * 1e-6
+    currents = {f"i(vnode_c2_1_{edge}_hold)": hold}
+    for state, network in networks_ua.items():
+        currents[f"i(vnode_c2_1_{edge}_{state})"] = hold - sense * network * 1e-6
+    return wrdata(tmp_path / keeper.FIGHT, currents)
+
+
+def write_table(tmp_path, node, pullup_ua, stacks_ua):
+    """Write fight of dicelat_1 with a 10 uA pull-up and a 30 uA stack on each node but `node`, which
+    has the pull-up current and each switching state's stack current given, in uA as in fight_table."""
+    currents = {}
+    for each in ("x0", "x1", "x2", "x3"):
+        pullup, stacks = (pullup_ua, stacks_ua) if each == node else (10, {"on1": 30})
+        # the stack pulls down, as a down edge's network does
+        hold = -pullup * 1e-6
+        currents[f"i(vwrite_dicelat_1_{each}_hold)"] = hold
+        for state, stack in stacks.items():
+            currents[f"i(vwrite_dicelat_1_{each}_{state})"] = hold + stack * 1e-6
+    return wrdata(tmp_path / keeper.WRITE, currents)
+
+
+@pytest.mark.parametrize("edge", keeper.EDGES)
+@pytest.mark.parametrize("network, message", [
+    (-1e-6, r"c2_1 {edge} at on1: the network gives -1e-06 uA against the keeper's 10 uA, so it does not switch the node"),
+    (0.0, r"c2_1 {edge} at on1: the network gives -?0 uA against the keeper's 10 uA, so it does not switch the node"),
+])
+def test_fight_network_of_the_wrong_sign_fails(tmp_path, edge, network, message):
+    path = fight_table(tmp_path, edge, 10, {"on1": network})
+    with pytest.raises(keeper.KeeperError, match="^" + re.escape(path) + ": " + message.format(edge=edge) + "$"):
+        keeper.fight(path)
+
+
+@pytest.mark.parametrize("edge", keeper.EDGES)
+def test_fight_network_just_the_right_way_passes(tmp_path, edge):
+    found = keeper.fight(fight_table(tmp_path, edge, 10, {"on1": 1e-6}))["c2_1"][edge]
+    assert found["state"] == "on1"
+    assert found["network"] == pytest.approx(1e-12, rel=1e-3)
+    assert found["ratio"] == pytest.approx(1e-7, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge", keeper.EDGES)
+@pytest.mark.parametrize("keeper_ua, shown", [(-1e-6, "-1e-06"), (0.0, "-?0")])
+def test_fight_keeper_of_the_wrong_sign_fails_at_hold(tmp_path, edge, keeper_ua, shown):
+    path = fight_table(tmp_path, edge, keeper_ua, {"on1": 30})
+    with pytest.raises(keeper.KeeperError, match=f"^{re.escape(path)}: c2_1 {edge} at hold: the keeper gives {shown} uA, so it does not hold the node$"):
+        keeper.fight(path)
+
+
+@pytest.mark.parametrize("edge", keeper.EDGES)
+@pytest.mark.parametrize("networks, least", [({"on1": 30, "on2": 50}, "on1"), ({"on1": 50, "on2": 30}, "on2")])
+def test_fight_picks_the_least_of_two_states_in_either_order(tmp_path, edge, networks, least):
+    found = keeper.fight(fight_table(tmp_path, edge, 10, networks))["c2_1"][edge]
+    assert found["state"] == least
+    assert found["states"] == ["on1", "on2"]
+    assert found["ratio"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("edge", keeper.EDGES)
+@pytest.mark.parametrize("networks, wrong", [({"on1": -5, "on2": 30}, "on1"), ({"on1": 30, "on2": -5}, "on2")])
+def test_fight_state_of_the_wrong_sign_beside_a_good_one_fails_in_either_order(tmp_path, edge, networks, wrong):
+    # the wrong state's ratio of -0.5 would be the least of the two
+    path = fight_table(tmp_path, edge, 10, networks)
+    with pytest.raises(keeper.KeeperError, match=f"c2_1 {edge} at {wrong}: the network gives -5 uA against the keeper's 10 uA"):
+        keeper.fight(path)
+
+
+def test_write_stack_of_the_wrong_sign_fails(tmp_path):
+    path = write_table(tmp_path, "x2", 10, {"on1": -1e-6})
+    with pytest.raises(keeper.KeeperError, match="^" + re.escape(path) + ": dicelat_1 x2 at on1: the write stack gives -1e-06 uA "
+                       "against the pull-up's 10 uA, so it does not switch the node$"):
+        keeper.write(path)
+
+
+def test_write_stack_just_the_right_way_passes(tmp_path):
+    found = keeper.write(write_table(tmp_path, "x2", 10, {"on1": 1e-6}))["dicelat_1"]
+    assert found["x2"]["ratio"] == pytest.approx(1e-7, rel=1e-3)
+    assert found["x0"]["ratio"] == pytest.approx(3.0)
+
+
+def test_write_pullup_of_the_wrong_sign_fails_at_hold(tmp_path):
+    path = write_table(tmp_path, "x1", -1e-6, {"on1": 30})
+    with pytest.raises(keeper.KeeperError, match="dicelat_1 x1 at hold: the pull-up gives -1e-06 uA, so it does not hold the node$"):
+        keeper.write(path)
+
+
+@pytest.mark.parametrize("stacks, least", [({"on1": 30, "on2": 50}, "on1"), ({"on1": 50, "on2": 30}, "on2")])
+def test_write_picks_the_least_of_two_states_in_either_order(tmp_path, stacks, least):
+    found = keeper.write(write_table(tmp_path, "x3", 10, stacks))["dicelat_1"]["x3"]
+    assert (found["state"], found["ratio"]) == (least, pytest.approx(3.0))
+
+
+@pytest.mark.parametrize("stacks, wrong", [({"on1": -5, "on2": 30}, "on1"), ({"on1": 30, "on2": -5}, "on2")])
+def test_write_state_of_the_wrong_sign_beside_a_good_one_fails_in_either_order(tmp_path, stacks, wrong):
+    path = write_table(tmp_path, "x3", 10, stacks)
+    with pytest.raises(keeper.KeeperError, match=f"dicelat_1 x3 at {wrong}: the write stack gives -5 uA against the pull-up's 10 uA"):
+        keeper.write(path)
+
+
+@pytest.mark.parametrize("current, network, message", [
+    (10e-6, -1e-12, "the network gives -1e-06 uA against the keeper's 10 uA"),
+    (10e-6, 0.0, "the network gives 0 uA against the keeper's 10 uA"),
+    (-1e-12, 30e-6, "the keeper gives -1e-06 uA, so it does not hold the node"),
+    (0.0, 30e-6, "the keeper gives 0 uA, so it does not hold the node"),
+])
+def test_ratio_of_currents_of_the_wrong_sign_fails(current, network, message):
+    with pytest.raises(keeper.KeeperError, match=message):
+        keeper.ratio(current, network)
+
+
+def test_ratio_of_currents_just_the_right_way():
+    assert keeper.ratio(10e-6, 1e-12) == pytest.approx(1e-7)
+
+
 # write fight
 
 def test_write_nodes_are_the_weak_pull_ups():
@@ -209,6 +336,10 @@ def test_real_run_gives_its_logged_figures(tmp_path, monkeypatch, capsys):
     (keeper.FIGHT, "fight_up_keeper_pulls_up", "gives -10 uA, so it does not hold the node"),
     (keeper.FIGHT, "fight_down_keeper_pulls_down", "gives -10 uA, so it does not hold the node"),
     (keeper.FIGHT, "fight_no_keeper_current", "gives -?0 uA, so it does not hold the node"),
+    (keeper.FIGHT, "fight_up_network_pulls_down",
+     r"c2_1 up at on1: the network gives -1e-06 uA against the keeper's 10 uA, so it does not switch the node"),
+    (keeper.FIGHT, "fight_down_network_pulls_up",
+     r"c2_1 down at on1: the network gives -1e-06 uA against the keeper's 10 uA, so it does not switch the node"),
     (keeper.THRESHOLD, "threshold_never_falls", "c2_1's output does not fall through the sweep once"),
     (keeper.TRAN, "tran_never_switches", "c2_1 up at on1: the storage node never passes"),
     (keeper.TRAN, "tran_stalls_near_threshold", "c2_1 up at on1: the storage node ends at 0.900 V"),
@@ -218,6 +349,8 @@ def test_real_run_gives_its_logged_figures(tmp_path, monkeypatch, capsys):
     (keeper.WRITE, "write_misnamed_column", r"i\(vwrite_dicelat_1_x0_stack\) is not a forced storage node"),
     (keeper.WRITE, "write_no_hold", "dicelat_1 x1 has no hold state"),
     (keeper.WRITE, "write_pullup_pulls_down", "gives -10 uA, so it does not hold the node"),
+    (keeper.WRITE, "write_stack_pulls_up",
+     r"dicelat_1 x2 at on1: the write stack gives -1e-06 uA against the pull-up's 10 uA, so it does not switch the node"),
     (keeper.WRITE, "write_missing_node", r"dicelat_1 is forced on nodes \['x0', 'x1', 'x2'\], and its weak pull-ups are on \['x0', 'x1', 'x2', 'x3'\]"),
     (keeper.WRITE, "write_extra_node", r"forced on nodes \['x0', 'x1', 'x2', 'x3', 'x4'\]"),
     (keeper.WRITE, "write_unknown_cell", r"nolatch_1\.prs: No such file"),

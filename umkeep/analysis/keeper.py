@@ -58,10 +58,20 @@ def read_table(path):
 
 
 def ratio(keeper, network):
-    """Network current over keeper current, both taken in the sense that moves the node their way."""
+    """Network current over keeper current, both taken in the sense that moves the node their way.
+
+    Either current at zero or of the other sign gives a ratio with no meaning: a keeper that does not
+    hold the node, or a network that does not switch it."""
     if not keeper > 0:
-        raise KeeperError(f"the keeper gives {keeper * 1e6:.4g} uA, so it does not hold the node")
+        raise KeeperError(f"the keeper gives {microamps(keeper)} uA, so it does not hold the node")
+    if not network > 0:
+        raise KeeperError(f"the network gives {microamps(network)} uA against the keeper's {microamps(keeper)} uA, "
+                          "so it does not switch the node")
     return network / keeper
+
+
+def microamps(current):
+    return f"{current * 1e6:.4g}"
 
 
 def forced(path, pattern):
@@ -84,21 +94,30 @@ def forced(path, pattern):
     return into
 
 
-def weakest(path, cell, part, states, sense):
+def weakest(path, cell, part, states, sense, roles=("keeper", "network")):
     """Keeper and network currents and their ratio at the switching state with the least ratio.
 
     `sense` is 1 where the network pulls the node up and the keeper pulls it down. With both
     networks off the current is the keeper's alone. A switching state adds the network, so the
-    network's current is the difference."""
+    network's current is the difference. A keeper that does not pull the node its way at the hold
+    state, or a network that does not pull it the other way at any switching state, stops the
+    reading, since a ratio of the wrong sign would be the least and be judged. `roles` names the
+    keeper and the network in its messages."""
     if "hold" not in states:
         raise KeeperError(f"{path}: {cell} {part} has no hold state")
     switching = sorted(state for state in states if state != "hold")
     if not switching:
         raise KeeperError(f"{path}: {cell} {part} has no switching state")
+    held, switches = roles
     keeper = sense * states["hold"]
+    if not keeper > 0:
+        raise KeeperError(f"{path}: {cell} {part} at hold: the {held} gives {microamps(keeper)} uA, so it does not hold the node")
     found = None
     for state in switching:
         network = sense * (states["hold"] - states[state])
+        if not network > 0:
+            raise KeeperError(f"{path}: {cell} {part} at {state}: the {switches} gives {microamps(network)} uA against "
+                              f"the {held}'s {microamps(keeper)} uA, so it does not switch the node")
         fought = {"state": state, "states": switching, "keeper": keeper, "network": network,
                   "ratio": ratio(keeper, network)}
         if found is None or fought["ratio"] < found["ratio"]:
@@ -139,7 +158,7 @@ def write(path, sources=CELLS):
     cell's source marks weak must be forced."""
     found = {}
     for (cell, node), states in sorted(forced(path, WRITTEN).items()):
-        found.setdefault(cell, {})[node] = weakest(path, cell, node, states, -1)
+        found.setdefault(cell, {})[node] = weakest(path, cell, node, states, -1, ("pull-up", "write stack"))
     for cell, nodes in found.items():
         wanted = write_nodes(cell, sources)
         if sorted(nodes) != wanted:
