@@ -1,4 +1,4 @@
-"""Liberty of every library cell at one corner, in the kit's units and thresholds, and a reader for its delays.
+"""Liberty of every library cell at one corner, in the kit's units and thresholds, and a reader for its delays and constraints.
 
 An output whose reset is exactly the negation of its set gets a function. A latch gets a
 latch group with its setup, hold and pulse width, as the kit's dlxtp_1 has them. Any other
@@ -306,7 +306,7 @@ def write(library, corner, cells):
     return "\n".join(lines)
 
 
-# reader of our own delay tables
+# reader of our own delay and constraint tables
 
 def numbers(text):
     try:
@@ -315,13 +315,23 @@ def numbers(text):
         raise LibertyError(f"cannot read the numbers in '{text.strip()}'") from None
 
 
-def delays(text, cell):
-    """(pin, output) -> {"cell_rise": (slews, loads, rows), ...} for one cell of a Liberty text."""
+def library_name(text):
+    """Name in the library group, or None where the text has none."""
+    found = re.search(r'^library \("(\w+)"\)', text, re.M)
+    return found.group(1) if found else None
+
+
+def cell_body(text, cell):
     start = text.find(f'cell ("{cell}")')
     if start < 0:
         raise LibertyError(f"no cell {cell}")
     following = text.find("\n    cell (", start + 1)
-    body = text[start:following if following > 0 else len(text)]
+    return text[start:following if following > 0 else len(text)]
+
+
+def delays(text, cell):
+    """(pin, output) -> {"cell_rise": (slews, loads, rows), ...} for one cell of a Liberty text."""
+    body = cell_body(text, cell)
     found = {}
     for pin_match in re.finditer(r'pin \("(\w+)"\) \{\n            direction : "output";(.*?)\n        \}\n', body, re.S):
         output = pin_match.group(1)
@@ -338,7 +348,55 @@ def delays(text, cell):
                     raise LibertyError(f"{cell}: {group.group(1)} of {related.group(1)} to {output} holds {len(values)} values")
                 rows = [values[index * len(loads):(index + 1) * len(loads)] for index in range(len(slews))]
                 tables[group.group(1)] = (slews, loads, rows)
+
+            # A garbled table must fail here, because a missing edge takes the other edge's delay.
+            named = re.findall(r"\b(?:cell_rise|cell_fall|rise_transition|fall_transition)\b", timing.group(1))
+            if len(named) != len(tables):
+                raise LibertyError(f"{cell}: the timing group of {related.group(1)} to {output} has a table that cannot be read")
             found[(related.group(1), output)] = tables
     if not found:
         raise LibertyError(f"{cell}: no timing groups")
+    return found
+
+
+CONSTRAINT_TABLE = re.compile(r'(rise_constraint|fall_constraint) \("\w+"\) \{\s*index_1\(([^)]*)\);\s*'
+                              r'(?:index_2\(([^)]*)\);\s*)?values\(([^)]*)\);\s*\}')
+
+
+def constraints(text, cell):
+    """(pin, related pin, timing_type) -> {"rise_constraint": (index_1, index_2, rows), ...} for the
+    input pins of one cell of a Liberty text. A table of one index has index_2 None and one row."""
+    body = cell_body(text, cell)
+    found = {}
+    for pin_match in re.finditer(r'^        pin \("(\w+)"\) \{\n(.*?)\n        \}$', body, re.S | re.M):
+        pin, pin_body = pin_match.groups()
+        if 'direction : "input";' not in pin_body:
+            continue
+        for timing in re.finditer(r"timing \(\) \{(.*?)\n            \}", pin_body, re.S):
+            group = timing.group(1)
+            related = re.search(r'related_pin : "(\w+)"', group)
+            kind = re.search(r'timing_type : "(\w+)"', group)
+            if not related or not kind:
+                raise LibertyError(f"{cell}: a timing group of {pin} has no related_pin or timing_type")
+            key = (pin, related.group(1), kind.group(1))
+            if key in found:
+                raise LibertyError(f"{cell}: {pin} has two {kind.group(1)} groups against {related.group(1)}")
+
+            # every table must parse, so a garbled one is never taken for a missing one
+            tables = {}
+            for table_match in CONSTRAINT_TABLE.finditer(group):
+                name, first, second, values = table_match.groups()
+                first, values = numbers(first), numbers(values)
+                if second is None:
+                    shape = (1, len(first))
+                else:
+                    second = numbers(second)
+                    shape = (len(first), len(second))
+                if len(values) != shape[0] * shape[1]:
+                    raise LibertyError(f"{cell}: {name} of {pin}'s {kind.group(1)} holds {len(values)} values")
+                tables[name] = (first, second, [values[index * shape[1]:(index + 1) * shape[1]] for index in range(shape[0])])
+            named = re.findall(r"\b(?:rise|fall)_constraint\b", group)
+            if len(named) != len(tables):
+                raise LibertyError(f"{cell}: {pin}'s {kind.group(1)} group has a constraint table that cannot be read")
+            found[key] = tables
     return found

@@ -4,10 +4,14 @@ import functools
 import itertools
 
 from umkeep import liberty, prs
-from umkeep.characterize import grid
+from umkeep.characterize import grid, plan
 
 # supply ports in the kit's Verilog order, which differs from its CDL order
 SUPPLY_ORDER = ("VPWR", "VGND", "VPB", "VNB")
+
+# the middle of the constraint slews on each axis, where the timing checks are read
+CONSTRAINT_MIDDLE = len(grid.CONSTRAINT_SLEWS) // 2
+EDGES = (("rise", "posedge"), ("fall", "negedge"))
 
 
 # next value of an output
@@ -101,10 +105,87 @@ def middle(tables, name):
     return rows[slew_index][load_index]
 
 
+def constraint_middle(tables, name, where):
+    """Entry at the middle of a constraint table, or None where the group has no such table."""
+    if name not in tables:
+        return None
+    first, second, rows = tables[name]
+    wanted = len(grid.CONSTRAINT_SLEWS)
+    if len(first) != wanted or (second is not None and len(second) != wanted):
+        shape = f"{len(first)} by {len(second)}" if second is not None else f"{len(first)}"
+        raise liberty.LibertyError(f"{name} of {where} has {shape} entries, not the {wanted} a side of the constraint grid")
+    if second is None:
+        return rows[0][CONSTRAINT_MIDDLE]
+    return rows[CONSTRAINT_MIDDLE][CONSTRAINT_MIDDLE]
+
+
+def checks(cell, liberty_text):
+    """Setup, hold and pulse width checks of a latch from the middle of the typical Liberty's tables; none for other cells."""
+    latch = plan.latch(cell)
+    if latch is None:
+        return []
+    name, data, enable = cell.full_name, latch.data, latch.enable
+    found = liberty.constraints(liberty_text, name)
+    setup = found.get((data, enable, "setup_falling"))
+    hold = found.get((data, enable, "hold_falling"))
+    pulse = found.get((enable, enable, "min_pulse_width"))
+    for group, kind, pin in ((setup, "setup_falling", data), (hold, "hold_falling", data), (pulse, "min_pulse_width", enable)):
+        if group is None:
+            raise liberty.LibertyError(f"{name} is a latch, but {pin} has no {kind} group against {enable}")
+
+    # one check for each edge of D, with the limits as signed as the tables give them
+    lines = []
+    negative = False
+    for edge, keyword in EDGES:
+        table = f"{edge}_constraint"
+        setup_limit = constraint_middle(setup, table, f"{data}'s setup")
+        hold_limit = constraint_middle(hold, table, f"{data}'s hold")
+        if setup_limit is None and hold_limit is None:
+            continue
+        if setup_limit is None or hold_limit is None:
+            raise liberty.LibertyError(f"{name}: {data}'s {edge} has a {'hold' if setup_limit is None else 'setup'} table "
+                                       f"but no {'setup' if setup_limit is None else 'hold'} table")
+        setup_text, hold_text = f"{setup_limit:.3f}", f"{hold_limit:.3f}"
+        if float(setup_text) + float(hold_text) <= 0:
+            raise liberty.LibertyError(f"{name}: setup {setup_text} ns and hold {hold_text} ns of {data}'s {edge} "
+                                       "leave no window for a violation")
+        negative = negative or float(setup_text) < 0 or float(hold_text) < 0
+        lines.append(f"        $setuphold(negedge {enable}, {keyword} {data}, {setup_text}, {hold_text});")
+    if not lines:
+        raise liberty.LibertyError(f"{name}: the setup and hold groups of {data} hold no constraint table")
+
+    for edge, keyword in EDGES:
+        width = constraint_middle(pulse, f"{edge}_constraint", f"{enable}'s pulse width")
+        if width is None:
+            if edge == "rise":
+                raise liberty.LibertyError(f"{name}: the min_pulse_width group of {enable} has no rise_constraint")
+            continue
+        if float(f"{width:.3f}") <= 0:
+            raise liberty.LibertyError(f"{name}: {enable}'s pulse width {width:.3f} ns is not positive")
+        lines.append(f"        $width({keyword} {enable}, {width:.3f});")
+
+    notes = ["        // setup, hold and pulse width at the middle of the typical tables",
+             f"        // A violation is only reported, and {latch.output} does not go to x on one."]
+    if negative:
+        notes.append("        // A negative limit stands as the Liberty gives it, for a simulator with negative timing checks enabled.")
+    return [""] + notes + lines
+
+
 def timing(cell, liberty_text):
-    """Specify block with each arc's delays from the middle of the typical Liberty's tables."""
+    """Specify block with each arc's delays, and a latch's checks, from the middle of the typical Liberty's tables.
+
+    An error names the Liberty by its library group, which the liberty command names after the file."""
     if liberty_text is None:
         return []
+    try:
+        return specify_block(cell, liberty_text)
+    except liberty.LibertyError as error:
+        library = liberty.library_name(liberty_text)
+        source = f"{library}.lib" if library else "a Liberty with no library group"
+        raise liberty.LibertyError(f"{source}: {error}") from None
+
+
+def specify_block(cell, liberty_text):
     found = liberty.delays(liberty_text, cell.full_name)
     lines = ["    // delays at the middle of the typical tables", "    specify"]
     for pin in cell.inputs:
@@ -119,6 +200,7 @@ def timing(cell, liberty_text):
             rise = fall if rise is None else rise
             fall = rise if fall is None else fall
             lines.append(f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines += checks(cell, liberty_text)
     lines.append("    endspecify")
     return lines
 

@@ -49,6 +49,13 @@ module umkeep__dicelat_1 (
     specify
         (D => Q) = (0.302, 0.815);
         (GATE => Q) = (0.304, 0.669);
+
+        // setup, hold and pulse width at the middle of the typical tables
+        // A violation is only reported, and Q does not go to x on one.
+        // A negative limit stands as the Liberty gives it, for a simulator with negative timing checks enabled.
+        $setuphold(negedge GATE, posedge D, 0.526, -0.415);
+        $setuphold(negedge GATE, negedge D, 0.741, -0.696);
+        $width(posedge GATE, 0.558);
     endspecify
 
 endmodule
@@ -91,6 +98,13 @@ module umkeep__dicelat_1 (
     specify
         (D => Q) = (0.302, 0.815);
         (GATE => Q) = (0.304, 0.669);
+
+        // setup, hold and pulse width at the middle of the typical tables
+        // A violation is only reported, and Q does not go to x on one.
+        // A negative limit stands as the Liberty gives it, for a simulator with negative timing checks enabled.
+        $setuphold(negedge GATE, posedge D, 0.526, -0.415);
+        $setuphold(negedge GATE, negedge D, 0.741, -0.696);
+        $width(posedge GATE, 0.558);
     endspecify
 
 endmodule
