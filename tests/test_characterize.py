@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from umkeep import prs
-from umkeep.characterize import Corner, grid, measure, plan, pool, tables
+from umkeep.characterize import Corner, deck, grid, measure, plan, pool, tables
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "characterize"
@@ -458,3 +458,50 @@ def test_assemble_refuses_an_input_that_draws_no_charge(value):
     leakage = [0.0] * len(plan.leakage_states(C2))
     with pytest.raises(tables.TableError, match="gives no charge"):
         tables.assemble(C2, corner, c2_groups(lambda index: value, lambda index: 0.002), leakage)
+
+
+# worker count
+
+def test_workers_follow_the_allowed_cores(monkeypatch):
+    monkeypatch.delenv("UMKEEP_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert pool.workers() == 2
+
+
+@pytest.mark.parametrize("setting, count", [("1", 1), ("3", 3), (" 12 ", 12)])
+def test_workers_from_the_setting(monkeypatch, setting, count):
+    monkeypatch.setenv("UMKEEP_JOBS", setting)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert pool.workers() == count
+
+
+@pytest.mark.parametrize("setting", ["0", "-2", "two", "1.5"])
+def test_workers_refuse_a_garbled_setting(monkeypatch, setting):
+    monkeypatch.setenv("UMKEEP_JOBS", setting)
+    with pytest.raises(pool.RunError, match="UMKEEP_JOBS"):
+        pool.workers()
+
+
+# transient deck
+
+def test_step_grows_past_the_knee():
+    knee = deck.STEP / deck.STEP_PER_LOAD
+    assert deck.maximum_step(0.0) == deck.maximum_step(knee) == deck.STEP
+    assert deck.maximum_step(knee * 1.01) > deck.STEP
+    assert deck.maximum_step(grid.LOADS[-1]) == pytest.approx(24.904)
+
+
+def test_one_deck_runs_every_pin(tmp_path):
+    netlist = tmp_path / "umkeep__c2_1.spice"
+    netlist.write_text(".subckt umkeep__c2_1 A B Y VGND VNB VPB VPWR\n.ends\n")
+    groups = {pin: plan.sequence(C2, pin) for pin in C2.inputs}
+    text, runs = deck.transient(C2, Corner("tt_025C_1v80", "tt", 1.8, 25.0), netlist, groups)
+    assert text.count(".lib ") == 1
+    assert [run["pin"] for run in runs] == ["A"] * 25 + ["B"] * 25
+    assert len({run["data"] for run in runs}) == 50
+
+    # each point's step follows its load
+    steps = [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")]
+    assert steps == [f"{deck.maximum_step(run['load']):g}p" for run in runs]
+    assert steps[0] == "5p" and steps[4] == "24.904p"

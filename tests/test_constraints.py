@@ -236,6 +236,61 @@ def test_delay_of_a_d_that_never_crosses():
         constraints.delay(trial, waves, LATCH, VDD, 1)
 
 
+# search from a guess
+
+def counted(outcome):
+    """outcome, and the list of offsets it was asked about."""
+    asked = []
+
+    def wrapped(offset):
+        asked.append(offset)
+        return outcome(offset)
+    return wrapped, asked
+
+
+@pytest.mark.parametrize("guess", [0.05, 0.1234, 0.2, -3.0, 3.0, None], ids=["below", "at", "above", "past_passing", "past_failing", "none"])
+@pytest.mark.parametrize("passing, failing", [(-1.0, 1.0), (1.0, -1.0)], ids=["rising", "falling"])
+def test_search_finds_the_bisection_edge(guess, passing, failing):
+    limit = 0.1234 if passing < failing else -0.1234
+    works = edge_at(limit) if passing < failing else (lambda offset: None if offset >= limit else "lost")
+    if guess is not None and passing > failing:
+        guess = -guess
+    found, reason = constraints.search(works, passing, failing, guess)
+    assert works(found) is None and reason == "lost"
+    assert abs(found - limit) <= constraints.RESOLUTION
+
+
+def test_search_from_a_near_guess_asks_fewer_trials():
+    near, near_asked = counted(edge_at(0.1234))
+    wide, wide_asked = counted(edge_at(0.1234))
+    constraints.search(near, -4.0, 4.0, 0.12)
+    constraints.bisect(wide, -4.0, 4.0)
+    assert len(set(near_asked)) == len(near_asked)
+    assert len(near_asked) <= 7 < len(wide_asked)
+
+
+@pytest.mark.parametrize("guess", [-0.5, 0.5])
+def test_search_whose_wide_ends_do_not_bracket(guess):
+    with pytest.raises(constraints.ConstraintError, match="far end"):
+        constraints.search(edge_at(2.0), -1.0, 1.0, guess)
+    with pytest.raises(constraints.ConstraintError, match="easy end"):
+        constraints.search(edge_at(-2.0), -1.0, 1.0, guess)
+
+
+def test_search_that_does_not_close_in_its_steps():
+    with pytest.raises(constraints.ConstraintError, match="after 2 steps"):
+        constraints.search(edge_at(0.1234), -1.0, 1.0, 0.9, steps=2)
+
+
+def test_pulse_guess_takes_the_other_level_then_the_faster_gate():
+    slews = grid.CONSTRAINT_SLEWS
+    assert constraints.pulse_guess({}, 0, 1) is None
+    assert constraints.pulse_guess({(0, 1): 0.24}, 0, 0) == 0.24
+    grown = 0.3 + (grid.ramp(slews[1]) - grid.ramp(slews[0])) / 2
+    assert constraints.pulse_guess({(0, 1): 0.3, (0, 0): 0.2}, 1, 1) == pytest.approx(grown)
+    assert constraints.pulse_guess({(0, 1): 0.3, (0, 0): 0.2, (1, 1): 0.9}, 1, 0) == 0.9
+
+
 # pulse width
 
 def pulse_output(least):
@@ -389,7 +444,7 @@ def session_figures(base):
             "hold": {"values": [[-value for value in row] for row in rows], "ended_by": [["glitch"] * 3] * 3}}
 
 
-def test_assemble_puts_each_session_in_its_place():
+def test_assemble_puts_each_table_in_its_place():
     found = {"rise": session_figures(0.1), "fall": session_figures(0.2),
              "pulse": {"pulse": {"values": [0.08, 0.5, 1.6], "ended_by": ["lost"] * 3, "levels": [1, 0, 1]}}}
     result = constraints.assemble(LATCH, found)
@@ -399,8 +454,8 @@ def test_assemble_puts_each_session_in_its_place():
     assert result["ended_by"]["hold"]["fall"][0][0] == "glitch"
 
 
-def test_assemble_without_a_session():
-    with pytest.raises(constraints.ConstraintError, match="pulse session"):
+def test_assemble_without_a_table():
+    with pytest.raises(constraints.ConstraintError, match="pulse table"):
         constraints.assemble(LATCH, {"rise": session_figures(0.1), "fall": session_figures(0.2)})
 
 

@@ -466,11 +466,11 @@ def test_error_of_a_liberty_without_a_library_group_keeps_its_cause(dicelat_1, t
 
 def test_command_names_the_liberty(tmp_path, capsys, typical):
     start, end = timing_group(typical, "GATE", "min_pulse_width")
-    broken = tmp_path / "umkeep__tt_025C_1v80.lib"
+    broken = tmp_path / "renamed.lib"
     broken.write_text(typical[:start] + typical[end:])
     output = tmp_path / "model.v"
     assert cli.main(["verilog", str(ROOT / "cells" / "dicelat_1.prs"), "--liberty", str(broken), "-o", str(output)]) == 1
-    assert "umkeep__tt_025C_1v80.lib: umkeep__dicelat_1 is a latch, but GATE has no min_pulse_width group" in capsys.readouterr().err
+    assert f"{broken}: umkeep__dicelat_1 is a latch, but GATE has no min_pulse_width group" in capsys.readouterr().err
     assert not output.exists()
 
 

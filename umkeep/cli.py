@@ -108,9 +108,9 @@ def main(argv=None):
     if arguments.command in ("characterize", "liberty", "datasheet"):
         try:
             return globals()[arguments.command + "_command"](arguments)
-        except (prs.PrsError, OSError, characterize.CharacterizeError, characterize.plan.PlanError,
-                characterize.deck.DeckError, liberty.LibertyError, datasheet.DatasheetError, lef.LefError, KeyError,
-                ValueError) as error:
+        except (prs.PrsError, OSError, characterize.CharacterizeError, characterize.pool.RunError,
+                characterize.plan.PlanError, characterize.deck.DeckError, liberty.LibertyError,
+                datasheet.DatasheetError, lef.LefError, KeyError, ValueError) as error:
             print(f"umkeep: {error}", file=sys.stderr)
             return 1
 
@@ -125,7 +125,7 @@ def main(argv=None):
     elif arguments.command == "verilog":
         try:
             text = Path(arguments.liberty).read_text() if arguments.liberty else None
-            write_text(arguments.output, verilog.write(cell, text))
+            write_text(arguments.output, verilog.write(cell, text, arguments.liberty))
         except (OSError, liberty.LibertyError) as error:
             print(f"umkeep: {error}", file=sys.stderr)
             return 1

@@ -1,10 +1,9 @@
 """Characterisation of cells on the netlists that sign-off extracts.
 
-Each cell and corner gets one transient deck for each input pin, which steps through the
-whole grid after loading the models once, and one leakage deck. A latch also gets three
-ngspice sessions, for the setup and hold of each edge of D and for the pulse width. Every
-deck and session runs in its own folder in a pool, and the measured windows are assembled
-into Liberty tables."""
+Each cell and corner gets one transient deck, which loads the models once and steps every
+input pin through the whole grid, and one leakage deck. A latch also gets an ngspice session
+for the setup and hold of each edge of D and for the pulse width. Every deck and session runs
+in its own folder in a pool, and the measured windows are assembled into Liberty tables."""
 
 import json
 import resource
@@ -27,10 +26,9 @@ class Task:
     function: plan.Function
     corner: Corner
     folder: str
-    pin: str = None                      # None for the leakage deck and the constraint sessions
-    events: list = field(default_factory=list)
+    kind: str                            # transient, leakage or constraints
+    groups: dict = field(default_factory=dict)     # pin -> events, of the transient
     runs: list = field(default_factory=list)
-    session: str = None                  # a constraint session's name
 
 
 def corners(limits, names):
@@ -53,13 +51,12 @@ def prepare(function, corner, netlist, out):
     base = Path(out) / corner.name / function.name
     if base.exists():
         shutil.rmtree(base)
-    for pin in function.inputs:
-        events = plan.sequence(function, pin)
-        text, runs = deck.transient(function, corner, netlist, pin, events)
-        folder = base / f"pin_{pin}"
-        folder.mkdir(parents=True)
-        (folder / "deck.sp").write_text(text)
-        tasks.append(Task(function, corner, str(folder), pin, events, runs))
+    groups = {pin: plan.sequence(function, pin) for pin in function.inputs}
+    text, runs = deck.transient(function, corner, netlist, groups)
+    folder = base / "transient"
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    tasks.append(Task(function, corner, str(folder), "transient", groups, runs))
     folder = base / "leakage"
     latch = plan.latch(function)
     states = plan.leakage_states(function)
@@ -68,13 +65,12 @@ def prepare(function, corner, netlist, out):
         (folder / "walk").mkdir()
         (folder / "walk" / "deck.sp").write_text(deck.walk(function, corner, netlist, states))
     (folder / "deck.sp").write_text(deck.leakage(function, corner, netlist, states, seeded=bool(latch)))
-    tasks.append(Task(function, corner, str(folder)))
+    tasks.append(Task(function, corner, str(folder), "leakage"))
     if latch:
-        for name in constraints.SESSIONS:
-            folder = base / f"constraints_{name}"
-            folder.mkdir(parents=True)
-            (folder / "deck.sp").write_text(deck.constraint(function, corner, netlist))
-            tasks.append(Task(function, corner, str(folder), session=name))
+        folder = base / "constraints"
+        folder.mkdir(parents=True)
+        (folder / "deck.sp").write_text(deck.constraint(function, corner, netlist))
+        tasks.append(Task(function, corner, str(folder), "constraints"))
     return tasks
 
 
@@ -93,11 +89,12 @@ def run_leakage(task):
 
 
 def run_constraint(task):
-    """Constraint tables of one session, measured in an ngspice of its own."""
+    """Every constraint table of a latch, measured in an ngspice of its own."""
     session = pool.Session(Path(task.folder) / "deck.sp")
     try:
         simulate = constraints.runner(session, task.function, task.corner.vdd)
-        figures = constraints.table(task.session, simulate, plan.latch(task.function), task.corner.vdd)
+        latch = plan.latch(task.function)
+        figures = {name: constraints.table(name, simulate, latch, task.corner.vdd) for name in constraints.TABLES}
     finally:
         timing = session.close()
     return figures, timing
@@ -106,15 +103,15 @@ def run_constraint(task):
 def work(task):
     """Run one deck and measure it; every failure names the deck."""
     try:
-        if task.session:
+        if task.kind == "constraints":
             return run_constraint(task)
-        if task.pin is None:
+        if task.kind == "leakage":
             return run_leakage(task)
         timing = pool.simulate(Path(task.folder) / "deck.sp")
-        figures = {}
+        figures = {pin: {} for pin in task.groups}
         for run in task.runs:
-            windows = measure.point(task.function, task.events, run, task.folder, task.corner.vdd)
-            figures[(run["slew_index"], run["load_index"])] = windows
+            windows = measure.point(task.function, task.groups[run["pin"]], run, task.folder, task.corner.vdd)
+            figures[run["pin"]][(run["slew_index"], run["load_index"])] = windows
     except (pool.RunError, measure.MeasureError) as error:
         raise CharacterizeError(f"{task.folder}/deck.sp: {error}") from None
     return figures, timing
@@ -141,9 +138,10 @@ def characterize(cells, chosen, out):
         for function, _ in cells:
             mine = [(task, figures, timing) for task, (figures, timing) in zip(tasks, done)
                     if task.corner is corner and task.function is function]
-            groups = {task.pin: (task.events, figures) for task, figures, _ in mine if task.pin is not None}
-            leakage = next(figures for task, figures, _ in mine if task.pin is None and task.session is None)
-            found = {task.session: figures for task, figures, _ in mine if task.session}
+            transient, points = next((task, figures) for task, figures, _ in mine if task.kind == "transient")
+            groups = {pin: (events, points[pin]) for pin, events in transient.groups.items()}
+            leakage = next(figures for task, figures, _ in mine if task.kind == "leakage")
+            found = next((figures for task, figures, _ in mine if task.kind == "constraints"), {})
             try:
                 result = tables.assemble(function, corner, groups, leakage)
                 latch = plan.latch(function)

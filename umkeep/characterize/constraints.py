@@ -3,7 +3,7 @@
 A trial starts with the latch open and D at its old value, makes two to four input edges, and
 is judged on Q once the last edge has been over for 2 ns, never at Q's first crossing, because
 near the limit Q can reach the rail and still fall back. Each trial's time depends on the
-last one's result, so the trials of one table run one after another in a single ngspice session."""
+last one's result, so the trials run one after another in a single ngspice session."""
 
 import functools
 from dataclasses import dataclass
@@ -22,9 +22,15 @@ GLITCH = 0.1         # of the supply, that a holding Q may move
 
 RESOLUTION = 2e-3    # ns, the width at which a bisection closes
 STEPS = 12           # halvings, enough for an 8 ns bracket at that width
+REACH = 0.016        # ns, the first step of a search from a guess
 
-# setup and hold of each edge of D share one session's trials; the pulse has its own
-SESSIONS = ("rise", "fall", "pulse")
+# one session measures the setup and hold of each edge of D, then the pulse width
+TABLES = ("rise", "fall", "pulse")
+
+# A trial is judged on Q's settled value and on the growth of a delay of several hundred ps.
+# Against 5 ps steps, 20 ps moved no setup, hold or pulse width of dicelat_1 or dlxtp_1 at
+# tt_025C_1v80 by more than 2.2 ps, about the bisection's resolution, at a third of the cost.
+MAXIMUM_STEP = "20p"
 TRIAL_DATA = "trial.txt"
 
 
@@ -84,7 +90,7 @@ def runner(session, function, vdd):
 
     def simulate(trial):
         lines = [f"alter @v{pin.lower()}[pwl] = [ {deck.pwl(points(trial, pin), vdd)} ]" for pin in function.inputs]
-        lines += [f"tran 1p {trial.stop:.6f}n 0 {deck.MAXIMUM_STEP}", f"wrdata {TRIAL_DATA} {' '.join(names)}", "destroy all"]
+        lines += [f"tran 1p {trial.stop:.6f}n 0 {MAXIMUM_STEP}", f"wrdata {TRIAL_DATA} {' '.join(names)}", "destroy all"]
         path.unlink(missing_ok=True)
         session.command(lines)
         return measure.read_run(path, names, trial.stop)
@@ -169,6 +175,34 @@ def bisect(outcome, passing, failing, resolution=RESOLUTION, steps=STEPS):
     return passing, reason
 
 
+def search(outcome, passing, failing, guess, reach=REACH, resolution=RESOLUTION, steps=STEPS):
+    """Offset nearest the edge at which outcome(offset) is still None, and the reason just past it, found from a guess.
+
+    From the guess the search steps by `reach`, then
+    twice that and so on, toward the failing end while the cell works and toward the passing end
+    while it fails, until the edge is bracketed, and bisect closes the last step. The wide
+    bracket (passing, failing) bounds the search, and an end of it on the wrong side of the
+    edge fails as it does in bisect. Without a guess this is bisect alone."""
+    if guess is None:
+        return bisect(outcome, passing, failing, resolution, steps)
+    judged = functools.cache(outcome)
+    low, high = sorted((passing, failing))
+    guess = min(max(guess, low), high)
+    works = judged(guess) is None
+    start, end = (guess, failing) if works else (guess, passing)
+    direction = 1 if end > start else -1
+    while True:
+        probe = start + direction * reach
+        if (end - probe) * direction <= 0:
+            probe = end
+        if (judged(probe) is None) != works or probe == end:
+            break
+        start = probe
+        reach *= 2
+    near, far = (start, probe) if works else (probe, start)
+    return bisect(judged, near, far, resolution, steps)
+
+
 # the three constraints
 
 def race(simulate, latch, vdd, edge, gate_slew, data_slew):
@@ -231,7 +265,7 @@ def hold(run, latch, vdd, edge, early, late):
     return bisect(lambda lag: disturbed(*run(lag), latch, vdd, old), late, early)
 
 
-def pulse(simulate, latch, vdd, level, gate_slew):
+def pulse(simulate, latch, vdd, level, gate_slew, guess=None):
     """Least width of a GATE pulse, 50% to 50%, that stores D at `level` in place of the other value, and what ended it.
 
     GATE first closes on the other value, then D moves to `level`, each edge at the fastest
@@ -250,18 +284,23 @@ def pulse(simulate, latch, vdd, level, gate_slew):
             raise ConstraintError(f"{latch.output} has lost the value that GATE closed on before the pulse begins")
         return None if holds(waves, latch.output, level, trial.judge, vdd) else "lost"
 
-    return bisect(outcome, grid.ramp(gate_slew) + SETTLE, 0.0)
+    return search(outcome, grid.ramp(gate_slew) + SETTLE, 0.0, guess)
 
 
 def table(name, simulate, latch, vdd):
-    """Figures of one session: setup and hold of D's rising or falling edge, each with a row for
+    """Figures of one table: setup and hold of D's rising or falling edge, each with a row for
     each GATE slew and a column for each D slew, or one row of pulse widths, each the greater
-    of the two levels'."""
+    of the two levels'. Each pulse search after the first starts from a width already found."""
     slews = grid.CONSTRAINT_SLEWS
     if name == "pulse":
         found = []
-        for gate_slew in slews:
-            both = [(*pulse(simulate, latch, vdd, level, gate_slew), level) for level in (1, 0)]
+        widths = {}
+        for index, gate_slew in enumerate(slews):
+            both = []
+            for level in (1, 0):
+                width, reason = pulse(simulate, latch, vdd, level, gate_slew, pulse_guess(widths, index, level))
+                widths[(index, level)] = width
+                both.append((width, reason, level))
             found.append(tables.worst(both, lambda entry: entry[0]))
         return {"pulse": {"values": [width for width, _, _ in found], "ended_by": [reason for _, reason, _ in found],
                           "levels": [level for _, _, level in found]}}
@@ -280,11 +319,25 @@ def table(name, simulate, latch, vdd):
     return figures
 
 
+def pulse_guess(widths, index, level):
+    """A pulse width foreseen from the other level at this slew, else from this level at the
+    faster GATE before it, widened by half the growth of the ramp, since a slower GATE reaches
+    its rail later. In dicelat_1 this guess was within 90 ps, and setup and hold are searched
+    from their wide brackets, because neighbouring entries differ by 100 to 600 ps there."""
+    other = widths.get((index, 1 - level))
+    if other is not None:
+        return other
+    if index:
+        slews = grid.CONSTRAINT_SLEWS
+        return widths[(index - 1, level)] + (grid.ramp(slews[index]) - grid.ramp(slews[index - 1])) / 2
+    return None
+
+
 def assemble(latch, found):
-    """The result's constraints, from session name -> its figures."""
-    missing = [name for name in SESSIONS if name not in found]
+    """The result's constraints, from table name -> its figures."""
+    missing = [name for name in TABLES if name not in found]
     if missing:
-        raise ConstraintError(f"no figures from the {missing[0]} session")
+        raise ConstraintError(f"no figures for the {missing[0]} table")
     result = {"output": latch.output, "enable": latch.enable, "data": latch.data,
               "slews": list(grid.CONSTRAINT_SLEWS), "ended_by": {}}
     for kind, edge, name in (("setup", "rise", "rise"), ("setup", "fall", "fall"), ("hold", "rise", "rise"),

@@ -1,4 +1,4 @@
-"""ngspice decks: a transient for each pin group, an operating point for leakage (seeded by a walk for a latch), and the deck of a constraint session."""
+"""ngspice decks: a transient for every pin group, an operating point for leakage (seeded by a walk for a latch), and the deck of a constraint session."""
 
 import os
 import re
@@ -19,6 +19,11 @@ WALK_NODESETS = "walk.nodeset"
 # time for the output to settle after the ramp; checked in every window
 SETTLE_BASE = 1.0    # ns
 SETTLE_PER_LOAD = 60.0   # ns per pF
+
+# The output's edge slows with its load, so a heavy point's transient may take longer steps.
+# The step stays at 5 ps up to 0.031 pF and is 25 ps at the grid's heaviest load, 0.156 pF.
+STEP = 5.0           # ps
+STEP_PER_LOAD = 160.0    # ps per pF
 
 # A latch's write can be slow: in dicelat_1 the second pair of nodes rises only through its
 # long weak pull-ups, and Q fell 1.08 ns after D at ss_100C_1v60. A latch's windows therefore
@@ -91,6 +96,11 @@ def window(function, slew, load):
     return LEAD + grid.ramp(slew) + settle + grid.ramp(slew) + SETTLE_PER_LOAD * load
 
 
+def maximum_step(load):
+    """Largest time step of a point's transient, in ps."""
+    return max(STEP, STEP_PER_LOAD * load)
+
+
 def schedule(function, events, slew, load):
     """Window start times, the stop time, and the PWL points of every input."""
     length = window(function, slew, load)
@@ -109,10 +119,13 @@ def pwl(points, vdd):
     return " ".join(f"{time * 1e-9:.6e} {level * vdd:g}" for time, level in points)
 
 
-def transient(function, corner, netlist, pin, events):
-    """Deck text for one pin group and what each point writes, for the measurement."""
-    lines = header(f"umkeep characterisation of {function.name}, pin {pin}, at {corner.name}", corner, netlist)
-    starts, stop, points = schedule(function, events, grid.SLEWS[0], grid.LOADS[0])
+def transient(function, corner, netlist, groups):
+    """Deck text that runs every pin group in turn, and what each point writes, for the measurement.
+
+    groups: pin -> its events. One deck loads the models once for all of a cell's pins."""
+    lines = header(f"umkeep characterisation of {function.name} at {corner.name}", corner, netlist)
+    first = next(iter(groups.values()))
+    _, _, points = schedule(function, first, grid.SLEWS[0], grid.LOADS[0])
     for name in function.inputs:
         lines.append(f"v{name.lower()} {name.lower()} 0 pwl({pwl(points[name], corner.vdd)})")
     lines.append(instance(function, netlist))
@@ -123,20 +136,22 @@ def transient(function, corner, netlist, pin, events):
     vectors += ["i(vvpwr)"] + [f"i(v{name.lower()})" for name in function.inputs]
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     runs = []
-    for slew_index, slew in enumerate(grid.SLEWS):
-        for load_index, load in enumerate(grid.LOADS):
-            starts, stop, points = schedule(function, events, slew, load)
-            data = f"point_{slew_index}_{load_index}.txt"
-            lines.append(f"* slew {slew:g} ns, load {load:g} pF")
-            for output in function.outputs:
-                lines.append(f"alter cload_{output.lower()} = {load:g}p")
-            for name in function.inputs:
-                lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(points[name], corner.vdd)} ]")
-            lines.append(f"tran 1p {stop:.6f}n 0 {MAXIMUM_STEP}")
-            lines.append(f"wrdata {data} {' '.join(vectors)}")
-            lines.append("destroy all")
-            runs.append({"slew_index": slew_index, "load_index": load_index, "slew": slew, "load": load,
-                         "data": data, "starts": starts, "stop": stop, "window": window(function, slew, load)})
+    for pin, events in groups.items():
+        for slew_index, slew in enumerate(grid.SLEWS):
+            for load_index, load in enumerate(grid.LOADS):
+                starts, stop, points = schedule(function, events, slew, load)
+                data = f"point_{pin}_{slew_index}_{load_index}.txt"
+                lines.append(f"* pin {pin}, slew {slew:g} ns, load {load:g} pF")
+                for output in function.outputs:
+                    lines.append(f"alter cload_{output.lower()} = {load:g}p")
+                for name in function.inputs:
+                    lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(points[name], corner.vdd)} ]")
+                lines.append(f"tran 1p {stop:.6f}n 0 {maximum_step(load):g}p")
+                lines.append(f"wrdata {data} {' '.join(vectors)}")
+                lines.append("destroy all")
+                runs.append({"pin": pin, "slew_index": slew_index, "load_index": load_index, "slew": slew,
+                             "load": load, "data": data, "starts": starts, "stop": stop,
+                             "window": window(function, slew, load)})
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), runs
 

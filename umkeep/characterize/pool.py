@@ -19,7 +19,18 @@ class RunError(Exception):
 
 
 def workers():
-    return int(os.environ.get("UMKEEP_JOBS") or os.cpu_count() or 1)
+    """Worker count: UMKEEP_JOBS where it is set, else the cores that this process may run on."""
+    setting = os.environ.get("UMKEEP_JOBS", "").strip()
+    if not setting:
+        # os.cpu_count() counts every core of the host, also under taskset
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(setting)
+    except ValueError:
+        raise RunError(f"UMKEEP_JOBS is '{setting}', not a whole number") from None
+    if count < 1:
+        raise RunError(f"UMKEEP_JOBS is {count}, and at least one worker is needed")
+    return count
 
 
 def single_threaded(folder):
