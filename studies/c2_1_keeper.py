@@ -32,9 +32,7 @@ SKEW_CORNERS = ("tt_025C_1v80", "sf_n40C_1v95", "fs_n40C_1v95", "sf_100C_1v60", 
 MAIN_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 TYPICAL = "tt_025C_1v80"
 
-# the locked rows that judge a candidate, and for each limits file the corners that its configuration
-# runs and the rows that it must hold. The noise is judged at the main configuration's corners alone
-# (doc/studies/c2_1_keeper.md), and the skew file has no noise_c2_1 row.
+# The skew limits hold no noise_c2_1 row, so the noise is judged at the main corners alone.
 ROWS = ("keeper_up_c2_1", "keeper_down_c2_1", "noise_c2_1")
 LIMITS = (("signoff/umkeep.limits.toml", MAIN_CORNERS, ROWS),
           ("signoff/skew.limits.toml", SKEW_CORNERS, ("keeper_up_c2_1", "keeper_down_c2_1")))

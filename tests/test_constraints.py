@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from test_characterize import fake_ngspice  # noqa: F401
-from umkeep import prs
+from umkeep import characterize, prs
 from umkeep.characterize import constraints, deck, grid, measure, plan, pool
 
 ROOT = Path(__file__).parent.parent
@@ -393,22 +393,48 @@ def test_walk_reaches_every_state():
     function = plan.Function.of(prs.read(ROOT / "cells" / "dicelat_1.prs"))
     states = plan.leakage_states(function)
     corner = deck.Corner("tt_025C_1v80", "tt", VDD, 25.0)
-    text = deck.walk(function, corner, CASES / "latch_ports.spice", states)
+    groups = {pin: plan.sequence(function, pin) for pin in function.inputs}
+    text, _ = deck.transient(function, corner, CASES / "latch_ports.spice", groups, states)
+    walk = text[text.index("* walk to the leakage states"):].splitlines()
+    assert walk[1] == f"alter cload_q = {grid.LOADS[0]:g}p"
+
+    # each walk's PWL ends at its state, and its nodes are written before the next one starts
     for index, key in enumerate(states):
         values = plan.values_of(function, key)
+        written = walk.index(f"wrnodev walk_{index}.nodes")
         for pin in function.inputs:
-            line = next(line for line in text.splitlines() if line.startswith(f"v{pin.lower()}_{index} "))
-            last = line.rstrip(")").split()[-1]
+            line = next(line for line in reversed(walk[:written]) if line.startswith(f"alter @v{pin.lower()}[pwl]"))
+            last = line.rstrip(" ]").split()[-1]
             assert float(last) == values[pin] * VDD
-    assert "wrnodev walk.nodes" in text
+        assert walk[written - 1].startswith("tran ") and walk[written - 1].endswith(deck.WALK_STEP)
+    assert text.count("wrnodev") == len(states)
 
 
-def test_node_voltages_become_nodesets_inside_the_cell(tmp_path):
-    path = tmp_path / "walk.nodes"
-    path.write_text("* Intermediate Transient Solution\n.ic v(vpwr_0) = 1.8\n.ic v(xcell_0.x1) = 1.79994\n"
-                    ".ic v(xcell_0.x0) = 1.7e-08\n")
-    voltages = measure.node_voltages(path)
-    assert deck.nodesets(voltages) == ".nodeset v(xcell_0.x1)=1.79994\n.nodeset v(xcell_0.x0)=1.7e-08\n"
+@pytest.mark.parametrize("cell, kinds, walks", [
+    ("c2_1", ["transient", "leakage"], False),
+    ("dicelat_1", ["transient", "constraints"], True),
+])
+def test_tasks_of_a_cell_and_corner(tmp_path, cell, kinds, walks):
+    function = plan.Function.of(prs.read(ROOT / "cells" / f"{cell}.prs"))
+    netlist = tmp_path / "cell.spice"
+    ports = " ".join(function.names + ["VGND", "VNB", "VPB", "VPWR"])
+    netlist.write_text(f".subckt {function.name} {ports}\n.ends\n")
+    corner = deck.Corner("tt_025C_1v80", "tt", VDD, 25.0)
+    tasks = characterize.prepare(function, corner, netlist, tmp_path / "out")
+    assert [task.kind for task in tasks] == kinds
+    assert ("wrnodev" in Path(tasks[0].folder, "deck.sp").read_text()) == walks
+    assert Path(tmp_path / "out" / corner.name / function.name / "leakage" / "deck.sp").is_file()
+
+
+def test_node_voltages_become_nodesets_of_each_instance(tmp_path):
+    walks = []
+    for index, (high, low) in enumerate([("1.79994", "1.7e-08"), ("2e-08", "1.8")]):
+        path = tmp_path / f"walk_{index}.nodes"
+        path.write_text(f"* Intermediate Transient Solution\n.ic v(vpwr) = 1.8\n.ic v(xcell.x1) = {high}\n"
+                        f".ic v(xcell.x0) = {low}\n")
+        walks.append(measure.node_voltages(path))
+    assert deck.nodesets(walks) == (".nodeset v(xcell_0.x1)=1.79994\n.nodeset v(xcell_0.x0)=1.7e-08\n"
+                                    ".nodeset v(xcell_1.x1)=2e-08\n.nodeset v(xcell_1.x0)=1.8\n")
 
 
 @pytest.mark.parametrize("text, message", [

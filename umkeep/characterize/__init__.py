@@ -1,8 +1,9 @@
 """Characterisation of cells on the netlists that sign-off extracts.
 
 Each cell and corner gets one transient deck, which loads the models once and steps every
-input pin through the whole grid, and one leakage deck. A latch also gets an ngspice session
-for the setup and hold of each edge of D and for the pulse width. Every deck and session runs
+input pin through the whole grid, and one leakage deck. A latch's transient also walks to
+each leakage state, to seed the leakage deck, and a latch gets an ngspice session for the
+setup and hold of each edge of D and for the pulse width. Every deck and session runs
 in its own folder in a pool, and the measured windows are assembled into Liberty tables."""
 
 import json
@@ -51,21 +52,21 @@ def prepare(function, corner, netlist, out):
     base = Path(out) / corner.name / function.name
     if base.exists():
         shutil.rmtree(base)
+    latch = plan.latch(function)
+    states = plan.leakage_states(function)
     groups = {pin: plan.sequence(function, pin) for pin in function.inputs}
-    text, runs = deck.transient(function, corner, netlist, groups)
+    text, runs = deck.transient(function, corner, netlist, groups, states if latch else ())
     folder = base / "transient"
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     tasks.append(Task(function, corner, str(folder), "transient", groups, runs))
+
+    # a latch's leakage waits for the walks at the end of its transient, so its task runs both
     folder = base / "leakage"
-    latch = plan.latch(function)
-    states = plan.leakage_states(function)
     folder.mkdir(parents=True)
-    if latch:
-        (folder / "walk").mkdir()
-        (folder / "walk" / "deck.sp").write_text(deck.walk(function, corner, netlist, states))
     (folder / "deck.sp").write_text(deck.leakage(function, corner, netlist, states, seeded=bool(latch)))
-    tasks.append(Task(function, corner, str(folder), "leakage"))
+    if not latch:
+        tasks.append(Task(function, corner, str(folder), "leakage"))
     if latch:
         folder = base / "constraints"
         folder.mkdir(parents=True)
@@ -74,18 +75,15 @@ def prepare(function, corner, netlist, out):
     return tasks
 
 
-def run_leakage(task):
-    """Leakage of every state, after a walk that seeds a latch's operating point."""
-    folder = Path(task.folder)
-    states = plan.leakage_states(task.function)
-    runs = []
-    if plan.latch(task.function):
-        runs.append(pool.simulate(folder / "walk" / "deck.sp"))
-        voltages = measure.node_voltages(folder / "walk" / deck.WALK_NODES)
-        (folder / deck.WALK_NODESETS).write_text(deck.nodesets(voltages))
-    runs.append(pool.simulate(folder / "deck.sp"))
-    figures = measure.leakage(task.function, states, folder / "leakage.txt", task.corner.vdd)
-    return figures, runs[-1] | {"cpu_s": sum(run["cpu_s"] for run in runs), "wall_s": sum(run["wall_s"] for run in runs)}
+def run_leakage(folder, function, corner, walked=None):
+    """Leakage of every state; a latch's operating points are seeded by the walks in folder `walked`."""
+    folder = Path(folder)
+    states = plan.leakage_states(function)
+    if walked is not None:
+        walks = [measure.node_voltages(Path(walked) / deck.walk_nodes(index)) for index in range(len(states))]
+        (folder / deck.WALK_NODESETS).write_text(deck.nodesets(walks))
+    timing = pool.simulate(folder / "deck.sp")
+    return measure.leakage(function, states, folder / "leakage.txt", corner.vdd), timing
 
 
 def run_constraint(task):
@@ -106,12 +104,17 @@ def work(task):
         if task.kind == "constraints":
             return run_constraint(task)
         if task.kind == "leakage":
-            return run_leakage(task)
+            return run_leakage(task.folder, task.function, task.corner)
         timing = pool.simulate(Path(task.folder) / "deck.sp")
         figures = {pin: {} for pin in task.groups}
         for run in task.runs:
             windows = measure.point(task.function, task.groups[run["pin"]], run, task.folder, task.corner.vdd)
             figures[run["pin"]][(run["slew_index"], run["load_index"])] = windows
+        if plan.latch(task.function):
+            folder = Path(task.folder).parent / "leakage"
+            leakage, more = run_leakage(folder, task.function, task.corner, walked=task.folder)
+            figures = {"points": figures, "leakage": leakage}
+            timing = timing | {"cpu_s": timing["cpu_s"] + more["cpu_s"], "wall_s": timing["wall_s"] + more["wall_s"]}
     except (pool.RunError, measure.MeasureError) as error:
         raise CharacterizeError(f"{task.folder}/deck.sp: {error}") from None
     return figures, timing
@@ -139,8 +142,11 @@ def characterize(cells, chosen, out):
             mine = [(task, figures, timing) for task, (figures, timing) in zip(tasks, done)
                     if task.corner is corner and task.function is function]
             transient, points = next((task, figures) for task, figures, _ in mine if task.kind == "transient")
+            if plan.latch(function):
+                points, leakage = points["points"], points["leakage"]
+            else:
+                leakage = next(figures for task, figures, _ in mine if task.kind == "leakage")
             groups = {pin: (events, points[pin]) for pin, events in transient.groups.items()}
-            leakage = next(figures for task, figures, _ in mine if task.kind == "leakage")
             found = next((figures for task, figures, _ in mine if task.kind == "constraints"), {})
             try:
                 result = tables.assemble(function, corner, groups, leakage)

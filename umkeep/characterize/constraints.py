@@ -27,9 +27,10 @@ REACH = 0.016        # ns, the first step of a search from a guess
 # one session measures the setup and hold of each edge of D, then the pulse width
 TABLES = ("rise", "fall", "pulse")
 
-# A trial is judged on Q's settled value and on the growth of a delay of several hundred ps.
-# Against 5 ps steps, 20 ps moved no setup, hold or pulse width of dicelat_1 or dlxtp_1 at
-# tt_025C_1v80 by more than 2.2 ps, about the bisection's resolution, at a third of the cost.
+# A trial is judged on Q's settled value and on the growth of a delay of several hundred ps,
+# so it takes longer steps than the delay tables, at half the cost. Against 5 ps steps, 20 ps
+# moved dicelat_1's and dlxtp_1's setup, hold and pulse width by at most 2.2 ps at tt_025C_1v80
+# and ss_100C_1v60, about the bisection's resolution, and by up to 15 ps (1.6%) at ff_n40C_1v95.
 MAXIMUM_STEP = "20p"
 TRIAL_DATA = "trial.txt"
 

@@ -12,9 +12,9 @@ START = 0.2          # ns of rest before the first event
 LEAD = 0.05          # ns from a window's start to its input ramp
 TAIL = 0.05          # ns past the last window, so it ends inside the run
 
-# files that carry a walk's node voltages into the leakage deck
-WALK_NODES = "walk.nodes"
+# file that carries the walks' node voltages into the leakage deck, and the walks' step
 WALK_NODESETS = "walk.nodeset"
+WALK_STEP = "25p"
 
 # time for the output to settle after the ramp; checked in every window
 SETTLE_BASE = 1.0    # ns
@@ -119,10 +119,11 @@ def pwl(points, vdd):
     return " ".join(f"{time * 1e-9:.6e} {level * vdd:g}" for time, level in points)
 
 
-def transient(function, corner, netlist, groups):
+def transient(function, corner, netlist, groups, states=()):
     """Deck text that runs every pin group in turn, and what each point writes, for the measurement.
 
-    groups: pin -> its events. One deck loads the models once for all of a cell's pins."""
+    groups: pin -> its events. One deck loads the models once for all of a cell's pins, and
+    ends with the walks to `states`, the leakage states of a latch."""
     lines = header(f"umkeep characterisation of {function.name} at {corner.name}", corner, netlist)
     first = next(iter(groups.values()))
     _, _, points = schedule(function, first, grid.SLEWS[0], grid.LOADS[0])
@@ -152,6 +153,8 @@ def transient(function, corner, netlist, groups):
                 runs.append({"pin": pin, "slew_index": slew_index, "load_index": load_index, "slew": slew,
                              "load": load, "data": data, "starts": starts, "stop": stop,
                              "window": window(function, slew, load)})
+    if states:
+        lines += walk(function, corner, states)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), runs
 
@@ -165,35 +168,42 @@ def rails(corner, suffix):
     return [f"vvpwr{suffix} vpwr{suffix} 0 {corner.vdd:g}", f"vvgnd{suffix} vgnd{suffix} 0 0"]
 
 
-def walk(function, corner, netlist, states):
-    """Deck text that drives one instance from the start to each state and writes every node's voltage at the end.
+def walk(function, corner, states):
+    """Control lines that drive the transient deck's instance from the start to each state in turn
+    and write every node's voltage there, to walk_INDEX.nodes.
 
     A latch's output lies outside the loop that stores its value, so a nodeset on the output
-    alone can leave the operating point between the two stored states. These voltages
-    seed the leakage deck's operating point instead."""
-    lines = unpowered_header(f"umkeep walk to the leakage states of {function.name} at {corner.name}", corner, netlist)
+    alone can leave the operating point between the two stored states. These voltages seed
+    the leakage deck's operating point instead. Only the settled end of each walk is read, so
+    its steps may be long."""
     first = plan.start(function)
-    stops = [START]
+    lines = [f"* walk to the leakage states"]
+    lines += [f"alter cload_{output.lower()} = {grid.LOADS[0]:g}p" for output in function.outputs]
     for index, key in enumerate(states):
-        suffix = f"_{index}"
         events = plan.path(function, first, key)
         if events:
             _, stop, points = schedule(function, events, grid.SLEWS[0], grid.LOADS[0])
-            stops.append(stop)
         else:
+            stop = START
             points = {name: [(0.0, level)] for name, level in plan.values_of(function, first).items()}
-        lines += rails(corner, suffix)
         for name in function.inputs:
-            lines.append(f"v{name.lower()}{suffix} {name.lower()}{suffix} 0 pwl({pwl(points[name], corner.vdd)})")
-        lines.append(instance(function, netlist, suffix))
-    lines += [".control", "set noaskquit", f"tran 1p {max(stops) + SETTLE_BASE:.6f}n 0 {MAXIMUM_STEP}",
-              f"wrnodev {WALK_NODES}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+            lines.append(f"alter @v{name.lower()}[pwl] = [ {pwl(points[name], corner.vdd)} ]")
+        lines += [f"tran 1p {stop + SETTLE_BASE:.6f}n 0 {WALK_STEP}", f"wrnodev {walk_nodes(index)}", "destroy all"]
+    return lines
 
 
-def nodesets(voltages):
-    """.nodeset lines for the nodes inside the cell instances, from (node, volts) pairs."""
-    return "".join(f".nodeset v({node})={volts:g}\n" for node, volts in voltages if node.startswith("xcell_"))
+def walk_nodes(index):
+    return f"walk_{index}.nodes"
+
+
+def nodesets(walks):
+    """.nodeset lines for the nodes inside each leakage instance, from the (node, volts) pairs of
+    the walk to its state; the walk's instance is xcell and the leakage deck's are xcell_INDEX."""
+    lines = []
+    for index, voltages in enumerate(walks):
+        lines += [f".nodeset v(xcell_{index}.{node[len('xcell.'):]})={volts:g}\n"
+                  for node, volts in voltages if node.startswith("xcell.")]
+    return "".join(lines)
 
 
 def leakage(function, corner, netlist, states, seeded=False):
