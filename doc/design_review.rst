@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, and a fourth read the section on the DICE latch and the voter. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -185,3 +185,94 @@ One reviewer read the plan's section on the DICE latch and the voter, the write 
      - The four later cells had no place in the block, so the routed check fails the day each lands.
      - Each of them is placed in the block in its own issue.
      - dicelat_1's place is the voter part, which comes with vote3e_1, so ``umkeep:routed:uses/umkeep__dicelat_1`` stands in ``signoff/pending`` with that reason.
+
+Review of the generator's density
+---------------------------------
+
+One reviewer read the plan's section on density and the order of work, worked the rules by hand, and read the kit's GDS and LEF and both DRC decks. It ran no DRC, LVS or simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R23
+     - high
+     - A second strap height inside a row cannot be drawn, because licon.9 bars every poly licon in the p row and the n row leaves too little diffusion under a strap.
+     - Pads set off along x, neighbouring gates of one input joined in poly, narrow devices drawn away from the channel, and no poly licon in the p row.
+     - Not built yet. It comes with the dense rows of the generator's density step.
+   * - R24
+     - high
+     - nand2 at the kit's 3 sites keeps one free track point on A and B, where our pin rule asks two, so a target of 1.25 times the kit's width cannot be met.
+     - The target is 1.25 times the kit's width or one site over it, whichever is larger, and the pin rule stays.
+     - Not built yet. It comes with the density table.
+   * - R25
+     - high
+     - A split column over c2_1's long tie shorts the upper gate to VPWR or breaks the poly and licon rules.
+     - Split columns only over nfets drawn at the bottom of the n row, with a one-row strap and the tied gate's rail landing at its end.
+     - Not built yet. It comes with the split gate columns.
+   * - R26
+     - medium
+     - Characterisation took 35.5 CPU-minutes for four cells and two kit cells against 30 for nine, and the pool started one worker for each core of the host, also under ``taskset``.
+     - The cost was cut, latch constraints first (C5 below), and the pool takes its worker count from the cores that the process may use (C6).
+     - The characterisation's CPU time in CI, and CI timed on two cores, in ``doc/runtime.md``.
+   * - R27
+     - low
+     - The packing used licon.11 where licon.11a applies inside areaid.standardc, and the channel window was written as ending at 1.25 um.
+     - The rule table takes licon.11a for contacts in the cell, and the window reads 1.075 to 1.245 um.
+     - Not built yet. It comes with the packed contacts.
+
+Review of the code at ca58dc1
+-----------------------------
+
+A review of the code at ca58dc1 found these repairs, and a clean-clone CI run under ``taskset -c 0,1`` measured the cost of characterisation on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - low
+     - ``umkeep/prs.py`` imported ``umkeep/check.py`` for the staticizer rule, and the check imported the reader, so the two modules stood in an import circle.
+     - The switch-level evaluation moved to ``umkeep/switch.py``, which imports nothing from the package. The reader and the check each import it, and only the check imports the reader, to read the cells that it is given. Every message of ``umkeep check``, the staticizer rule and the ``[weak]`` rule is unchanged.
+     - ``tests/test_imports.py`` walks every import of the package, at the top of a file or inside a function, and fails on a circle with its modules named. Its own cases are a circle of two and one of three modules, a clean package, an import of a package's own ``__init__``, and a module that does not parse.
+   * - C2
+     - medium
+     - The studies read the locked limits loosely. A second limits file overwrote a corner of the same name, the c2_1 keeper study stopped only when none of its rows was found, and the write study accepted its row from one file alone.
+     - A corner named in two files with a different process, supply or temperature stops the study with both files named. Each of ``keeper_up_c2_1`` and ``keeper_down_c2_1`` must be in both limits files and ``noise_c2_1`` in the main one, and the write row in both, or the study stops with the row and file named. A missing or garbled limits file stops it too.
+     - ``tests/test_studies.py`` with the cases in ``tests/cases/studies/limits/``. The skew limits hold no ``noise_c2_1`` row, so the noise is judged at the main corners only, as the keeper study has always done.
+   * - C3
+     - medium
+     - A switching state whose network pushes the storage node the wrong way gave a negative keeper ratio, which was then the least and would be judged by a min row.
+     - A network or write stack that gives no current, or current of the wrong sign, at a switching state is an error that names the cell, node or edge, state and both currents. So is a keeper or pull-up that does not hold the node.
+     - ``tests/test_keeper.py``: a network just past zero on the wrong side and just on the right side, a keeper of the wrong sign, a wrong state beside a good one in both orders, and the least of two ratios in both orders for the fight and for the write.
+   * - C4
+     - medium
+     - dicelat_1's Verilog model carried delays but no timing checks.
+     - The model of a latch carries ``$setuphold`` for each edge of D against GATE falling and ``$width`` on GATE high, from the middle entries of the typical Liberty's tables, with negative holds as the Liberty gives them. There is no notifier, so a violation is reported and Q never goes to x on one, and neither sign-off's logic check nor the block's gate-level test can fail on a correct cell because of it.
+     - ``tests/test_verilog.py``: a changed middle entry changes the model, a Liberty without the constraint or pulse-width group fails with the file named, and a garbled table fails. The test that a D edge inside the setup window is reported is a listed miss, because Icarus Verilog parses timing checks but does not evaluate them.
+   * - C5
+     - high
+     - Characterisation of four cells and two kit cells took 35.5 CPU-minutes, over the 30 of the whole nine-cell budget, so CI on two cores would soon pass 60 minutes.
+     - One transient deck for each cell and corner loads the models once for every pin, and a latch's walks to its leakage states run at its end. The time step grows with the load above 0.031 pF, to 25 ps at the heaviest load. A latch's three constraint tables share one session, whose trials take steps of up to 20 ps, and each pulse-width search starts from a width already found.
+     - The characterisation's CPU time from CI on a clean clone, against ca58dc1's on the same machine, is in ``doc/runtime.md``. Every table was compared with ca58dc1's, entry by entry, and the entries that moved by more than 1% and 2 ps are listed there too. ``tests/test_characterize.py`` and ``tests/test_constraints.py`` cover the step's knee, one deck for every pin, the walks of a latch and no walk for a C-element, and the search from a guess on each side of the edge, in both senses, from past either end and from none. Sign-off's liberty and arcs checks pass on the new tables at three corners.
+   * - C6
+     - medium
+     - The pool took its worker count from ``os.cpu_count()``, so under ``taskset -c 0,1`` it started eight workers on two cores.
+     - The count is the number of cores that the process may use, from ``os.sched_getaffinity``, and ``UMKEEP_JOBS`` still sets it. A count that is not a whole number of at least one stops the run.
+     - ``tests/test_characterize.py``: two allowed cores on an eight-core host, settings of 1, 3 and 12, and the garbled settings 0, -2, two and 1.5.
+   * - C7
+     - medium
+     - CI had never been timed on two cores.
+     - ``.ci/run`` on a clean clone was timed under ``taskset -c 0,1``.
+     - The run's step times stand in ``doc/runtime.md`` beside the 8-core ones.
+

@@ -44,10 +44,10 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 | Energy from VPWR, output rise (fJ) | 99.08 | 51.56 |
 | Energy from VPWR, output fall (fJ) | 87.31 | 31.28 |
 | Setup, D rising (ps) | 526.2 | 171.2 |
-| Setup, D falling (ps) | 741.4 | 16.4 |
-| Hold, D rising (ps) | -414.8 | -146.7 |
-| Hold, D falling (ps) | -696.1 | -8.9 |
-| Least pulse width, GATE high (ps) | 557.5 | 434.4 |
+| Setup, D falling (ps) | 741.4 | 18.3 |
+| Hold, D rising (ps) | -414.8 | -148.6 |
+| Hold, D falling (ps) | -696.1 | -10.7 |
+| Least pulse width, GATE high (ps) | 557.8 | 434.7 |
 | Energy from VPWR per write (fJ) | 88.3 | 62.6 |
 | Energy from VPWR, full output cycle (fJ) | 186.40 | 82.84 |
 | Leakage, mean of the states (pW) | 36.92 | 36.50 |
