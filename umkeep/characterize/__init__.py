@@ -61,17 +61,18 @@ def prepare(function, corner, netlist, out):
     (folder / "deck.sp").write_text(text)
     tasks.append(Task(function, corner, str(folder), "transient", groups, runs))
 
-    # a latch's leakage waits for the walks at the end of its transient, so its task runs both
+    # a latch's leakage waits for the walks at the end of its transient, so that task runs both
     folder = base / "leakage"
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck.leakage(function, corner, netlist, states, seeded=bool(latch)))
     if not latch:
         tasks.append(Task(function, corner, str(folder), "leakage"))
-    if latch:
-        folder = base / "constraints"
-        folder.mkdir(parents=True)
-        (folder / "deck.sp").write_text(deck.constraint(function, corner, netlist))
-        tasks.append(Task(function, corner, str(folder), "constraints"))
+        return tasks
+
+    folder = base / "constraints"
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck.constraint(function, corner, netlist))
+    tasks.append(Task(function, corner, str(folder), "constraints"))
     return tasks
 
 

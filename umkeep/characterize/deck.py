@@ -7,7 +7,6 @@ from pathlib import Path
 
 from umkeep.characterize import grid, plan
 
-MAXIMUM_STEP = "5p"
 START = 0.2          # ns of rest before the first event
 LEAD = 0.05          # ns from a window's start to its input ramp
 TAIL = 0.05          # ns past the last window, so it ends inside the run
@@ -177,7 +176,7 @@ def walk(function, corner, states):
     the leakage deck's operating point instead. Only the settled end of each walk is read, so
     its steps may be long."""
     first = plan.start(function)
-    lines = [f"* walk to the leakage states"]
+    lines = ["* walk to the leakage states"]
     lines += [f"alter cload_{output.lower()} = {grid.LOADS[0]:g}p" for output in function.outputs]
     for index, key in enumerate(states):
         events = plan.path(function, first, key)
