@@ -33,7 +33,7 @@ Each cell is characterised once a corner, so make runs the corners side by side.
 
 The budget is 30 CPU-minutes for nine cells at three corners, or 3.3 CPU-minutes a cell, and the four cells and two kit cells now take half of it. The CPU time includes the Python measurement in the pool's workers as well as ngspice. On the same machine, a `make -j4 all block` on a clone of ca58dc1 took 30.6 CPU-minutes of characterisation, and the same command on a clone of 1944069, before the latch's walk joined its transient, took 16.9. The cores are shared, so a run's CPU time is a few percent higher on 8 busy cores than on 2.
 
-The cost was cut in four places. An ngspice start costs about 8.5 s of CPU for the combined models alone, so one deck for all of a cell's pins, one session for all three constraint tables and the walks inside the transient save ten starts a latch and corner and one to two for each C-element. The transient's time step is capped at 5 ps up to a load of 0.031 pF and grows with the load above it, to 25 ps at 0.156 pF, where the output's edge takes nanoseconds and a fixed 5 ps step spent most of its points on still waveforms. The constraint trials take steps of up to 20 ps. Each pulse-width search starts from a width already found, a step of 16 ps away from it and doubling, which took about a third fewer trials on dicelat_1 at tt_025C_1v80. The same search from a neighbouring entry saved nothing on setup and hold, because neighbouring entries of dicelat_1 differ by 100 to 600 ps, so those bisect from their wide brackets as before.
+The cost was cut in four places. An ngspice start costs about 8.5 s of CPU for the combined models alone, so one deck for all of a cell's pins, one session for all three constraint tables and the walks inside the transient save four of the seven starts of a latch at each corner, and one or two of each C-element's. The transient's time step is capped at 5 ps up to a load of 0.031 pF and grows with the load above it, to 25 ps at 0.156 pF, where the output's edge takes nanoseconds and a fixed 5 ps step spent most of its points on still waveforms. The constraint trials take steps of up to 20 ps. Each pulse-width search starts from a width already found, a step of 16 ps away from it and doubling, which took about a third fewer trials on dicelat_1 at tt_025C_1v80. The same search from a neighbouring entry saved nothing on setup and hold, because neighbouring entries of dicelat_1 differ by 100 to 600 ps, so those bisect from their wide brackets as before.
 
 Every table of 1303f16 was compared with ca58dc1's, entry by entry, at every corner, each entry against the larger of 1% and 2 ps (1% for energy). No delay, slew or pin capacitance moved by more, and no leakage by more than 2 parts in a million. These entries moved more:
 
