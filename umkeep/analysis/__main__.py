@@ -1,17 +1,21 @@
-"""Figures of the wchb, ring and keeper benches, printed for sign-off from a run's waveforms.
+"""Figures of the wchb, ring, keeper and strike benches, printed for sign-off.
 
     python -m umkeep.analysis cycle [DECK WAVEFORMS] [--vdd V] [--measured-at SIGNAL]
     python -m umkeep.analysis tokens [WAVEFORMS] [--vdd V]
     python -m umkeep.analysis keeper [FOLDER] [--vdd V]
+    python -m umkeep.analysis strike SOURCE... [--header H] [--netlist N] [--schematic S] [--vdd V]
 
-Inside a bench's post step the files default to the run's own folder ($SIGNOFF_DIR) and the
-supply to $SIGNOFF_VDD."""
+The first three read a run's waveforms in a bench's post step. The strike bench is a command
+that runs its own ngspice session. Files default to the run's own folder ($SIGNOFF_DIR), the
+supply to $SIGNOFF_VDD, and the strike's models and cells to $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
 
 import argparse
 import os
 import sys
+from pathlib import Path
 
-from umkeep.analysis import cycle, events, keeper, ring
+from umkeep.analysis import cycle, events, keeper, ring, strike
+from umkeep.characterize import measure, pool
 
 
 def supply(given):
@@ -37,6 +41,44 @@ def critical_cycle(arguments):
     print(f"cycle_error_pct = {critical.error_pct:.3f}")
 
 
+def from_environment(given, name):
+    if given:
+        return given
+    if name not in os.environ:
+        raise strike.StrikeError(f"no {name.split('_')[-1].lower()} given (argument or {name})")
+    return os.environ[name]
+
+
+def kit_schematic(given):
+    if given:
+        return given
+    if "PDK_ROOT" not in os.environ:
+        raise strike.StrikeError("PDK_ROOT is not set, so the kit's schematics cannot be found")
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def strike_figures(arguments):
+    """Runs every strike case in one session and prints the figures; they and the case table also go to strike_report.txt."""
+    folder = Path(arguments.folder)
+    vdd = supply(arguments.vdd)
+    header = from_environment(arguments.header, "SIGNOFF_HEADER")
+    netlist = from_environment(arguments.netlist, "SIGNOFF_NETLIST")
+    cases = strike.read_cells(arguments.sources, netlist, kit_schematic(arguments.schematic))
+    deck = folder / "strike.sp"
+    deck.write_text(strike.deck(cases, header, netlist, vdd))
+    session = pool.Session(deck)
+    try:
+        found = strike.search(strike.runner(session, cases, vdd), cases)
+    finally:
+        spent = session.close()
+    figures = strike.figures(cases, *found)
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    (folder / strike.REPORT).write_text("\n".join(strike.report(corner, cases, figures, *found[:3])) + "\n")
+    print(f"strike: {len(cases)} cases, {session.count} batches, {spent['cpu_s']:.1f} s of ngspice CPU")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
 def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     parser = argparse.ArgumentParser(prog="python -m umkeep.analysis")
@@ -52,6 +94,13 @@ def main(argv=None):
     held = commands.add_parser("keeper", help="fight ratios, switching and noise of the keeper bench")
     held.add_argument("folder", nargs="?", default=folder)
     held.add_argument("--vdd", type=float)
+    struck = commands.add_parser("strike", help="critical charges of the strike bench, from its own ngspice session")
+    struck.add_argument("sources", nargs="+", help="cell sources; a kit cell's names its kit")
+    struck.add_argument("--header", help="models, corner and supply (default $SIGNOFF_HEADER)")
+    struck.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
+    struck.add_argument("--schematic", help="the kit's schematic netlist, for a kit cell's feedback loop")
+    struck.add_argument("--folder", default=folder)
+    struck.add_argument("--vdd", type=float)
     arguments = parser.parse_args(argv)
 
     try:
@@ -60,10 +109,13 @@ def main(argv=None):
         elif arguments.command == "tokens":
             for name, count in ring.tokens(arguments.waveforms, supply(arguments.vdd)).items():
                 print(f"tokens_{name[1:]} = {count}")
+        elif arguments.command == "strike":
+            strike_figures(arguments)
         else:
             for name, value in keeper.figures(arguments.folder, supply(arguments.vdd)).items():
                 print(f"{name} = {value:.4g}")
-    except (events.EventError, cycle.LogError, cycle.TraceError, keeper.KeeperError) as error:
+    except (events.EventError, cycle.LogError, cycle.TraceError, keeper.KeeperError, strike.StrikeError,
+            measure.MeasureError, pool.RunError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
