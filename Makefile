@@ -11,9 +11,11 @@ SCHEMATIC := $(READER) umkeep/netlist.py umkeep/cdl.py
 MODEL := $(READER) umkeep/verilog.py umkeep/liberty.py umkeep/characterize/grid.py umkeep/characterize/plan.py
 CHARACTERISER := $(READER) $(wildcard umkeep/characterize/*.py)
 TABLES := $(READER) umkeep/liberty.py umkeep/lef.py umkeep/characterize/grid.py
-SHEET := $(READER) umkeep/datasheet.py umkeep/lef.py umkeep/characterize/grid.py
+SHEET := $(READER) umkeep/datasheet.py umkeep/lef.py umkeep/characterize/grid.py umkeep/analysis/strike.py
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := build/lib/umkeep__tt_025C_1v80.lib
+# the strike bench's report at the typical corner from the last sign-off run, committed for the datasheets
+STRIKE_REPORT := doc/strike/tt_025C_1v80.txt
 # the kit cells that the datasheets are set beside, characterised at the typical corner only
 NEAREST := $(sort $(foreach cell,$(CELLS),$(shell sed -n 's/^nearest  *//p' cells/$(cell).prs)))
 
@@ -28,7 +30,7 @@ VARIANTS := $(notdir $(wildcard tests/cases/variants/*))
 include block/block.mk
 include block/test.mk
 
-.PHONY: all setup check views unit signoff after-signoff variants test clean $(VARIANTS:%=variant-%)
+.PHONY: all setup check views strike-reports unit signoff after-signoff variants test clean $(VARIANTS:%=variant-%)
 
 # Extracted netlists and characterisation stamps are kept, but stay intermediate, so a planted
 # fault that holds the typical Liberty with make -o never starts a characterisation. A pattern
@@ -85,8 +87,8 @@ build/characterize/tt_025C_1v80/sky130_fd_sc_hd__%.done: build/extracted/sky130_
 build/lib/umkeep__%.lib: $(CELLS:%=build/characterize/\%/umkeep__%.done) $(LEF) $(TABLES)
 	$(UMKEEP) liberty $(CELLS:%=cells/%.prs) --corner $* -o $@
 
-build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%.gds $(SHEET)
-	$(UMKEEP) datasheet $< --out build/datasheets
+build/datasheets/%.md: cells/%.prs $(TYPICAL) $(KIT_RESULTS) build/gds/umkeep__%.gds $(SHEET) $(STRIKE_REPORT)
+	$(UMKEEP) datasheet $< --out build/datasheets --strike $(STRIKE_REPORT)
 
 # Variants: the library with some cell sources taken from tests/cases/variants/NAME/, for sizes
 # that the library does not use yet (folded and narrow devices). Sign-off runs its drawn checks
@@ -114,6 +116,11 @@ views: all
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
 	cp build/datasheets/* doc/datasheets/
+
+# committed copies of the strike bench's reports, which tests/after_signoff compares with the run
+strike-reports:
+	mkdir -p doc/strike
+	$(foreach corner,$(CORNERS),cp build/signoff/umkeep-library/spec/strike/$(corner)/strike_report.txt doc/strike/$(corner).txt;)
 
 # checks
 check: $(VENV)/stamp

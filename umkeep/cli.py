@@ -56,7 +56,7 @@ def liberty_command(arguments):
 def datasheet_command(arguments):
     cell = prs.read(arguments.source)
     datasheet.write(cell, arguments.results, Path(arguments.lef) / f"{cell.full_name}.lef",
-                    Path(arguments.gds) / f"{cell.full_name}.gds", arguments.out)
+                    Path(arguments.gds) / f"{cell.full_name}.gds", arguments.out, arguments.strike)
     return 0
 
 
@@ -101,6 +101,7 @@ def main(argv=None):
     sheet.add_argument("--lef", default="build/lef")
     sheet.add_argument("--gds", default="build/gds")
     sheet.add_argument("--out", default="build/datasheets")
+    sheet.add_argument("--strike", default="doc/strike/tt_025C_1v80.txt", help="the strike bench's report at the typical corner")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "check":

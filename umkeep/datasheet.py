@@ -9,6 +9,7 @@ from pathlib import Path
 import gdstk
 
 from umkeep import lef, prs, rules
+from umkeep.analysis import strike
 from umkeep.characterize import grid
 
 CORNER = "tt_025C_1v80"
@@ -107,6 +108,34 @@ def latch_figures(result, vdd):
     return figures
 
 
+def strike_rows(cell, figures):
+    """Table rows of a storage cell's strike figures beside the kit's dlxtp_1; None for a cell that stores nothing."""
+    try:
+        strike.hold_vector(cell)
+    except strike.StrikeError:
+        return None
+    if figures is None:
+        raise DatasheetError(f"{cell.name} stores a value, and no strike report was given")
+
+    def figure(name):
+        if name not in figures:
+            raise DatasheetError(f"the strike report has no {name}")
+        return figures[name]
+
+    reference = figure("dlxtp_1_qcrit_fc")
+    output = cell.outputs[0]
+    if f"{cell.name}_single_hold_fc" in figures:
+        held = figure(f"{cell.name}_single_hold_fc")
+        single = f"none up to {held:g}" if held >= strike.CHARGES[-1] else f"above {held:g}"
+        return [
+            f"| Least charge on one node that flips {output} (fC) | {single} | {reference:.1f} |",
+            f"| Least charge on each node of a same-value pair that flips {output} (fC) | {figure(f'{cell.name}_pair_flip_fc'):.1f} | |",
+            f"| Largest excursion of {output} under a one-node strike that it holds (% of the supply) "
+            f"| {figure(f'{cell.name}_q_excursion_pct'):.0f} | |",
+        ]
+    return [f"| Least charge on the storage node that flips {output} (fC) | {figure(f'{cell.name}_qcrit_fc'):.1f} | {reference:.1f} |"]
+
+
 def function_table(cell):
     lines = ["| " + " | ".join(cell.inputs) + " | " + " | ".join(f"{output} next" for output in cell.outputs) + " |",
              "|" + "---|" * (len(cell.inputs) + len(cell.outputs))]
@@ -142,8 +171,8 @@ def picture(gds, svg):
     Path(svg).write_text(re.sub(r' id="0x[0-9a-f]+"', "", text))
 
 
-def write(cell, results, lef_path, gds, out):
-    """Write out/NAME.md and out/NAME.svg for one library cell."""
+def write(cell, results, lef_path, gds, out, strike_report=None):
+    """Write out/NAME.md and out/NAME.svg for one library cell; a storage cell's strike figures come from strike_report."""
     if not cell.nearest:
         raise DatasheetError(f"{cell.path}: no 'nearest' line names the kit cell to compare with")
     kit_name = f"sky130_fd_sc_hd__{cell.nearest}"
@@ -223,6 +252,28 @@ def write(cell, results, lef_path, gds, out):
         f"| Leakage, least to greatest state (pW) | {mine['leakage_range'][0]:.2f} to {mine['leakage_range'][1]:.2f} "
         f"| {theirs['leakage_range'][0]:.2f} to {theirs['leakage_range'][1]:.2f} |",
         "",
+    ]
+    figures = None
+    if strike_report is not None:
+        try:
+            figures = strike.read_report(strike_report)
+        except strike.StrikeError as error:
+            raise DatasheetError(str(error)) from None
+    struck = strike_rows(cell, figures)
+    if struck:
+        lines += [
+            f"## Strike at {CORNER}",
+            "",
+            f"A double-exponential current of {strike.RISE:g} ps rise and {strike.FALL:g} ps fall is driven into a storage node, "
+            f"pulling a node at 1 down and a node at 0 up, and {cell.outputs[0]} is read {strike.JUDGE / 1000:g} ns later. "
+            f"The kit's dlxtp_1 is struck on either node of its feedback loop, for either stored value. "
+            f"The charges were swept over {', '.join(f'{charge:g}' for charge in strike.CHARGES)} fC, "
+            "and each least flipping charge was bisected to 1% between sweep points.",
+            "",
+            f"| Figure | {cell.name} | dlxtp_1 |",
+            "|---|---|---|",
+        ] + struck + [""]
+    lines += [
         "## Where the figures come from",
         "",
     ]
@@ -242,4 +293,10 @@ def write(cell, results, lef_path, gds, out):
         "The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.",
         "",
     ]
+    if struck:
+        lines += [
+            f"The strike figures are those of the strike bench in `signoff run signoff/umkeep.toml` at {CORNER}, on the same "
+            f"extracted netlists, as `{strike_report}` holds them.",
+            "",
+        ]
     (out / f"{cell.name}.md").write_text("\n".join(lines))

@@ -58,23 +58,34 @@ def kit_schematic(given):
 
 
 def strike_figures(arguments):
-    """Runs every strike case in one session and prints the figures; they and the case table also go to strike_report.txt."""
+    """Runs the strike cases, in one ngspice session a group, and prints the figures; they and the
+    case table also go to strike_report.txt."""
     folder = Path(arguments.folder)
     vdd = supply(arguments.vdd)
     header = from_environment(arguments.header, "SIGNOFF_HEADER")
     netlist = from_environment(arguments.netlist, "SIGNOFF_NETLIST")
     cases = strike.read_cells(arguments.sources, netlist, kit_schematic(arguments.schematic))
-    deck = folder / "strike.sp"
-    deck.write_text(strike.deck(cases, header, netlist, vdd))
-    session = pool.Session(deck)
-    try:
-        found = strike.search(strike.runner(session, cases, vdd), cases)
-    finally:
-        spent = session.close()
+    parts = []
+    batches = 0
+    cpu = 0.0
+    for number, chosen in enumerate(strike.groups(cases)):
+        group = [cases[index] for index in chosen]
+        place = folder / f"group{number}"
+        place.mkdir(parents=True, exist_ok=True)
+        deck = place / "strike.sp"
+        deck.write_text(strike.deck(group, header, netlist, vdd))
+        session = pool.Session(deck)
+        try:
+            parts.append((chosen, strike.search(strike.runner(session, group, vdd), group)))
+        finally:
+            spent = session.close()
+        batches += session.count
+        cpu += spent["cpu_s"]
+    found = strike.merge(parts)
     figures = strike.figures(cases, *found)
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     (folder / strike.REPORT).write_text("\n".join(strike.report(corner, cases, figures, *found[:3])) + "\n")
-    print(f"strike: {len(cases)} cases, {session.count} batches, {spent['cpu_s']:.1f} s of ngspice CPU")
+    print(f"strike: {len(cases)} cases, {batches} batches, {cpu:.1f} s of ngspice CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

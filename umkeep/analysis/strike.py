@@ -529,6 +529,27 @@ def search(simulate, cases):
     return sweeps, critical, sense, records
 
 
+def groups(cases):
+    """Indices of the single-node cases of hardened cells, which are only swept, and of all others.
+
+    Each group runs in a session of its own, so the bisection's rounds do not carry instances
+    that they never strike. That saves about a fifth of a corner's time for one more model load."""
+    singles = [index for index, case in enumerate(cases) if case.kind == "single"]
+    others = [index for index, case in enumerate(cases) if case.kind != "single"]
+    return [group for group in (singles, others) if group]
+
+
+def merge(parts):
+    """One search result over every case from (indices, result) of each group."""
+    sweeps, critical, sense, records = {}, {}, {}, []
+    for chosen, (part_sweeps, part_critical, part_sense, part_records) in parts:
+        sweeps.update({chosen[index]: value for index, value in part_sweeps.items()})
+        critical.update({chosen[index]: value for index, value in part_critical.items()})
+        sense.update({chosen[index]: value for index, value in part_sense.items()})
+        records += [(chosen[index], charge, outcome) for index, charge, outcome in part_records]
+    return sweeps, critical, sense, records
+
+
 def least(values):
     """(name, value) of the least value; None for none."""
     return min(values.items(), key=lambda item: item[1]) if values else None
@@ -598,3 +619,18 @@ def read_report(path):
     if not found:
         raise StrikeError(f"{path}: holds no figures")
     return found
+
+
+def differences(committed, fresh, tolerance):
+    """Lines naming each figure that only one report holds, or whose values differ by more than
+    `tolerance` of the larger."""
+    found = []
+    for name in sorted(set(committed) | set(fresh)):
+        if name not in committed or name not in fresh:
+            found.append(f"{name} is only in the {'committed' if name in committed else 'new'} report")
+            continue
+        old, new = committed[name], fresh[name]
+        if abs(old - new) > tolerance * max(abs(old), abs(new)):
+            found.append(f"{name} is {old:.4g} in the committed report and {new:.4g} in the new one")
+    return found
+

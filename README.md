@@ -32,7 +32,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | `make test` | runs the unit tests, `umkeep check`, every view and the block, the block's gate-level test, `signoff run` on both configurations, the tests that read the sign-off runs (`tests/after_signoff`) and `make variants`, in that order, and prints each step's time |
 | `make variants` | runs sign-off's drawn checks and logic on each variant of the library in `tests/cases/variants/` |
 
-`make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make check` alone runs the switch-level check of the rules against the behaviour.
+`make views` copies the built CDL, Verilog, LEF, Liberty and datasheets over the committed `cdl/`, `verilog/`, `lef/`, `lib/` and `doc/datasheets/`, which sign-off compares with `build/` on every run. `make strike-reports` copies the strike bench's reports of the last `signoff run signoff/umkeep.toml` into `doc/strike/`, where the datasheets read their critical charges, and a test in `tests/after_signoff` compares the committed reports with each new run. `make check` alone runs the switch-level check of the rules against the behaviour.
 
 ## Characterisation
 
@@ -40,7 +40,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 Every input that moves the output gets its own delay arc, taken at the slowest side state that the behaviour allows. In c2rn_1 the arcs from A and B are taken with RESET_B high, since only then do they move Y, and RESET_B to Y is an arc of its own: its fall is the clear, and its rise is the release with A and B both high. The Liberty carries no recovery or removal time between RESET_B rising and the data inputs, because sign-off's liberty and arcs checks pass every arc of c2rn_1 without one and ask for none.
 
-The nearest kit cell named in a cell source (`nearest maj3_1`) is characterised the same way at the typical corner, from a file in `cells/kit/` that gives its behaviour only, and `umkeep datasheet` sets the two side by side in `doc/datasheets/`.
+The nearest kit cell named in a cell source (`nearest maj3_1`) is characterised the same way at the typical corner, from a file in `cells/kit/` that gives its behaviour only, and `umkeep datasheet` sets the two side by side in `doc/datasheets/`. The datasheet of every cell that stores a value also gives its critical charge beside that of the kit's dlxtp_1.
 
 The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, KLayout, Yosys and Icarus Verilog, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the rest.
 
@@ -48,7 +48,7 @@ The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, 
 
 The block in `block/` is where our cells meet the kit's in a routed design. dicelat_1 is not in it yet, because its place is the voter part, which comes with vote3e_1, so sign-off's routed check is open on dicelat_1 and listed in `signoff/pending`. Today the block holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, and an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, sign-off's routed check runs DRC and LVS on it, and a gate-level test in Icarus Verilog checks that it leaves reset with no x and passes bits in order (`block/README.md`).
 
-The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. It also holds each DICE node at half the supply with its write stack on, where the stack's current must be at least 2.0 times the weak pull-up's. The energy bench takes the supply energy of each C-element and of maj3_1 over one output cycle, and of dicelat_1 and dlxtp_1 over two writes. `doc/benches.md` describes each bench and its results.
+The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. It also holds each DICE node at half the supply with its write stack on, where the stack's current must be at least 2.0 times the weak pull-up's. The energy bench takes the supply energy of each C-element and of maj3_1 over one output cycle, and of dicelat_1 and dlxtp_1 over two writes. The strike bench drives a double-exponential current into the storage nodes of dicelat_1, the C-elements and the kit's dlxtp_1 and finds the least charge that flips each cell's output. dicelat_1 must hold under a strike of up to 100 fC on any one node, and flip when two nodes that hold the same value are struck together. `doc/benches.md` describes each bench and its results.
 
 ## Sign-off
 
