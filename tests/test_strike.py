@@ -368,13 +368,11 @@ def test_bad_report_raises(name):
         strike.read_report(CASES / f"report_{name}.txt")
 
 
-@pytest.mark.xfail(reason="read_report takes nan for a figure", strict=True)
 def test_report_with_a_figure_that_is_not_finite_raises():
     with pytest.raises(StrikeError):
         strike.read_report(CASES / "report_not_finite.txt")
 
 
-@pytest.mark.xfail(reason="read_report keeps the last of two lines for one figure", strict=True)
 def test_report_with_a_repeated_figure_raises():
     with pytest.raises(StrikeError):
         strike.read_report(CASES / "report_repeated.txt")

@@ -611,11 +611,14 @@ def read_report(path):
             continue
         name, equals, value = line.partition(" = ")
         try:
-            found[name] = float(value)
+            figure = float(value)
         except ValueError:
             raise StrikeError(f"{path}:{number}: '{line}' is not a figure") from None
-        if not equals or not name.isidentifier():
+        if not equals or not name.isidentifier() or not math.isfinite(figure):
             raise StrikeError(f"{path}:{number}: '{line}' is not a figure")
+        if name in found:
+            raise StrikeError(f"{path}:{number}: {name} is given twice")
+        found[name] = figure
     if not found:
         raise StrikeError(f"{path}: holds no figures")
     return found
