@@ -1,6 +1,6 @@
 # Benches
 
-The benches are plain ngspice decks in `benches/`. `signoff run` runs each one at every corner of `signoff/umkeep.toml` on the netlists that `signoff extract` writes, and a post step in Python (`python -m umkeep.analysis`) reads the waveforms that the deck wrote and prints the figures that the specification's rows judge.
+The benches are plain ngspice decks in `benches/`. `signoff run` runs each one at every corner of `signoff/umkeep.toml` on the netlists that `signoff extract` writes, and a post step in Python (`python -m umkeep.analysis`) reads the waveforms that the deck wrote and prints the figures that the specification's rows judge. The strike bench is the exception. Each of its runs depends on the last, so it is a command that writes its own decks and drives ngspice itself, on the models and extracted netlists that sign-off hands it.
 
 ## wchb
 
@@ -109,6 +109,38 @@ The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1 and the kit's m
 | `c2_1_high_pct`, `c2_1_low_pct` and the same for the other cells | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
 
 dicelat_1 and the kit's dlxtp_1 share a D and a GATE source of their own. GATE is high until 200 ps, which stores D low, and then D rises before a GATE pulse and falls before a second one, so each latch makes two writes, Q rising and then falling. `dicelat_1_write_fj` and `dlxtp_1_write_fj` are half the supply energy over the same window, the energy per output transition, and `dicelat_1_ratio` is judged by the stretch row `energy_dicelat_1`. The charge into D and GATE comes from the sources and is not counted, so dlxtp_1 pays for its own clock inverters while dicelat_1's four GATE nfets load the driver. Q's lowest level after the first write and highest after the second are printed as `dicelat_1_high_pct` and `dicelat_1_low_pct`.
+
+## strike
+
+The strike bench finds how much charge a storage node can take before the cell loses its value. A double-exponential current, I(t) = Q (exp(-t / 50 ps) - exp(-t / 5 ps)) / 45 ps, whose integral is Q, is driven into one storage node, or into the two nodes of a pair with Q on each. A node that holds a 1 is pulled down and a node that holds a 0 is pulled up. The stored value is read from the output 2 ns after the strike starts, once the nodes have settled. The bench runs at the three corners of `signoff/umkeep.toml`, as the command `python -m umkeep.analysis strike` over the cell sources it is given, with the models and extracted netlists that sign-off passes in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+Every cell is held in the first input state in which its behaviour neither sets nor resets the output, and each case starts from `.ic` on all of its storage nodes. For our cells the storage nodes come from the cell source: the switch-level model settles both stored states in the holding state, and the storage nodes are the internal nodes that differ between the two. For the kit's dlxtp_1 they come from the kit's schematic, as the one pair of nets that drive each other, where a net drives another if a transistor that it gates reaches the other through channels that avoid the ports and supplies. The extraction drops a leading underscore and the kit's `#`, so `_O` is `o`, and dlxtp_1's pair is `a_560_47` and `a_713_21`.
+
+| Cell | Holding state | Storage nodes | Cases, for each stored value |
+|---|---|---|---|
+| dicelat_1 | D = 0, GATE = 0 | X0, X1, X2, X3 | each node alone, X0 with X2, X1 with X3 |
+| c2_1 | A = 0, B = 1 | `_O` | `_O` |
+| ac2p_1 | A = 1, B = 0 | `_O` | `_O` |
+| c2rn_1 | A = 0, B = 1, RESET_B = 1 | `_O` | `_O` |
+| kit dlxtp_1 | D = 0, GATE = 0 | a_560_47, a_713_21 | each node alone |
+
+Every case is swept over 1, 2, 5, 10, 20, 50 and 100 fC. A cell that stores its bit on more than one node of the same value is hardened, and its single-node cases give a hold figure, the largest swept charge up to which no single-node strike flips the output. Every other case has a critical charge, the least charge that flips the output. It is bisected between the last holding and the first flipping sweep point until the two are within 1% of the flipping charge, in at most 12 steps, and the flipping end is reported. Each critical charge is then struck again at 0.9 and 1.1 times its value, and must hold and flip. In the sweep and the sense strikes the output must stand within 10% of a rail when it is read, or the run stops. Near the critical charge the nodes can take longer than 2 ns to resolve, as dicelat_1's X1 and X3 pair did at tt_025C_1v80 (Q at 1.57 V), so the bisection reads the output by the side of half the supply.
+
+Each case is its own instance in one deck, with 3.39 fF on its output, and each round of the search (a sweep point, a bisection step for every open bracket, or a sense strike) is one transient in which every case takes its own charge. The current is a B source, one for each struck node, that multiplies a shared PWL of the unit current by a DC source that `alter` sets to the case's charge. The PWL has a sample every 1 ps while the current is above 0.5% of its peak (the first 300 ps) and every 5 ps out to 500 ps. Each sample is a breakpoint, so ngspice steps at most 1 ps while the current flows, and at most 10 ps after it. A zero-volt source in series reads each strike's current, and its integral from the start of the strike to the reading is the delivered charge. The sampled current carries 0.9996 of the charge it claims, so `charge_error_pct` is about 0.04.
+
+The hardened cell's single-node cases are only swept, so they run in an ngspice session of their own, and the critical cases in a second one, which keeps the eight DICE instances that the bisection never strikes out of its rounds. `strike_report.txt` in the run's folder holds the figures and every case's sweep, critical charge and sense strikes. `make strike-reports` copies those of the last `signoff run` into `doc/strike/`, where the datasheets read theirs, and `tests/after_signoff/test_strike_reports.py` compares the committed reports with each new run within 2%, twice the bisection's resolution.
+
+| Figure | Meaning |
+|---|---|
+| `dicelat_1_single_hold_fc` | largest swept charge that no single-node strike flips, over the four nodes and both stored values, judged by `strike_single_dicelat_1` (at least 100) |
+| `dicelat_1_pair_flip_fc` | least critical charge of the two pairs and both stored values, judged by `strike_pair_dicelat_1` (at most 100) |
+| `dicelat_1_q_excursion_pct` | largest excursion of Q during a single-node strike that holds, in percent of the supply, for the datasheet |
+| `dlxtp_1_qcrit_fc` | least critical charge of dlxtp_1's two nodes and both stored values, judged by the stretch row `strike_dlxtp_1` |
+| `c2_1_qcrit_fc`, `ac2p_1_qcrit_fc`, `c2rn_1_qcrit_fc` | least critical charge of `_O` over both stored values, for the datasheets, with no row |
+| `charge_error_pct` | largest difference between the charge a strike claims and the integral of its current, over every strike of the run, judged by `strike_charge` (at most 1) |
+| `sense_ok` | 1 when every critical charge holds at 0.9 and flips at 1.1 times its value, judged by `strike_sense` |
+
+Note that the double exponential does not change when its two time constants are swapped, so neither the integral nor the peak time can show such a swap. The unit tests check the time constants by value, the peak at 12.79 ps and the integral of the sampled current against the exact 1 fC.
 
 ## Results
 
