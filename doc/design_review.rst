@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed, and the strike bench's own findings close the list. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
      - medium
      - The hand estimate of critical charge is off by a factor of 2 to 5, so it cannot catch a factor of two.
      - The strike bench integrates its own current and strikes 10% under and over.
-     - Not built yet. Comes with dicelat_1 and the strike bench.
+     - ``strike_charge`` and ``strike_sense`` in ``signoff run signoff/umkeep.toml`` at three corners. ``tests/test_strike.py`` integrates the sampled current of a 1 fC strike and compares it with the exact integral, 1 fC, within 0.1%, and a doubled current or a wrong time constant must fall outside.
 
 Second review
 -------------
@@ -169,7 +169,7 @@ One reviewer read the plan's section on the DICE latch and the voter, the write 
      - high
      - Critical charges read from the strike sweep alone make the sense strikes fail on a correct cell, and dicelat_1's single-node figure never flips.
      - Every critical charge is bisected to 1% between sweep points, and the sense strikes apply to critical charges only.
-     - Not built yet. The strike bench has its row in ``signoff/pending``.
+     - ``strike_sense`` in ``signoff run signoff/umkeep.toml``, which holds at every corner with dlxtp_1's charge bisected to 8.672 fC at tt_025C_1v80. ``tests/test_strike.py`` covers the bisection, including one that does not close in its 12 steps, and the sense strikes.
    * - R20
      - medium
      - No locked row held dicelat_1's write ratio, which was 1.13 at fs_100C_1v60 with the probe's sizes.
@@ -275,4 +275,43 @@ A review of the code at ca58dc1 found these repairs, and a clean-clone CI run un
      - CI had never been timed on two cores.
      - ``.ci/run`` on a clean clone was timed under ``taskset -c 0,1``.
      - The run's step times stand in ``doc/runtime.md`` beside the 8-core ones.
+
+The strike bench
+----------------
+
+These cases came up while the strike bench was built and run, and in the review of its code by its unit tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - high
+     - Near its critical charge a pair strike on dicelat_1 left Q at 1.57 V 2 ns after the strike (X1 and X3 at tt_025C_1v80), so a reading that needs a rail stopped the bisection.
+     - The bisection reads the output by the side of half the supply. The sweep and the sense strikes, 10% away from a critical charge, still need the output within 10% of a rail, or the run stops.
+     - ``tests/test_strike.py``: an output between the rails in the sweep and in a sense strike stops the search, and in the bisection it does not.
+   * - K2
+     - medium
+     - A PWL current sampled every 1 ps for 500 ps gave 2200 time points a round, because ngspice restarts at a tenth of the gap after every breakpoint, and one session of all 22 cases took about 4 CPU-minutes a corner.
+     - Samples of 1 ps while the current is above 0.5% of its peak and of 5 ps to 500 ps, and the single-node cases of dicelat_1, which are only swept, in a session of their own. A corner takes about 100 s of ngspice CPU, with the same figures.
+     - ``doc/runtime.md`` and the run's own count of batches and CPU time in its log.
+   * - K3
+     - medium
+     - The strike report reader took ``nan`` as a figure, and kept the last of two lines that gave one figure.
+     - A figure that is not finite, or that is given twice, is an error with the file and line named.
+     - ``tests/test_strike.py`` on the cases ``report_not_finite.txt`` and ``report_repeated.txt``.
+   * - K4
+     - low
+     - The double exponential does not change when its two time constants are swapped, so no comparison of its integral or peak can catch such a swap.
+     - The time constants are checked by value.
+     - ``tests/test_strike.py``.
+   * - K5
+     - low
+     - A bracket that starts from 0 fC cannot close to 1% in 12 steps when the critical charge is below about 0.025 fC, so such a cell would stop the run instead of giving a figure.
+     - None yet. Every cell in the bench flips above 6 fC at every corner.
+     - ``tests/test_strike.py`` shows the stop with a bracket from 0 fC that flips at every trial.
 

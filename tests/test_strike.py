@@ -519,3 +519,24 @@ def test_strike_command_without_a_header_fails(tmp_path):
     assert run.returncode == 1
     assert run.stderr.startswith("error: ") and "SIGNOFF_HEADER" in run.stderr
     assert not any(tmp_path.iterdir())
+
+
+# sessions
+
+def test_groups_put_single_node_cases_apart():
+    cases = [c2_case(1), dicelat_case("single", ("x0",)), dicelat_case("pair", ("x0", "x2")), dicelat_case("single", ("x1",))]
+    assert strike.groups(cases) == [[1, 3], [0, 2]]
+
+
+def test_groups_of_cells_without_singles():
+    assert strike.groups([c2_case(0), c2_case(1)]) == [[0, 1]]
+
+
+def test_merge_maps_each_group_back_to_its_cases():
+    first = ({0: {1: False}}, {}, {}, [(0, 1.0, Outcome(False, 5.0))])
+    second = ({0: {1: True}, 1: {1: False}}, {0: 0.8}, {0: {0.9: False, 1.1: True}}, [(1, 1.0, Outcome(False, 1.0))])
+    sweeps, critical, sense, records = strike.merge([([2], first), ([0, 1], second)])
+    assert sweeps == {2: {1: False}, 0: {1: True}, 1: {1: False}}
+    assert critical == {0: 0.8}
+    assert sense == {0: {0.9: False, 1.1: True}}
+    assert [(index, charge) for index, charge, _ in records] == [(2, 1.0), (1, 1.0)]
