@@ -140,11 +140,55 @@ def test_whole_datasheet_from_tables(tmp_path, layout):
     layout.write(gds)
 
     cell = prs.read(ROOT / "cells" / "c2_1.prs")
-    datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets")
+    datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets", REPORT)
     sheet = (tmp_path / "sheets" / "c2_1.md").read_text()
     assert "| Area (um2) | 23.773 | 10.010 |" in sheet
     assert "| Delay, output rise (ps) | 300.0 | 350.0 |" in sheet
+    assert "| Least charge on the storage node that flips Y (fC) | 9.2 | 8.7 |" in sheet
     assert (tmp_path / "sheets" / "c2_1.svg").is_file()
+
+
+# strike figures
+
+REPORT = ROOT / "tests" / "cases" / "strike" / "reports" / "typical.txt"
+INVERTER = """# an inverter, which stores nothing
+cell inv_1
+kit sky130_fd_sc_hd
+inputs A
+outputs Y
+
+behaviour
+  Y set   ~A
+  Y reset A
+"""
+
+
+def test_storage_cell_without_a_strike_report_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no strike report"):
+        datasheet.strike_rows(prs.read(ROOT / "cells" / "c2_1.prs"), None)
+
+
+def test_strike_report_without_the_cell_fails():
+    with pytest.raises(datasheet.DatasheetError, match="ac2p_1_qcrit_fc"):
+        datasheet.strike_rows(prs.read(ROOT / "cells" / "ac2p_1.prs"), {"dlxtp_1_qcrit_fc": 8.7})
+
+
+def test_strike_report_without_the_kit_latch_fails():
+    with pytest.raises(datasheet.DatasheetError, match="dlxtp_1_qcrit_fc"):
+        datasheet.strike_rows(prs.read(ROOT / "cells" / "c2_1.prs"), {"c2_1_qcrit_fc": 9.2})
+
+
+def test_cell_that_stores_nothing_has_no_strike_rows():
+    assert datasheet.strike_rows(prs.parse(INVERTER, function_only=True), None) is None
+
+
+@pytest.mark.parametrize("held, shown", [(100, "over 100, the sweep's limit"), (50, "over 50")])
+def test_hardened_cell_rows(held, shown):
+    figures = {"dlxtp_1_qcrit_fc": 8.672, "dicelat_1_single_hold_fc": held, "dicelat_1_pair_flip_fc": 14.45,
+               "dicelat_1_q_excursion_pct": 102.2}
+    rows = datasheet.strike_rows(prs.read(ROOT / "cells" / "dicelat_1.prs"), figures)
+    assert rows[0] == f"| Least charge on one node that flips Q (fC) | {shown} | 8.7 |"
+    assert "| 14.4 |" in rows[1] and "| 102 |" in rows[2]
 
 
 # latch figures

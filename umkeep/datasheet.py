@@ -126,7 +126,7 @@ def strike_rows(cell, figures):
     output = cell.outputs[0]
     if f"{cell.name}_single_hold_fc" in figures:
         held = figure(f"{cell.name}_single_hold_fc")
-        single = f"none up to {held:g}" if held >= strike.CHARGES[-1] else f"above {held:g}"
+        single = f"over {held:g}, the sweep's limit" if held >= strike.CHARGES[-1] else f"over {held:g}"
         return [
             f"| Least charge on one node that flips {output} (fC) | {single} | {reference:.1f} |",
             f"| Least charge on each node of a same-value pair that flips {output} (fC) | {figure(f'{cell.name}_pair_flip_fc'):.1f} | |",
@@ -267,8 +267,12 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
             f"A double-exponential current of {strike.RISE:g} ps rise and {strike.FALL:g} ps fall is driven into a storage node, "
             f"pulling a node at 1 down and a node at 0 up, and {cell.outputs[0]} is read {strike.JUDGE / 1000:g} ns later. "
             f"The kit's dlxtp_1 is struck on either node of its feedback loop, for either stored value. "
-            f"The charges were swept over {', '.join(f'{charge:g}' for charge in strike.CHARGES)} fC, "
-            "and each least flipping charge was bisected to 1% between sweep points.",
+            f"The charges were swept over {', '.join(f'{charge:g}' for charge in strike.CHARGES[:-1])} "
+            f"and {strike.CHARGES[-1]:g} fC, and each least flipping charge was bisected to 1% between sweep points. "
+            "Each figure is the least over every node and both stored values."
+            + ("" if cell.nearest == "dlxtp_1" else f" The nearest kit cell, {cell.nearest}, stores no value, so the kit's latch stands beside it here.")
+            + (" A strike on one node can pulse the output by the whole supply while the stored value holds."
+               if len(struck) > 1 else ""),
             "",
             f"| Figure | {cell.name} | dlxtp_1 |",
             "|---|---|---|",

@@ -47,6 +47,16 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 | Leakage, mean of the states (pW) | 18.97 | 22.67 |
 | Leakage, least to greatest state (pW) | 12.45 to 26.83 | 15.78 to 26.72 |
 
+## Strike at tt_025C_1v80
+
+A double-exponential current of 5 ps rise and 50 ps fall is driven into a storage node, pulling a node at 1 down and a node at 0 up, and Y is read 2 ns later. The kit's dlxtp_1 is struck on either node of its feedback loop, for either stored value. The charges were swept over 1, 2, 5, 10, 20, 50 and 100 fC, and each least flipping charge was bisected to 1% between sweep points. Each figure is the least over every node and both stored values. The nearest kit cell, maj3_1, stores no value, so the kit's latch stands beside it here.
+
+| Figure | c2_1 | dlxtp_1 |
+|---|---|---|
+| Least charge on the storage node that flips Y (fC) | 9.2 | 8.7 |
+
 ## Where the figures come from
 
 Both columns were made by `umkeep characterize` at tt_025C_1v80 on the netlists that `signoff extract signoff/umkeep.toml` writes, `build/extracted/umkeep__c2_1.spice` and `build/extracted/sky130_fd_sc_hd__maj3_1.spice`, with the combined sky130 models. The tables are `build/characterize/tt_025C_1v80/umkeep__c2_1.json` and `build/characterize/tt_025C_1v80/sky130_fd_sc_hd__maj3_1.json`, and the decks sit beside them, one folder for each input pin and one for leakage. The areas are the SIZE lines of `build/lef/umkeep__c2_1.lef` and of the kit's LEF. The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.
+
+The strike figures are those of the strike bench in `signoff run signoff/umkeep.toml` at tt_025C_1v80, on the same extracted netlists, as `doc/strike/tt_025C_1v80.txt` holds them.

@@ -53,8 +53,20 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 | Leakage, mean of the states (pW) | 36.92 | 36.50 |
 | Leakage, least to greatest state (pW) | 32.88 to 46.74 | 33.42 to 39.61 |
 
+## Strike at tt_025C_1v80
+
+A double-exponential current of 5 ps rise and 50 ps fall is driven into a storage node, pulling a node at 1 down and a node at 0 up, and Q is read 2 ns later. The kit's dlxtp_1 is struck on either node of its feedback loop, for either stored value. The charges were swept over 1, 2, 5, 10, 20, 50 and 100 fC, and each least flipping charge was bisected to 1% between sweep points. Each figure is the least over every node and both stored values. A strike on one node can pulse the output by the whole supply while the stored value holds.
+
+| Figure | dicelat_1 | dlxtp_1 |
+|---|---|---|
+| Least charge on one node that flips Q (fC) | over 100, the sweep's limit | 8.7 |
+| Least charge on each node of a same-value pair that flips Q (fC) | 14.4 | |
+| Largest excursion of Q under a one-node strike that it holds (% of the supply) | 102 | |
+
 ## Where the figures come from
 
 Setup and hold are taken against GATE falling, with GATE and D slews of 500 ps, the middle of the constraint tables. Each comes from a bisection on the D edge, judged on Q 2 ns after GATE falls, and a negative hold means that D may change that long before GATE falls. The pulse width is the least GATE high time that stores a new value. A write is GATE rising with Q moving, the mean of both edges with the load's charge, and GATE falling.
 
 Both columns were made by `umkeep characterize` at tt_025C_1v80 on the netlists that `signoff extract signoff/umkeep.toml` writes, `build/extracted/umkeep__dicelat_1.spice` and `build/extracted/sky130_fd_sc_hd__dlxtp_1.spice`, with the combined sky130 models. The tables are `build/characterize/tt_025C_1v80/umkeep__dicelat_1.json` and `build/characterize/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.json`, and the decks sit beside them, one folder for each input pin and one for leakage. The areas are the SIZE lines of `build/lef/umkeep__dicelat_1.lef` and of the kit's LEF. The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.
+
+The strike figures are those of the strike bench in `signoff run signoff/umkeep.toml` at tt_025C_1v80, on the same extracted netlists, as `doc/strike/tt_025C_1v80.txt` holds them.
