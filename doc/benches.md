@@ -142,6 +142,17 @@ The hardened cell's single-node cases are only swept, so they run in an ngspice 
 
 Note that the double exponential does not change when its two time constants are swapped, so neither the integral nor the peak time can show such a swap. The unit tests check the time constants by value, the peak at 12.79 ps and the integral of the sampled current against the exact 1 fC.
 
+As a second simulation, `tests/after_signoff/test_strike_second.py` runs the same bench at tt_025C_1v80 on the kit's schematic netlist of dlxtp_1, which has the same eighteen devices but no wiring and no drain or source areas or perimeters, and requires the extracted figure to be 1 to 1.5 times the schematic one. Extraction only adds capacitance, so the extracted cell cannot need less charge, and it needs less than in proportion, because part of the struck charge is carried off by the restoring current of the feedback devices, which is the same in both netlists. In both netlists the least critical charge is on a_560_47 holding 1, with 6.484 fC on the schematic and 8.672 fC on the extraction, a ratio of 1.34. The extraction adds 0.99 fF of wiring on a_560_47 and 1.13 fF on a_713_21 (0.30 fF of it between the two nodes), and its diffusion areas raise the junction capacitance on the nodes by 1.9 to 2.7 times. The schematic keeps some junction capacitance, because the models count the sidewall along the gate edge even with no area or perimeter given. The test also measures each node's capacitance from its admittance at 1 GHz while the cell holds, and requires the growth to lie between 1 and 1.5. It is 1.43 to 1.47, within 5% of the summed wiring and junction increase.
+
+| Struck node, stored level | Schematic (fC) | Extracted (fC) | Ratio | Node capacitance, schematic (fF) | Node capacitance, extracted (fF) | Wiring added (fF) | Junction, schematic and extracted (fF) |
+|---|---|---|---|---|---|---|---|
+| a_560_47 at 1 | 6.484 | 8.672 | 1.34 | 2.69 | 3.96 | 0.99 | 0.28 and 0.54 |
+| a_560_47 at 0 | 12.66 | 15.16 | 1.20 | 2.92 | 4.22 | 0.99 | 0.29 and 0.57 |
+| a_713_21 at 1 | 20.94 | 28.67 | 1.37 | 3.64 | 5.24 | 1.13 | 0.31 and 0.82 |
+| a_713_21 at 0 | 28.91 | 33.59 | 1.16 | 3.61 | 5.17 | 1.13 | 0.29 and 0.79 |
+
+The extracted charges are those of `signoff run signoff/umkeep.toml` at 19f4508, and the schematic ones and both capacitance columns those of the test on the same tree. The wiring column is the sum of the extracted netlist's capacitors on each node. The junction column is the sum of ngspice's capbd and capbs at the operating point over the devices whose drain or source is on the node, from a one-off run that is not part of the test.
+
 ## Results
 
 The figures of c2_1, ac2p_1 and c2rn_1 come from `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` in `.ci/run` on a clean clone of commit aa50d79, and the same figures came from both runs on the working tree before it was committed. Those of dicelat_1 come from the same two runs in `.ci/run` on a clean clone of commit b42c442. Every row of the four cells holds at every corner of both configurations. The pipeline and rings are of c2rn_1.
