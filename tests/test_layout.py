@@ -381,3 +381,11 @@ def test_pin_with_room_for_a_via_is_drawn():
     pins, labels = draw_pin("A", crowded_pin(0.14), 0.92)
     assert len([rect for rect in pins if rect.layer == "li1_pin"]) >= 2
     assert labels[0].text == "A"
+
+
+# The dice_cut fault's cuts at X0 and X1 pass the rules check, but the router finds no order of
+# their nets, where the cuts at X2 and X3 route. The X1 cut fails the same way and has no case of
+# its own, because each case tries all 256 orders.
+@pytest.mark.xfail(reason="no order of 256 routes X1, X3, Q and X2 when X0's pull-up is gated from X1", strict=True)
+def test_dice_with_a_moved_pull_up_routes():
+    generate(prs.read(CASES / "route_dice_x0_from_x1.prs"))
