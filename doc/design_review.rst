@@ -322,6 +322,6 @@ These cases came up while the strike bench was built and run, and in the review 
    * - K7
      - medium
      - With X0's pull-up gated from X1, or X1's from X2, the rules pass ``make check``, but the layout generator finds no order of 256 that routes X1, X3, Q and X2, so such a cell cannot be drawn.
-     - None yet. It is a limit of the router's single channel, which the density work reopens.
+     - None yet. The fault's cut is at X2, which routes.
      - ``tests/test_layout.py`` holds the X0 case as a listed miss.
 
