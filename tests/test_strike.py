@@ -437,7 +437,7 @@ def test_dicelat_cases():
     cell = prs.read(DICELAT)
     vector = strike.hold_vector(cell)
     cases = strike.cases_of(cell, strike.library_storage(cell, vector), vector, DICELAT_PORTS,
-                            {"x0", "x1", "x2", "x3", "d_"}, library_cell=cell)
+                            {"x0", "x1", "x2", "x3", "d_"}, renamed=True)
     for value in (0, 1):
         mine = [case for case in cases if case.stored["x0"] == value]
         assert sorted(case.struck for case in mine if case.kind == "single") == [("x0",), ("x1",), ("x2",), ("x3",)]
@@ -448,7 +448,7 @@ def test_dicelat_cases():
 def test_group_of_one_is_no_pair():
     cell = prs.read(DICELAT)
     storage = [{"X0": 1, "X1": 1, "X2": 0}]
-    cases = strike.cases_of(cell, storage, {"D": 0, "GATE": 0}, DICELAT_PORTS, {"x0", "x1", "x2"}, library_cell=cell)
+    cases = strike.cases_of(cell, storage, {"D": 0, "GATE": 0}, DICELAT_PORTS, {"x0", "x1", "x2"}, renamed=True)
     assert [(case.kind, case.struck) for case in cases] == [("single", ("x0",)), ("single", ("x1",)),
                                                             ("single", ("x2",)), ("pair", ("x0", "x1"))]
 
@@ -456,7 +456,7 @@ def test_group_of_one_is_no_pair():
 def test_c2_cases():
     cell = prs.read(C2)
     vector = strike.hold_vector(cell)
-    cases = strike.cases_of(cell, strike.library_storage(cell, vector), vector, C2_PORTS, {"o"}, library_cell=cell)
+    cases = strike.cases_of(cell, strike.library_storage(cell, vector), vector, C2_PORTS, {"o"}, renamed=True)
     assert [(case.kind, case.struck, case.stored) for case in cases] == [("node", ("o",), {"o": 1}),
                                                                         ("node", ("o",), {"o": 0})]
 

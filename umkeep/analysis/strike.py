@@ -141,6 +141,13 @@ def extracted_name(node, ports, available):
     return found[0]
 
 
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise StrikeError(f"{path}: {error.strerror}") from None
+
+
 # storage nodes
 
 def hold_vector(function):
@@ -215,10 +222,7 @@ def feedback_pair(ports, body, path, name):
 def kit_storage(function, schematic, available):
     """Both levels of a kit cell's feedback pair, named as the extracted netlist names them."""
     path = Path(schematic)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StrikeError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     ports, body = subcircuit(text, function.full_name, path)
     pair = feedback_pair(ports, body, path, function.full_name)
     named = []
@@ -230,15 +234,16 @@ def kit_storage(function, schematic, available):
     return [dict(zip(named, (1, 0))), dict(zip(named, (0, 1)))]
 
 
-def cases_of(function, storage, vector, ports, available, library_cell=None):
+def cases_of(function, storage, vector, ports, available, renamed=False):
     """The strike cases of one cell: each node alone, and on a hardened cell each group of nodes
-    that hold the same value, struck together."""
-    def net(node):
-        return node if library_cell is None else extracted_name(node, ports, available)
+    that hold the same value, struck together. Nodes named as in a cell source are `renamed` to
+    the extracted netlist's names."""
+    def extracted(node):
+        return extracted_name(node, ports, available) if renamed else node
 
     found = []
     for levels in storage:
-        stored = {net(node): level for node, level in levels.items()}
+        stored = {extracted(node): level for node, level in levels.items()}
         groups = [tuple(net for net, level in stored.items() if level == value) for value in (1, 0)]
         hardened = any(len(group) > 1 for group in groups)
         for node in stored:
@@ -255,10 +260,7 @@ def cases_of(function, storage, vector, ports, available, library_cell=None):
 def read_source(source):
     """A library cell's source, or a kit cell's function where the source names its kit."""
     path = Path(source)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StrikeError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     kit = any(line.split()[:1] == ["kit"] for line in text.splitlines())
     try:
         return prs.parse(text, str(path), function_only=kit)
@@ -269,10 +271,7 @@ def read_source(source):
 def read_cells(sources, netlist, schematic):
     """Every strike case of the cells whose sources are given, on their extracted netlist."""
     path = Path(netlist)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StrikeError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     cases = []
     for source in sources:
         function = read_source(source)
@@ -283,7 +282,7 @@ def read_cells(sources, netlist, schematic):
             cases += cases_of(function, kit_storage(function, schematic, available), vector, ports, available)
         else:
             storage = library_storage(function, vector)
-            cases += cases_of(function, storage, vector, ports, available, library_cell=function)
+            cases += cases_of(function, storage, vector, ports, available, renamed=True)
     return cases
 
 
@@ -314,7 +313,7 @@ def shape_points():
 
 def deck(cases, header, netlist, vdd):
     """Text of the session's deck: every case's instance, inputs, load and strike sources."""
-    text = Path(netlist).read_text()
+    text = read_text(netlist)
     lines = ["* strike: one instance a case, each with its own strike sources",
              f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
              f"vvpwr vpwr 0 {vdd:g}", "vvgnd vgnd 0 0", f"vhigh high 0 {vdd:g}", "vlow low 0 0"]
@@ -599,10 +598,7 @@ def report(corner, cases, figures, sweeps, critical, sense):
 def read_report(path):
     """The figures of a strike report, by name."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StrikeError(f"{path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     found = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():
