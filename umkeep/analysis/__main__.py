@@ -6,7 +6,7 @@
     python -m umkeep.analysis strike SOURCE... [--header H] [--netlist N] [--schematic S] [--vdd V]
 
 The first three read a run's waveforms in a bench's post step. The strike bench is a command
-that runs its own ngspice session. Files default to the run's own folder ($SIGNOFF_DIR), the
+that runs its own ngspice sessions. Files default to the run's own folder ($SIGNOFF_DIR), the
 supply to $SIGNOFF_VDD, and the strike's models and cells to $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
 
 import argparse
