@@ -151,7 +151,7 @@ As a second simulation, `tests/after_signoff/test_strike_second.py` runs the sam
 | a_713_21 at 1 | 20.94 | 28.67 | 1.37 | 3.64 | 5.24 | 1.13 | 0.31 and 0.82 |
 | a_713_21 at 0 | 28.91 | 33.59 | 1.16 | 3.61 | 5.17 | 1.13 | 0.29 and 0.79 |
 
-The extracted charges are those of `signoff run signoff/umkeep.toml` at 19f4508, and the schematic ones and both capacitance columns those of the test on the same tree. The wiring column is the sum of the extracted netlist's capacitors on each node. The junction column is the sum of ngspice's capbd and capbs at the operating point over the devices whose drain or source is on the node, from a one-off run that is not part of the test.
+The extracted charges are those of `signoff run signoff/umkeep.toml`, and the schematic ones and both capacitance columns those of the test, on a helper's clone of the strike bench's first commit, 19f4508. The CI runs of afa4cdb gave the same extracted charges, and the test passed in both. The wiring column is the sum of the extracted netlist's capacitors on each node. The junction column is the sum of ngspice's capbd and capbs at the operating point over the devices whose drain or source is on the node, from a one-off run that is not part of the test.
 
 ## Results
 
@@ -211,7 +211,7 @@ dicelat_1's write ratio is the same at all four nodes, because the four are size
 
 At tt_025C_1v80 the energy bench gives 86.3 fJ per write for dicelat_1 and 60.4 fJ for dlxtp_1, a ratio of 1.43. The characterisation's own figure, GATE rising with Q moving and then falling, is 88.3 fJ against 62.6 fJ (`doc/datasheets/dicelat_1.md`), so the two ways of measuring agree within 3%.
 
-The strike figures, in fC, come from `signoff run signoff/umkeep.toml` on the working tree at commit cb181e5, and the committed reports in `doc/strike/` hold each case. dicelat_1 holds every single-node strike up to the sweep's limit at every corner. Its weakest pair is the two nodes that hold 1, pulled down together (X1 and X3 with 0 stored, X0 and X2 with 1), which only the long weak pull-ups restore. The pair that holds 0 takes 19 to 33 fC. dlxtp_1 is weakest on a_560_47 holding 1, the node that its clocked input stage drives. Each C-element flips at about dlxtp_1's charge, and c2rn_1 at about a third more.
+The strike figures, in fC, come from `signoff run signoff/umkeep.toml` on the working tree at commit cb181e5, and the two CI runs of afa4cdb wrote the same reports, which `doc/strike/` holds with each case. dicelat_1 holds every single-node strike up to the sweep's limit at every corner. Its weakest pair is the two nodes that hold 1, pulled down together (X1 and X3 with 0 stored, X0 and X2 with 1), which only the long weak pull-ups restore. The pair that holds 0 takes 19 to 33 fC. dlxtp_1 is weakest on a_560_47 holding 1, the node that its clocked input stage drives. Each C-element flips at about dlxtp_1's charge, and c2rn_1 at about a third more.
 
 | Corner | dicelat_1 single | dicelat_1 pair | Q excursion (%) | c2_1 | ac2p_1 | c2rn_1 | dlxtp_1 | Charge error (%) | Sense |
 |---|---|---|---|---|---|---|---|---|---|

@@ -1,25 +1,27 @@
 # Run times
 
-`.ci/run` prints its own steps' wall times as `ci-time:` lines, and `make test` prints each of its steps as a `make-time:` line. Each characterisation prints its CPU time and wall time, and the block's flow prints its wall time. The figures below come from two runs of `.ci/run` on clean clones with an empty HOME, on the 8-core development machine. The first ran on all 8 cores at commit 1303f16, and the second under `taskset -c 0,1` at commit 21a5173, which differs from it only by a cleanup in the characteriser. Both ran c2_1, ac2p_1, c2rn_1 and dicelat_1, the pipeline of c2rn_1 and the block's gate-level test, and both exited 0.
+`.ci/run` prints its own steps' wall times as `ci-time:` lines, and `make test` prints each of its steps as a `make-time:` line. Each characterisation prints its CPU time and wall time, and the block's flow prints its wall time. The step times below come from two runs of `.ci/run` on clean clones of commit afa4cdb with an empty HOME, on the 8-core development machine. One ran under `taskset -c 2-7` and the other under `taskset -c 0,1`, side by side for the first 6 minutes of the second, and both exited 0. They ran c2_1, ac2p_1, c2rn_1 and dicelat_1, the pipeline of c2rn_1, the block's gate-level test and the strike bench with its planted fault.
 
-| Step | What runs | 8 cores | 2 cores | Budget |
+| Step | What runs | 6 cores | 2 cores | Budget |
 |---|---|---|---|---|
-| apt | `apt-get install make iverilog python3-venv` | 5 s | 3 s | |
-| setup | virtual environment and `pip install -e .[test]` (gdstk, numpy, pytest) | 21 s | 17 s | 3 min with the unit tests |
-| unit | 808 pytest tests, 804 passing and four listed misses | 54 s | 46 s | |
+| apt | `apt-get install make iverilog python3-venv` | 3 s | 3 s | |
+| setup | virtual environment and `pip install -e .[test]` (gdstk, numpy, pytest) | 17 s | 18 s | 3 min with the unit tests |
+| unit | 909 pytest tests, 904 passing and five listed misses | 62 s | 63 s | |
 | check | `umkeep check` on the four cells | 1 s | 1 s | |
-| views | `make -j4 all block`: GDS, LEF, CDL, extraction, characterisation, Liberty, Verilog and the datasheets of the four cells, maj3_1's and dlxtp_1's characterisation for the datasheets, and the block's flow | 242 s | 471 s | |
-| block-test | the block's gate-level test in Icarus Verilog | 0 s | 0 s | |
-| signoff | `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml`, both whole | 302 s | 583 s | 20 min on 8 cores and 30 on 2 with both configurations |
-| after-signoff | the eight tests in `tests/after_signoff` that read the sign-off runs and the extraction | 43 s | 36 s | |
-| variants | drawn checks and logic on the variants folded and narrow | 85 s | 87 s | |
-| whole | `.ci/run` | 753 s | 1244 s | 35 min on 8 cores and 55 on 2 |
+| views | `make -j4 all block`: GDS, LEF, CDL, extraction, characterisation, Liberty, Verilog and the datasheets of the four cells, maj3_1's and dlxtp_1's characterisation for the datasheets, and the block's flow | 218 s | 545 s | |
+| block-test | the block's gate-level test in Icarus Verilog | 0 s | 1 s | |
+| signoff | `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml`, both whole | 652 s | 1224 s | 20 min on 8 cores and 30 on 2 with both configurations |
+| after-signoff | the 37 tests in `tests/after_signoff` that read the sign-off runs and the extraction, with the strike bench's second simulation on dlxtp_1's schematic | 73 s | 81 s | |
+| variants | drawn checks and logic on the variants folded and narrow | 82 s | 101 s | |
+| whole | `.ci/run` | 1108 s | 2038 s | 35 min on 8 cores and 55 on 2 |
+
+Before the strike bench, at commits 1303f16 and 21a5173, the whole run took 753 s on 8 cores and 1244 s on 2, with 302 s and 583 s of sign-off. The strike bench and its fault added about 640 s to sign-off on 2 cores, so the 2-core run stands at 34 of its 55 minutes.
 
 At ca58dc1 the views step alone took 1157 s under `taskset -c 0,1` and 338 s on 8 cores.
 
 ## Characterisation
 
-Each cell is characterised once a corner, so make runs the corners side by side. A C-element gets two decks a corner: one transient, which loads the models once and steps every pin through the grid, and one leakage deck. A latch also gets two: its transient, which ends with the walks to its leakage states and is followed by the leakage deck in the same worker, and one ngspice session for its setup, hold and pulse-width tables. The CPU time below is ngspice's, from each run's record in `build/characterize`, summed over the three corners.
+Each cell is characterised once a corner, so make runs the corners side by side. A C-element gets two decks a corner: one transient, which loads the models once and steps every pin through the grid, and one leakage deck. A latch also gets two: its transient, which ends with the walks to its leakage states and is followed by the leakage deck in the same worker, and one ngspice session for its setup, hold and pulse-width tables. The CPU time below is ngspice's, from each run's record in `build/characterize`, summed over the three corners, in the CI runs of 1303f16 on 8 cores and 21a5173 on 2. The characteriser has not changed since.
 
 | Cell | ca58dc1, 8 cores | 8 cores | 2 cores |
 |---|---|---|---|
@@ -52,19 +54,21 @@ The flow starts once the typical Liberty is written, which needs all four cells 
 
 ## Sign-off
 
-| Check | 8 cores | 2 cores |
+| Check | 6 cores | 2 cores |
 |---|---|---|
-| drc | 8 s | 18 s |
-| abutment | 28 s | 106 s |
-| routed (Magic and KLayout DRC and the LVS of the routed block) | 8 s | 97 s |
-| logic at three corners | 40 s | 125 s |
-| arcs at three corners | 47 s | 234 s |
-| liberty | 2 s | 3 s |
-| the seven planted faults | 22 s | 32 s |
-| spec, main configuration | 143 s | 257 s |
-| spec, skew configuration | 135 s | 292 s |
+| drc | 8 s | 17 s |
+| abutment | 102 s | 185 s |
+| routed (Magic and KLayout DRC and the LVS of the routed block) | 17 s | 21 s |
+| logic at three corners | 103 s | 289 s |
+| arcs at three corners | 138 s | 479 s |
+| liberty | 3 s | 6 s |
+| the eight planted faults | 301 s | 308 s |
+| spec, main configuration | 175 s | 558 s |
+| spec, skew configuration | 173 s | 355 s |
 
-Arcs simulate dicelat_1's setup, hold and pulse width as well, each at one grid point and 30% short of it. The faults' builds remake only the patched cell's GDS, CDL and Verilog with the typical Liberty held as it is (`make -o`), so no fault starts a characterisation. The main configuration's spec group runs the wchb, ring, keeper and energy benches at three corners, side by side, and the skew configuration runs the keeper bench at five. Each variant's partial run (drc, abutment, lvs, pex, lef, original and logic) took about 40 s with the four cells on either machine, most of it in drc and abutment.
+Sign-off runs its checks side by side, so on 2 cores each check's wall time also holds the others' work, and the strike bench slows arcs and logic as well as spec. Arcs simulate dicelat_1's setup, hold and pulse width as well, each at one grid point and 30% short of it. The faults' builds remake only the patched cell's GDS, CDL and Verilog with the typical Liberty held as it is (`make -o`), so no fault starts a characterisation. The main configuration's spec group runs the wchb, ring, keeper, energy and strike benches at three corners, side by side, and the skew configuration runs the keeper bench at five. Each variant's partial run (drc, abutment, lvs, pex, lef, original and logic) took about 40 s with the four cells on either machine, most of it in drc and abutment.
+
+The strike bench runs two ngspice sessions at each corner, one for dicelat_1's eight single-node cases, which are only swept, and one for the fourteen cases whose critical charge is bisected. A corner took 83 to 99 s of ngspice CPU in the runs above, in 27 or 28 batches of commands, and a profile at tt put each session's load of the models at about 6 s. dice_cut's run strikes the same cases on the patched cell at three corners again, which is most of the faults check's 301 s. Before the two sessions and the coarser tail of the current, one session of all 22 cases with 1 ps samples to 500 ps took about 4 CPU-minutes a corner.
 
 ## Studies
 
