@@ -109,7 +109,7 @@ def latch_figures(result, vdd):
 
 
 def strike_rows(cell, figures):
-    """Table rows of a storage cell's strike figures beside the kit's dlxtp_1; None for a cell that stores nothing."""
+    """Table rows of a storage cell's strike figures beside the kit's dlxtp_1, or None for a cell that stores nothing."""
     try:
         strike.hold_vector(cell)
     except strike.StrikeError:
@@ -172,7 +172,7 @@ def picture(gds, svg):
 
 
 def write(cell, results, lef_path, gds, out, strike_report=None):
-    """Write out/NAME.md and out/NAME.svg for one library cell; a storage cell's strike figures come from strike_report."""
+    """Write out/NAME.md and out/NAME.svg for one library cell, with a storage cell's strike figures from strike_report."""
     if not cell.nearest:
         raise DatasheetError(f"{cell.path}: no 'nearest' line names the kit cell to compare with")
     kit_name = f"sky130_fd_sc_hd__{cell.nearest}"

@@ -235,8 +235,8 @@ def kit_storage(function, schematic, available):
 
 
 def cases_of(function, storage, vector, ports, available, renamed=False):
-    """The strike cases of one cell: each node alone, and on a hardened cell each group of nodes
-    that hold the same value, struck together. Nodes named as in a cell source are `renamed` to
+    """The strike cases of one cell, which strike each node alone, and on a hardened cell each
+    group of nodes that hold the same value together. Nodes named as in a cell source are `renamed` to
     the extracted netlist's names."""
     def extracted(node):
         return extracted_name(node, ports, available) if renamed else node
@@ -372,7 +372,7 @@ def columns(cases):
 
 
 def round_commands(cases, charges):
-    """ngspice lines of one round; `charges` maps a case's index to its charge in fC."""
+    """ngspice lines of one round, in which `charges` maps a case's index to its charge in fC."""
     lines = [f"alter vamp{index} dc = {charges.get(index, 0.0):.6g}" for index in range(len(cases))]
     lines += [f"tran 1p {STOP:g}p 0 {STEP:g}p", f"wrdata {WAVEFORMS} {' '.join(columns(cases))}", "destroy all"]
     return lines
@@ -381,7 +381,7 @@ def round_commands(cases, charges):
 # judging
 
 def rail(value, vdd, what):
-    """0 or 1 for a voltage within LEVEL of a rail; an error in between."""
+    """0 or 1 for a voltage within LEVEL of a rail, and an error in between."""
     if abs(value) <= LEVEL * vdd:
         return 0
     if abs(value - vdd) <= LEVEL * vdd:
@@ -464,7 +464,7 @@ def first_flip(sweep):
 
 
 def hold_figure(sweeps):
-    """Largest swept charge up to which no sweep flips; 0 when the least charge flips one."""
+    """Largest swept charge up to which no sweep flips, or 0 when the least charge flips one."""
     held = 0
     for charge in CHARGES:
         if any(sweep[charge] for sweep in sweeps):
@@ -474,7 +474,7 @@ def hold_figure(sweeps):
 
 
 def bisect(simulate, brackets):
-    """Close every bracket, all of them in each round; the least flipping charge of each."""
+    """The least flipping charge of each bracket, with every open bracket stepped in each round."""
     while True:
         waiting = {index: bracket for index, bracket in brackets.items() if not bracket.closed()}
         if not waiting:
@@ -491,8 +491,7 @@ def bisect(simulate, brackets):
 
 
 def search(simulate, cases):
-    """Sweep, bisection and sense strikes: each case's sweep, its critical charge, its sense
-    strikes and every outcome with its charge."""
+    """Each case's sweep, critical charge and sense strikes, and every outcome with its charge."""
     sweeps = {index: {} for index in range(len(cases))}
     records = []
 
@@ -550,7 +549,7 @@ def merge(parts):
 
 
 def least(values):
-    """(name, value) of the least value; None for none."""
+    """(name, value) of the least value, or None for none."""
     return min(values.items(), key=lambda item: item[1]) if values else None
 
 
