@@ -128,7 +128,7 @@ Every case is swept over 1, 2, 5, 10, 20, 50 and 100 fC. A cell that stores its 
 
 Each case is its own instance in one deck, with 3.39 fF on its output, and each round of the search (a sweep point, a bisection step for every open bracket, or a sense strike) is one transient in which every case takes its own charge. The current is a B source, one for each struck node, that multiplies a shared PWL of the unit current by a DC source that `alter` sets to the case's charge. The PWL has a sample every 1 ps while the current is above 0.5% of its peak (the first 300 ps) and every 5 ps out to 500 ps. Each sample is a breakpoint, so ngspice steps at most 1 ps while the current flows, and at most 10 ps after it. A zero-volt source in series reads each strike's current, and its integral from the start of the strike to the reading is the delivered charge. The sampled current carries 0.9996 of the charge it claims, so `charge_error_pct` is about 0.04.
 
-The hardened cell's single-node cases are only swept, so they run in an ngspice session of their own, and the critical cases in a second one, which keeps the eight DICE instances that the bisection never strikes out of its rounds. `strike_report.txt` in the run's folder holds the figures and every case's sweep, critical charge and sense strikes. `make strike-reports` copies those of the last `signoff run` into `doc/strike/`, where the datasheets read theirs, and `tests/after_signoff/test_strike_reports.py` compares the committed reports with each new run within 2%, twice the bisection's resolution.
+The hardened cell's single-node cases are only swept, so they run in an ngspice session of their own, and the critical cases in a second one, which keeps the eight DICE instances that the bisection never strikes out of its rounds. `strike_report.txt` in the run's folder holds the figures and every case's sweep, critical charge and sense strikes. `make strike-reports` copies those of the last `signoff run` into `doc/strike/`, where the datasheets read theirs, and `tests/after_signoff/test_strike_reports.py` compares the committed reports with each new run within 2%, twice the bisection's resolution. The same test reads the waveforms of the single-node session's last round (100 fC on each case at tt_025C_1v80) again with numpy, and requires dicelat_1's excursion of Q to match the report's within 0.1 of a percent and each strike's integrated charge to be 100 fC within 1%.
 
 | Figure | Meaning |
 |---|---|
