@@ -1,3 +1,3 @@
-"""Figures that the benches print: critical cycles of simulated pipelines, ring tokens and keeper fights."""
+"""Figures that the benches print, from critical cycles of simulated pipelines, ring tokens and keeper fights to critical charges."""
 
 from umkeep.analysis.cycle import Cycle, Event, Log, LogError, TraceError, cause, read_log, trace, write_log

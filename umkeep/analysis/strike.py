@@ -1,9 +1,9 @@
 """Critical charge of a cell's storage nodes under a double-exponential strike current.
 
 Every case, a cell holding one value with one node or one pair of nodes struck, has its own
-instance in a single deck, and one ngspice session runs the whole search, so the models load
-once a corner. Each round of the sweep, of the bisection and of the sense strikes is one
-transient in which every case takes its own charge. The stored value is judged from the
+instance in the deck of its group, and one ngspice session runs each group's whole search, so
+the models load once a group. Each round of the sweep, of the bisection and of the sense strikes
+is one transient in which every case of the group takes its own charge. The stored value is judged from the
 output once the strike has passed, and the charge that each source delivered is integrated
 from its own current in the same run."""
 
