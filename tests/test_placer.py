@@ -5,7 +5,7 @@ import pytest
 from umkeep import netlist, prs
 from collections import Counter
 
-from umkeep.layout.placer import RAILS, gaps, orders, paths, place
+from umkeep.layout.placer import RAILS, Column, Slot, gaps, grouped, orders, paths, place, reversed_order, spread
 from umkeep.rules import VIA_PAD_HALF, LANDING_HALF
 from umkeep.rules import rule
 
@@ -180,3 +180,54 @@ def test_lanes_keep_every_routed_strap_clear_of_the_row_contacts():
                 assert abs(x - placement.strap[index]) >= apart - TOLERANCE
     plain = place(columns, devices, DICE.inputs + DICE.outputs)
     assert plain.width < placement.width
+
+
+# grouped orders
+
+VOTER = prs.read(Path(__file__).parent.parent / "cells" / "vote3e_1.prs")
+
+
+def test_grouped_orders_keep_each_node_together():
+    devices = netlist.devices(VOTER)
+    found = grouped(devices)
+    assert found
+    for columns in found:
+        nodes = [slot.device.network[0] for column in columns for slot in (column.n, column.p) if slot]
+        assert sorted(Counter(nodes).elements()) == sorted(device.network[0] for device in devices)
+        runs = [node for index, node in enumerate(nodes) if index == 0 or nodes[index - 1] != node]
+        assert len(runs) == len(set(runs)), runs
+
+
+def test_grouped_orders_come_fewest_open_first():
+    devices = netlist.devices(VOTER)
+    scores = [spread(columns, devices) for columns in grouped(devices)]
+    assert scores == sorted(scores)
+
+
+def test_reversed_order_swaps_each_slot():
+    devices = inverters()
+    columns = paths(devices, 1)[0]
+    back = reversed_order(columns)
+    assert [column.gate for column in back] == [column.gate for column in reversed(columns)]
+    assert back[0].n.left == columns[-1].n.right and back[0].n.right == columns[-1].n.left
+    assert reversed_order(back) == columns
+
+
+@pytest.mark.parametrize("backward", [False, True])
+def test_spread_takes_the_most_open_nets_in_either_direction(backward):
+    # two nets open after the first column and one after the second, or the other way round
+    devices = [
+        netlist.Device("MN0", "n", "x", "g1", "VGND", 0.42, 0.15, ("x", "-")),
+        netlist.Device("MN1", "n", "y", "g1", "x", 0.42, 0.15, ("y", "-")),
+        netlist.Device("MN2", "n", "VGND", "g3", "y", 0.42, 0.15, ("y", "-")),
+    ]
+    columns = [Column(device.gate, n=Slot(device, device.source, device.drain)) for device in devices]
+    if backward:
+        columns = reversed_order(columns)
+    assert spread(columns, devices) == (2, 3, 0)
+
+
+def test_spread_counts_a_break():
+    devices = inverters()
+    columns = [Column("a", n=Slot(devices[0], "s1", "y1")), Column("b", n=Slot(devices[1], "s2", "y2"))]
+    assert spread(columns, devices)[2] == 1

@@ -98,6 +98,15 @@ def generate(cell):
                 return build(cell, columns, devices, ports, widen, lanes=("n",), thorough=True)
             except (router.RouteError, LayoutError) as error:
                 errors.append(str(error))
+
+    # Then each node's transistors kept together, for a cell whose common paths leave too many nets open.
+    for columns in placer.grouped(devices, wire=False) + placer.grouped(devices):
+        for lanes, thorough in (((), False), (("n",), True)):
+            for widen in (False, True):
+                try:
+                    return build(cell, columns, devices, ports, widen, lanes=lanes, thorough=thorough)
+                except (router.RouteError, LayoutError) as error:
+                    errors.append(str(error))
     raise LayoutError(f"{cell.name}: no order routes in {len(tried)} orders; first failure: {errors[0]}")
 
 

@@ -19,6 +19,9 @@ MORE_ORDERS = 256
 MOST_PATHS = 4000
 # nets open between two columns in the last pass's orders, each a channel track there
 MOST_OPEN = 6
+# orders of each node's group, and partial sequences kept, in the grouped pass
+GROUP_ORDERS = 4
+GROUP_BEAM = 40
 
 
 @dataclass
@@ -236,6 +239,78 @@ def paths(devices, limit=MOST_ORDERS, joined_first=False, cut=None):
         if len(unique) >= limit:
             break
     return unique
+
+
+def reversed_order(columns):
+    """The same columns right to left, each slot's nets swapped."""
+    return [Column(column.gate,
+                   column.n and Slot(column.n.device, column.n.right, column.n.left),
+                   column.p and Slot(column.p.device, column.p.right, column.p.left))
+            for column in reversed(columns)]
+
+
+def spread(columns, devices):
+    """(most nets open between two columns, columns crossed by open nets, diffusion breaks) of a
+    sequence, counting only the nets it has begun."""
+    uses = Counter(net for device in devices for net in (device.gate, device.drain, device.source) if net not in RAILS)
+    seen = Counter()
+    most = 0
+    crossed = 0
+    breaks = 0
+    for index, column in enumerate(columns):
+        for slot in (column.n, column.p):
+            if slot:
+                seen.update(net for net in (slot.device.gate, slot.device.drain, slot.device.source) if net not in RAILS)
+        open_now = sum(1 for net, count in seen.items() if count < uses[net])
+        most = max(most, open_now)
+        crossed += open_now
+        if index:
+            before = columns[index - 1]
+            for row in ("n", "p"):
+                left, right = before.slot(row), column.slot(row)
+                if left and right and left.right != right.left:
+                    breaks += 1
+    return most, crossed, breaks
+
+
+def grouped(devices, limit=MOST_ORDERS, wire=True):
+    """Orders that keep the transistors of each node together, one node's group after another.
+
+    A cell with many gates on the same inputs (a voter's majority and flag) has common paths that
+    interleave its nodes, and the inputs and inner nodes then stay open across most columns, more
+    than the channel has tracks. Here each group takes one of its own best paths, either way round,
+    and a beam search sets the groups in the sequence with the fewest nets open between two
+    columns, then (with `wire`) the least open wire, then the fewest breaks."""
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.network[0], []).append(device)
+    options = {}
+    for node, members in groups.items():
+        options[node] = []
+        for columns in paths(members, GROUP_ORDERS):
+            options[node] += [columns, reversed_order(columns)]
+    beam = [((0, 0, 0), [], ())]
+    for _ in groups:
+        extended = []
+        for _, columns, placed in beam:
+            for node in groups:
+                if node in placed:
+                    continue
+                for option in options[node]:
+                    trial = columns + option
+                    most, crossed, breaks = spread(trial, devices)
+                    extended.append(((most, crossed if wire else 0, breaks), trial, placed + (node,)))
+        extended.sort(key=lambda entry: entry[0])
+        beam = []
+        keys = set()
+        for entry in extended:
+            key = order_key(entry[1])
+            if key not in keys:
+                keys.add(key)
+                beam.append(entry)
+            if len(beam) >= GROUP_BEAM:
+                break
+    return [columns for _, columns, _ in beam[:limit]]
 
 
 # diffusion between gate columns
