@@ -383,9 +383,15 @@ def test_pin_with_room_for_a_via_is_drawn():
     assert labels[0].text == "A"
 
 
-# The dice_cut fault's cuts at X0 and X1 pass the rules check, but the router finds no order of
-# their nets, where the cuts at X2 and X3 route. The X1 cut fails the same way and has no case of
-# its own, because each case tries all 256 orders.
-@pytest.mark.xfail(reason="no order of 256 routes X1, X3, Q and X2 when X0's pull-up is gated from X1", strict=True)
+# The dice_cut fault's cut at X0 passes the rules check, but no common-path order of its nets routes.
+# The grouped pass, which keeps each node's transistors together, routes it.
 def test_dice_with_a_moved_pull_up_routes():
     generate(prs.read(CASES / "route_dice_x0_from_x1.prs"))
+
+
+# vote3e_1's second form, with its flag from the inputs and their inverted copies, passes the rules
+# check, but no order routes, nor does any grouped order, whose channel holds at most 6 nets at a
+# column on 7 tracks but leaves no assignment that every branch can reach.
+@pytest.mark.xfail(reason="no order routes the flag gate on A, B, C and their inverted copies", strict=True)
+def test_voter_with_inverted_copies_routes():
+    generate(prs.read(CASES / "route_vote3e_copies.prs"))

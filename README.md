@@ -2,7 +2,7 @@
 
 Umkeep adds state-holding and hardened standard cells to the sky130_fd_sc_hd row: C-elements, a DICE latch, a voter with a disagree flag and a guard-gate latch. Each cell is written once, as a production-rule file with a sizing table in `cells/`, and Umkeep generates its CDL schematic, Verilog model, GDS layout and LEF abstract, Liberty at three corners from our own ngspice runs, and a one-page datasheet beside the nearest kit cell. The cells use the kit's 2.72 um row, its `unithd` site and its tap cells, so a block that mixes them with kit cells goes through OpenROAD unchanged.
 
-Today the library holds four cells, listed in build order in `cells/LIBRARY`. Three are C-elements.
+Today the library holds five cells, listed in build order in `cells/LIBRARY`. Three are C-elements.
 
 | Cell | Inputs | Y rises when | Y falls when | Nearest kit cell |
 |---|---|---|---|---|
@@ -12,13 +12,16 @@ Today the library holds four cells, listed in build order in `cells/LIBRARY`. Th
 
 Each holds Y between its two conditions on a split weak-feedback staticizer, sized by the keeper study in `doc/studies/c2_1_keeper.md` for c2_1 and by the keeper bench for the other two. In ac2p_1, B acts on the rising edge only. In c2rn_1, RESET_B low clears Y, and the Liberty gives RESET_B to Y as its own arc.
 
-The fourth is a latch hardened against a strike on one node.
+The fourth is a latch hardened against a strike on one node, and the fifth a voter for triple redundancy.
 
 | Cell | Pins | Function | Nearest kit cell |
 |---|---|---|---|
 | `umkeep__dicelat_1` | D, GATE, Q | Q follows D while GATE is high and holds once GATE falls | dlxtp_1 |
+| `umkeep__vote3e_1` | A, B, C, Y, E | Y is the majority of A, B and C, and E is high unless all three are equal | maj3_1 |
 
 dicelat_1 stores its bit on four nodes in the dual interlocked (DICE) arrangement. X0 and X2 hold D and X1 and X3 its complement, each node's pull-up is gated by the node before it and its pull-down by the node after it, and Q is an inverter from X1. A write pulls down only. While GATE is high, two series nfets pull X1 and X3 low when D is high, and two more pull X0 and X2 low from an inverted copy of D. The four pull-ups are marked `[weak]` in the source and must lose that fight by a ratio of at least 2.0 at every corner, which the write study in `doc/studies/dicelat_1_write.md` meets with 0.42/0.35 pull-ups. The cell is 29 sites wide, against 12 for dlxtp_1 (see its datasheet).
+
+vote3e_1's flag depends on each input in both directions, whatever the majority, so no single static gate on A, B, C and the majority's own nodes gives it. The cell takes it from an all-high node `_H` (a NAND3) and the gate `_E = ~(_H & (A | B | C))`, followed by an inverter, beside the kit's form of majority. The study in `doc/studies/vote3e_1.md` compares the forms of the flag by their energy per cycle and width. The cell is 29 sites wide against 8 for maj3_1. The flag adds 16 transistors to the majority's 14, so the cell needs 15 gate columns against maj3_1's 7, and the generator routes it only with each node's transistors kept together, which breaks the diffusion twice in each row, and with the wider spacing and li1 lanes of its last routing pass.
 
 ## Set-up and use
 

@@ -100,12 +100,12 @@ The same test builds each DICE node's write stack (the term of its pull-down tha
 
 ## energy
 
-The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1 and the kit's maj3_1 over one output cycle, each on its own supply, with inputs of 53.1 ps (20% to 80%) and 3.39 fF on each output, a point of the kit's table index. A rises, B rises and the output rises, then A falls, B falls and the output falls. maj3_1 is used as a C-element, with its C input taken from its own output, and c2rn_1's RESET_B is held high by a source of its own, so every cell makes one rise and one fall from the same inputs. ac2p_1's output falls with A, the others' with B. The figure is the charge that VPWR gives from 0.4 ns to the end of the run, times the supply, and it includes the charge of the load.
+The energy bench takes the supply energy of c2_1, ac2p_1, c2rn_1, vote3e_1 and the kit's maj3_1 over one output cycle, each on its own supply, with inputs of 53.1 ps (20% to 80%) and 3.39 fF on each output, a point of the kit's table index. A rises, B rises and the output rises, then A falls, B falls and the output falls. maj3_1 and vote3e_1 are used as C-elements, each with its C input taken from its own majority output, and c2rn_1's RESET_B is held high by a source of its own, so every cell makes one rise and one fall from the same inputs. vote3e_1's flag E also rises twice (at 100 and 011) and falls twice (at 111 and 000) in the cycle, with 3.39 fF of its own, so its figure is the cost of a majority with a flag against a majority alone. ac2p_1's output falls with A, the others' with B. The figure is the charge that VPWR gives from 0.4 ns to the end of the run, times the supply, and it includes the charge of the load.
 
 | Figure | Meaning |
 |---|---|
-| `c2_1_cycle_fj`, `ac2p_1_cycle_fj`, `c2rn_1_cycle_fj`, `maj3_1_cycle_fj` | supply energy over the cycle |
-| `c2_1_ratio`, `ac2p_1_ratio`, `c2rn_1_ratio` | each cell's over maj3_1's, judged by the stretch rows `energy_c2_1`, `energy_ac2p_1` and `energy_c2rn_1`, which gate nothing |
+| `c2_1_cycle_fj`, `ac2p_1_cycle_fj`, `c2rn_1_cycle_fj`, `vote3e_1_cycle_fj`, `maj3_1_cycle_fj` | supply energy over the cycle |
+| `c2_1_ratio`, `ac2p_1_ratio`, `c2rn_1_ratio`, `vote3e_1_ratio` | each cell's over maj3_1's, judged by the stretch rows `energy_c2_1`, `energy_ac2p_1`, `energy_c2rn_1` and `energy_vote3e_1`, which gate nothing |
 | `c2_1_high_pct`, `c2_1_low_pct` and the same for the other cells | each output's level after its rise and after its fall, in percent of the supply, to show that both edges happened |
 
 dicelat_1 and the kit's dlxtp_1 share a D and a GATE source of their own. GATE is high until 200 ps, which stores D low, and then D rises before a GATE pulse and falls before a second one, so each latch makes two writes, Q rising and then falling. `dicelat_1_write_fj` and `dlxtp_1_write_fj` are half the supply energy over the same window, the energy per output transition, and `dicelat_1_ratio` is judged by the stretch row `energy_dicelat_1`. The charge into D and GATE comes from the sources and is not counted, so dlxtp_1 pays for its own clock inverters while dicelat_1's four GATE nfets load the driver. Q's lowest level after the first write and highest after the second are printed as `dicelat_1_high_pct` and `dicelat_1_low_pct`.
@@ -191,11 +191,13 @@ ac2p_1 and c2rn_1 keep c2_1's split keeper. ac2p_1's pull-up is A's pfet alone, 
 
 The energy over one output cycle, in fJ, with each cell's ratio to maj3_1 in parentheses:
 
-| Corner | c2_1 | ac2p_1 | c2rn_1 | maj3_1 |
-|---|---|---|---|---|
-| tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 50.2 |
-| ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 39.8 |
-| ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 58.3 |
+| Corner | c2_1 | ac2p_1 | c2rn_1 | vote3e_1 | maj3_1 |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 148.9 (2.97) | 50.2 |
+| ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 110.1 (2.76) | 39.8 |
+| ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 178.7 (3.06) | 58.3 |
+
+vote3e_1's figures come from `signoff run signoff/umkeep.toml --only spec` on the working tree of commit b4e7fe7. At ss_100C_1v60 its Y is still falling when the run reads it (35% of the supply at 4.4 ns, 0.9 ns after B falls), so that corner's figure misses the end of the fall. The flag's two cycles take most of the difference from maj3_1, and the study in `doc/studies/vote3e_1.md` compares the ways of making it.
 
 dicelat_1's write ratio is the same at all four nodes, because the four are sized alike. Its least is 2.32 at fs_100C_1v60, where the nfet stack is slow and the pfet pull-up fast.
 
