@@ -71,6 +71,32 @@ module output_join (
 
 endmodule
 
+// The voter part. Three kit flip-flops take the same bit on the rising edge of the
+// clock, and vote3e_1 gives their majority and a flag that is high while they disagree.
+// The DICE latch is open while the clock is low, so it takes the voted bit once the
+// flip-flops have settled and holds it through the next rising edge. A single upset
+// flip-flop therefore shows only on the flag, never on q.
+module voted_register (
+    input  wire clock,
+    input  wire d,
+    output wire q,
+    output wire flag
+);
+
+    wire a, b, c, voted, gate;
+
+    // three copies of the bit
+    sky130_fd_sc_hd__dfxtp_1 flop_a (.CLK(clock), .D(d), .Q(a));
+    sky130_fd_sc_hd__dfxtp_1 flop_b (.CLK(clock), .D(d), .Q(b));
+    sky130_fd_sc_hd__dfxtp_1 flop_c (.CLK(clock), .D(d), .Q(c));
+
+    // vote and hold
+    umkeep__vote3e_1 vote (.A(a), .B(b), .C(c), .Y(voted), .E(flag));
+    sky130_fd_sc_hd__inv_1 hold_gate (.A(clock), .Y(gate));
+    umkeep__dicelat_1 hold (.D(voted), .GATE(gate), .Q(q));
+
+endmodule
+
 module umkeep_block (
     input  wire reset_b,
     input  wire l_t,
@@ -79,7 +105,11 @@ module umkeep_block (
     output wire r_t,
     output wire r_f,
     input  wire r_a,
-    input  wire accept
+    input  wire accept,
+    input  wire clock,
+    input  wire vote_d,
+    output wire vote_q,
+    output wire vote_flag
 );
 
     wire r_e;
@@ -100,6 +130,13 @@ module umkeep_block (
         .r_a(r_a),
         .accept(accept),
         .r_e(r_e)
+    );
+
+    voted_register voter (
+        .clock(clock),
+        .d(vote_d),
+        .q(vote_q),
+        .flag(vote_flag)
     );
 
 endmodule

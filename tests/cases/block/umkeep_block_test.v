@@ -23,8 +23,23 @@ module umkeep_block_test;
     localparam [FLOW_BITS-1:0] FLOW_SEQUENCE = 10'b1100101101;
     localparam [STALL_BITS-1:0] STALL_SEQUENCE = 6'b010110;
 
+    // The voter part's clock has a 10 ns period, high for the first half. The kit's
+    // flip-flop model changes its output CLOCK_TO_Q after the rising edge (UNIT_DELAY),
+    // and a forced flip-flop is forced from that step to the same step one cycle later.
+    localparam integer HALF_PERIOD = 5;
+    localparam integer CLOCK_TO_Q = 1;
+    localparam integer HIGH_CHECK = 3;
+    localparam integer LOW_CHECK = 8;
+    localparam integer VOTER_SEED = 1009;
+    localparam integer RANDOM_CYCLES = 64;
+    localparam integer FLOPS = 3;
+    localparam integer FORCE_SPACING = 4;
+    localparam integer VOTER_CYCLES = RANDOM_CYCLES + FLOPS * FORCE_SPACING;
+
     reg reset_b, l_t, l_f, r_a, accept;
     wire l_e, r_t, r_f;
+    reg clock, vote_d;
+    wire vote_q, vote_flag;
 
     umkeep_block dut (
         .reset_b(reset_b),
@@ -34,7 +49,11 @@ module umkeep_block_test;
         .r_t(r_t),
         .r_f(r_f),
         .r_a(r_a),
-        .accept(accept)
+        .accept(accept),
+        .clock(clock),
+        .vote_d(vote_d),
+        .vote_q(vote_q),
+        .vote_flag(vote_flag)
     );
 
     reg done = 1'b0;
@@ -47,6 +66,13 @@ module umkeep_block_test;
     integer sent_count = 0;
     integer received_count = 0;
     integer unknown;
+
+    // voter part's reference model
+    reg voter_started = 1'b0;
+    reg voter_held = 1'b0;
+    reg stored;
+    reg latched;
+    reg wrong;
 
     // ending
     task automatic fail(input string reason);
@@ -97,6 +123,20 @@ module umkeep_block_test;
         check_net("environment.taken", dut.environment.taken);
         check_net("environment.acknowledge", dut.environment.acknowledge);
         check_net("environment.r_e", dut.environment.r_e);
+    endtask
+
+    task automatic check_voter_known;
+        unknown = 0;
+        check_net("clock", dut.clock);
+        check_net("vote_d", dut.vote_d);
+        check_net("vote_flag", dut.vote_flag);
+        check_net("voter.a", dut.voter.a);
+        check_net("voter.b", dut.voter.b);
+        check_net("voter.c", dut.voter.c);
+        check_net("voter.voted", dut.voter.voted);
+        check_net("voter.gate", dut.voter.gate);
+        if (voter_held)
+            check_net("vote_q", dut.vote_q);
     endtask
 
     // source
@@ -186,6 +226,19 @@ module umkeep_block_test;
         end
     end
 
+    // voter monitor
+    initial begin
+        #1.5;
+        forever begin
+            if (voter_started && !done) begin
+                check_voter_known;
+                if (unknown != 0)
+                    fail($sformatf("%0d voter nets x or z at %0.1f ns", unknown, $realtime));
+            end
+            #1;
+        end
+    end
+
     initial begin
         #TIME_LIMIT;
         fail($sformatf("time limit of %0d steps reached", TIME_LIMIT));
@@ -194,6 +247,55 @@ module umkeep_block_test;
     integer index;
     integer stall_taken;
     bit took;
+    integer cycle;
+    integer forced;
+    integer released;
+    integer seed;
+    integer ones;
+    string forced_name;
+
+    // Each flip-flop in turn is forced wrong in the second cycle of its own stretch of
+    // FORCE_SPACING cycles after the random run, and -1 means no flip-flop is forced.
+    function automatic integer forced_flop(input integer at);
+        if (at >= RANDOM_CYCLES && (at - RANDOM_CYCLES) % FORCE_SPACING == 1)
+            return (at - RANDOM_CYCLES) / FORCE_SPACING;
+        return -1;
+    endfunction
+
+    function automatic string flop_name(input integer flop);
+        case (flop)
+            0: return "flop_a";
+            1: return "flop_b";
+            2: return "flop_c";
+            default: return "no flop";
+        endcase
+    endfunction
+
+    // The force follows wrong, which holds the complement of the stored bit.
+    task automatic force_flop(input integer flop);
+        case (flop)
+            0: force dut.voter.flop_a.Q = wrong;
+            1: force dut.voter.flop_b.Q = wrong;
+            2: force dut.voter.flop_c.Q = wrong;
+        endcase
+    endtask
+
+    task automatic release_flop(input integer flop);
+        case (flop)
+            0: release dut.voter.flop_a.Q;
+            1: release dut.voter.flop_b.Q;
+            2: release dut.voter.flop_c.Q;
+        endcase
+    endtask
+
+    task automatic check_voter(input string phase, input bit expected_q, input bit expected_flag);
+        if (vote_q !== expected_q)
+            fail($sformatf("vote_q wrong with %s forced: %b in the %s phase of cycle %0d at %0.1f ns, %b expected",
+                forced_name, vote_q, phase, cycle, $realtime, expected_q));
+        if (vote_flag !== expected_flag)
+            fail($sformatf("vote_flag wrong with %s forced: %b in the %s phase of cycle %0d at %0.1f ns, %b expected",
+                forced_name, vote_flag, phase, cycle, $realtime, expected_flag));
+    endtask
 
     initial begin
         // Inputs are driven from the first step, not at time 0, so that every cell model
@@ -204,6 +306,8 @@ module umkeep_block_test;
         l_f = 1'b0;
         r_a = 1'b0;
         accept = 1'b0;
+        clock = 1'b0;
+        vote_d = 1'b0;
         repeat (RESET_STEPS) #1;
         reset_b = 1'b1;
         repeat (SETTLE_STEPS) #1;
@@ -274,6 +378,51 @@ module umkeep_block_test;
         repeat (SETTLE_STEPS) #1;
         if (received_count != TOTAL_BITS)
             fail($sformatf("%0d bits received, %0d sent", received_count, TOTAL_BITS));
+
+        // Voter part. The flip-flops have no reset, so the flag is checked for x from the
+        // first rising edge and q from the first low phase, when the latch has first
+        // opened onto known flip-flops.
+        seed = VOTER_SEED;
+        ones = 0;
+        released = -1;
+        vote_d = $random(seed);
+        for (cycle = 0; cycle < VOTER_CYCLES; cycle = cycle + 1) begin
+            forced = forced_flop(cycle);
+            forced_name = flop_name(forced);
+
+            // rising edge
+            latched = stored;
+            stored = vote_d;
+            ones = ones + stored;
+            clock = 1'b1;
+            #CLOCK_TO_Q;
+            if (released >= 0)
+                release_flop(released);
+            released = forced;
+            wrong = ~stored;
+            if (forced >= 0)
+                force_flop(forced);
+            voter_started = 1'b1;
+
+            // high phase, q holds the bit of the cycle before
+            #(HIGH_CHECK - CLOCK_TO_Q);
+            if (cycle > 0)
+                check_voter("high", latched, forced >= 0);
+
+            // low phase, the latch follows the vote
+            #(HALF_PERIOD - HIGH_CHECK);
+            clock = 1'b0;
+            vote_d = $random(seed);
+            #(LOW_CHECK - HALF_PERIOD);
+            check_voter("low", stored, forced >= 0);
+            voter_held = 1'b1;
+            #(2 * HALF_PERIOD - LOW_CHECK);
+
+            if (cycle == RANDOM_CYCLES - 1)
+                $display("held %0d random bits (%0d ones) through the voter", RANDOM_CYCLES, ones);
+            if (forced >= 0)
+                $display("outvoted %s forced wrong in cycle %0d", forced_name, cycle);
+        end
         pass;
     end
 
