@@ -2,7 +2,7 @@
 
 The block is where our row cells meet the kit's in a placed and routed design. It is written as a structural netlist (`umkeep_block.v`) and taken to GDS by the OpenROAD flow scripts on the sky130hd platform, with our LEF, GDS and typical Liberty from `build/` added to the kit's. Sign-off's `routed` check then runs DRC and LVS on the result and checks that it holds every row cell as it is drawn now.
 
-The top, `umkeep_block`, holds a four-stage 1-bit dual-rail WCHB pipeline (`wchb_pipeline`, instance `pipeline`) and the environment on its right (`output_join`, instance `environment`). A voter part will be added beside them in the same top.
+The top, `umkeep_block`, holds a four-stage 1-bit dual-rail WCHB pipeline (`wchb_pipeline`, instance `pipeline`), the environment on its right (`output_join`, instance `environment`) and, beside them, a clocked voter part (`voted_register`, instance `voter`). Each of our five cells has its own place. c2rn_1 is every rail of the pipeline, because each rail must be cleared by reset. ac2p_1 gates the bits out of the environment, because its asymmetric reset lets a low `accept` stall the pipeline only between bits. c2_1 joins the environment's two acknowledges, because both of its inputs are low during reset, so it needs no reset pin. vote3e_1 votes three flip-flops, because it gives the majority and a flag of any disagreement in one cell, and dicelat_1 holds the voted bit, because it keeps its value under a strike on any one of its nodes.
 
 ## The WCHB pipeline
 
@@ -41,6 +41,21 @@ Both state-holding cells of the environment come out of reset in a known state w
 
 The consumer must keep the four-phase protocol on `r_a`, and `accept` must change cleanly, because a runt pulse on it while a bit is valid can leave taken between the rails.
 
+## The voter part
+
+The voter part holds one bit in three kit flip-flops and votes them, so a wrong value in any one flip-flop is outvoted and only raises the flag. All three take `vote_d` on the rising edge of `clock`. The DICE latch is open while the clock is low, so it takes the voted bit once the flip-flops have settled after the edge, and it closes on the next rising edge, before they change again. `vote_q` therefore shows the bit taken at a rising edge from the falling edge after it until the falling edge one cycle later, so it holds steady through the next rising edge. `vote_flag` is vote3e_1's E. It follows the flip-flops directly, so it is high for exactly the cycles in which they disagree.
+
+| Instance | Cell | Inputs | Output | Why this cell |
+|---|---|---|---|---|
+| `flop_a`, `flop_b`, `flop_c` | `sky130_fd_sc_hd__dfxtp_1` | clock (CLK), vote_d (D) | a, b, c | three copies of the bit, each in its own flip-flop, so an upset in one leaves two right |
+| `vote` | `umkeep__vote3e_1` | a (A), b (B), c (C) | voted (Y), vote_flag (E) | the majority of the three copies and, from the same inputs, a flag that is high unless all three agree. The kit's maj3_1 would give the majority, but the flag would need gates of its own |
+| `hold_gate` | `sky130_fd_sc_hd__inv_1` | clock | gate | opens the latch while the clock is low |
+| `hold` | `umkeep__dicelat_1` | voted (D), gate (GATE) | vote_q | holds the voted bit through the rising edge. Its four interlocked nodes keep the value under a strike on any one of them, where a strike on one node flips the kit's dlxtp_1, so the held bit is as hard as the vote that feeds it |
+
+The latch closes on the same rising edge on which the flip-flops change, so the voted bit must not reach D before the gate has fallen. The flip-flops' clock-to-Q and the vote are the margin, and STA checks it as dicelat_1's hold against GATE falling.
+
+The voter part has no reset. The flip-flops power up unknown, so the flag is known from the first rising edge (after the flip-flops' clock-to-Q) and `vote_q` from the falling edge after it, when the latch first opens onto known flip-flops.
+
 ## Ports
 
 | Port | Direction | Meaning |
@@ -53,14 +68,20 @@ The consumer must keep the four-phase protocol on `r_a`, and `accept` must chang
 | `r_f` | output | false rail of the data to the right |
 | `r_a` | input | the right consumer's acknowledge, high once it has taken the bit, low once the bit has returned to neutral; low during reset |
 | `accept` | input | lets bits leave the pipeline while high |
+| `clock` | input | the voter part's clock, rising edge |
+| `vote_d` | input | the bit that the three flip-flops take on the rising edge |
+| `vote_q` | output | the voted bit, held by the latch through the next rising edge |
+| `vote_flag` | output | high while the three flip-flops disagree |
 
 ## Gate-level test
 
-`make block-test` simulates the block netlist in Icarus Verilog with our Verilog models from `build/verilog/` and the kit's functional models. It holds `reset_b` low, checks that no port and no inner net of the pipeline or the environment is x or z after reset, passes a fixed sequence of bits through with `accept` high, then holds `accept` low until the pipeline is full (two bits, because each WCHB stage is a half buffer) and checks that the bits come out in order once it rises. `make test` runs it. The planted fault `block_reset_open` (`tests/faults/block_reset_open.patch`) leaves the RESET_B of stage 3's true rail open in a copy of the project, and sign-off's faults check holds that the test then fails with nets x or z after reset.
+`make block-test` simulates the block netlist in Icarus Verilog with our Verilog models from `build/verilog/` and the kit's functional models. It holds `reset_b` low, checks that no port and no inner net of the pipeline or the environment is x or z after reset, passes a fixed sequence of bits through with `accept` high, then holds `accept` low until the pipeline is full (two bits, because each WCHB stage is a half buffer) and checks that the bits come out in order once it rises. It then clocks the voter part at a 10 ns period with 64 random bits from a fixed seed and checks `vote_q` and `vote_flag` against a reference model in the high and the low phase of every cycle. After that, each flip-flop in turn has its Q forced to the complement of its bit for exactly one cycle, from its clock-to-Q after one rising edge to the same point after the next, and `vote_q` must stay right while `vote_flag` is high in that cycle and low in every other. Any x or z on the voter part's nets fails the test, on the flag from the first rising edge and on `vote_q` from the falling edge after it. `make test` runs it.
+
+Two planted faults hold the test to its purpose, and sign-off's faults check applies each in a copy of the project. `block_reset_open` (`tests/faults/block_reset_open.patch`) leaves the RESET_B of stage 3's true rail open, and the test must fail with nets x or z after reset. `block_vote_miswired` (`tests/faults/block_vote_miswired.patch`) takes vote3e_1's C from `flop_b` instead of `flop_c`, which random bits alone never show because the three flip-flops always agree. With `flop_b` forced, two of the votes are wrong, and the test must fail with `vote_q` wrong with flop_b forced.
 
 ## What the flow adds
 
-The design has no clock, and the enable loops are combinational loops to STA. `constraint.sdc` times the ports against a 10 ns virtual clock, well above the longest path that STA finds once it has broken the loops, so the flow's timing repair finds nothing to fix and no stage cell is resized. The flow buffers the ports, adds a tap cell every 14 um of each row and fills the rest. Synthesis flattens the top, so the cells keep their names under the instance (`pipeline.stage1_true`). The die is set by hand in `config.mk`, because the power grid's met4 straps need a core at least about 29 um wide.
+The pipeline has no clock, and its enable loops are combinational loops to STA. `constraint.sdc` times its ports against a 10 ns virtual clock, well above the longest path that STA finds once it has broken the loops. The voter part has a real 10 ns clock on `clock`, and `vote_d`, `vote_q` and `vote_flag` are timed against it. The flow builds a small clock tree of kit buffers for it, and the inverter that drives the latch's GATE hangs on one of its leaves. Every path has slack at the typical corner, so the flow's timing repair finds nothing to fix, and our cells keep their instances and their masters. Even with a failing path, repair could not resize or swap our cells, because OpenSTA finds no other cell equivalent to any of them (not even dlxtp_1 to dicelat_1), whether or not a repair step matches footprints (the one after global routing does not). The flow buffers the ports, adds a tap cell every 14 um of each row and fills the rest. Synthesis flattens the top, so the cells keep their names under the instance (`pipeline.stage1_true`, `voter.hold`). The die is set by hand in `config.mk`, because the power grid's met4 straps need a core at least about 29 um wide, and that core also holds the voter part.
 
 ## Running it
 
