@@ -318,10 +318,10 @@ These cases came up while the strike bench was built and run, and in the review 
      - high
      - A DICE node whose weak pull-up is gated by the neighbour that already gates its pull-down is a plain inverter of that neighbour, and one strike on the neighbour then flips dicelat_1, while ``make check``, the views, drc, lvs and logic all pass.
      - The locked row ``strike_single_dicelat_1`` (at least 100 fC) is judged by the strike bench on the extracted netlists at every corner. The planted fault ``dice_cut`` gates X2's pull-up from X3 in place of X1.
-     - The faults check of ``signoff run signoff/umkeep.toml`` catches ``dice_cut`` at 10 fC at all three corners, where X3 holding 1 flips from 20 fC. The same cut at X3 flips at 20 fC too, and the cuts at X0 and X1 stop the layout generator (K7).
+     - The faults check of ``signoff run signoff/umkeep.toml`` catches ``dice_cut`` at 10 fC at all three corners, where X3 holding 1 flips from 20 fC. The same cut at X3 flips at 20 fC too. The cuts at X0 and X1 stopped the layout generator until its grouped pass came (K7).
    * - K7
      - medium
      - With X0's pull-up gated from X1, or X1's from X2, the rules pass ``make check``, but the layout generator finds no order of 256 that routes X1, X3, Q and X2, so such a cell cannot be drawn.
-     - None yet. The fault's cut is at X2, which routes.
-     - ``tests/test_layout.py`` holds the X0 case as a listed miss.
+     - The placer's grouped pass, added for vote3e_1 (V2), keeps each node's transistors together, and it routes both cuts, each at 14.26 um. The fault's cut stays at X2.
+     - ``tests/test_layout.py`` draws the X0 case, which was a listed miss until then. The X1 cut was drawn once by ``umkeep layout`` and has no case.
 
