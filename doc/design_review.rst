@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed, and the strike bench's own findings close the list. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed, and the findings of the strike bench and of the voter close the list. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -178,13 +178,13 @@ One reviewer read the plan's section on the DICE latch and the voter, the write 
    * - R21
      - medium
      - No static gate on A, B, C and the majority's own nodes gives vote3e_1's flag E.
-     - E from a NOR3 node and the gate E = ~(A&B&C | NOR3), or one gate on the inputs and their inverted copies.
-     - Not built yet. vote3e_1 has its row in ``signoff/pending``.
+     - E from a node on the inputs and one more gate. The cell takes an all-high node ``_H`` (a NAND3), the gate ``_E = ~(_H & (A | B | C))`` and an output inverter (V1). The study in ``doc/studies/vote3e_1.md`` compares it with the NOR3 form and with one gate on the inputs and their inverted copies.
+     - ``umkeep check`` and sign-off's logic check on vote3e_1, and its characterisation at three corners, whose Liberty gives E as ``A&!B | B&!C | C&!A`` with non-unate arcs from each input.
    * - R22
      - medium
      - The four later cells had no place in the block, so the routed check fails the day each lands.
-     - Each of them is placed in the block in its own issue.
-     - dicelat_1's place is the voter part, which comes with vote3e_1, so ``umkeep:routed:uses/umkeep__dicelat_1`` stands in ``signoff/pending`` with that reason.
+     - Each of them is placed in the block in its own issue. dicelat_1 and vote3e_1 came together in the block's voter part.
+     - The routed check in ``signoff run signoff/umkeep.toml`` finds c2_1, ac2p_1, c2rn_1, dicelat_1 and vote3e_1 in the routed block, each as drawn now.
 
 Review of the generator's density
 ---------------------------------
@@ -325,3 +325,48 @@ These cases came up while the strike bench was built and run, and in the review 
      - The placer's grouped pass, added for vote3e_1 (V2), keeps each node's transistors together, and it routes both cuts, each at 14.26 um. The fault's cut stays at X2.
      - ``tests/test_layout.py`` draws the X0 case, which was a listed miss until then. The X1 cut was drawn once by ``umkeep layout`` and has no case.
 
+
+The voter
+---------
+
+These cases came up while vote3e_1 and the block's voter part were built, drawn and characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - high
+     - With the NOR3 node, the gate ``E = ~(A&B&C | NOR3)`` drives E itself, and with 0.42 um devices it pulls E up through two pfets in series. In the first characterisation at tt_025C_1v80, E ended its window at 1.761 V against 1.800 V with 23 fF on it. In a schematic probe at ss_100C_1v60 with 156 fF, the pfets had to be 1.26 um wide before E reached 98% of the supply 8.8 ns after A fell, and the three-nfet stack 0.65 um wide before E fell to 2% in 6.3 ns, which would load every input with the flag's gate.
+     - The flag gate gives ``_E`` and an inverter of 0.52/0.79 um drives E, as Y's inverter does. A NOR3 node gives a gate of E's own sense, which would need two inverters, so the cell takes the all-high node ``_H`` (a NAND3), whose gate ``_E = ~(_H & (A | B | C))`` needs one.
+     - The characterisation of vote3e_1 at three corners, whose windows require each output to settle within 2% of its rail, and sign-off's liberty and arcs checks.
+   * - V2
+     - high
+     - No order of vote3e_1's common Euler path routes. The paths with the fewest breaks interleave the majority, the node and the flag, so A, B, C and the inner nodes stay open across most columns, and the best orders leave 12 nets open between two columns on 7 tracks.
+     - A last pass of the placer keeps each node's transistors together, takes each group's own best paths either way round, and sets the groups by a beam search for the fewest nets open between two columns. It runs only after every earlier pass has failed, so the four earlier cells keep their layouts and Liberty unchanged. vote3e_1 comes out in 15 columns, the least for its 30 transistors, with two diffusion breaks in each row, at 13.34 um.
+     - ``tests/test_placer.py`` on the grouped orders, their ranking and the counts that rank them, in both directions. drc, lvs and the other drawn checks of ``signoff run signoff/umkeep.toml`` on vote3e_1.
+   * - V3
+     - medium
+     - The flag as one gate on A, B, C and their inverted copies passes ``make check``, but no order routes it, grouped or not, in any of the four writings tried (with and without an output inverter, majority factored or not).
+     - None yet. The study gives that form's energy on its schematic netlist.
+     - ``tests/test_layout.py`` holds the case ``route_vote3e_copies.prs`` as a listed miss.
+   * - V4
+     - medium
+     - vote3e_1 takes 3.62 times the area of maj3_1, against the aim of at most 1.3. The flag adds 16 transistors to the majority's 14, so the cell needs 15 gate columns against maj3_1's 7 before any break or routing room, and 15 columns alone are about 1.9 times maj3_1's width. The rest is the two breaks in each row and the wider spacing and li1 lanes of the generator's last routing pass, without which no order routes.
+     - None yet. The aim is the goal ``vote3e_1_area_over_maj3_1`` in ``signoff/umkeep.toml``, listed in ``signoff/pending`` with its value. The dense rows of the plan's density section are the way to narrow it.
+     - The goals check of ``signoff run signoff/umkeep.toml``.
+   * - V5
+     - medium
+     - A voter whose C input is wired to the second flip-flop passes a run of random bits, because the three flip-flops always agree.
+     - The block's gate-level test forces each flip-flop's Q wrong for exactly one cycle, and checks the held bit against a reference model and that the flag is high in that cycle only.
+     - ``make block-test``, and the planted fault ``block_vote_miswired`` (``tests/faults/block_vote_miswired.patch``), which must fail with "vote_q wrong with flop_b forced".
+   * - V6
+     - low
+     - In the energy bench at ss_100C_1v60, vote3e_1's Y is still falling when the run reads it, at 35% of the supply 0.9 ns after B falls, so that corner's energy misses the end of the fall.
+     - None yet. The row is a stretch row and gates nothing, and the figure at tt_025C_1v80, where Y has settled, is the one the study uses.
+     - The bench's ``vote3e_1_low_pct`` at each corner, in ``doc/benches.md``.

@@ -49,7 +49,7 @@ The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, 
 
 ## Block and benches
 
-The block in `block/` is where our cells meet the kit's in a routed design. dicelat_1 is not in it yet, because its place is the voter part, which comes with vote3e_1, so sign-off's routed check is open on dicelat_1 and listed in `signoff/pending`. Today the block holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, and an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, sign-off's routed check runs DRC and LVS on it, and a gate-level test in Icarus Verilog checks that it leaves reset with no x and passes bits in order (`block/README.md`).
+The block in `block/` is where our cells meet the kit's in a routed design, and it uses all five. It holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges, and a voter part in which vote3e_1 votes three kit dfxtp_1 flip-flops and dicelat_1 holds the voted bit while the clock is low. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it. A gate-level test in Icarus Verilog checks that the pipeline leaves reset with no x and passes bits in order, and that the voter part outvotes a wrong value forced into any one flip-flop for a cycle while its flag is high for exactly that cycle (`block/README.md`).
 
 The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. It also holds each DICE node at half the supply with its write stack on, where the stack's current must be at least 2.0 times the weak pull-up's. The energy bench takes the supply energy of each C-element and of maj3_1 over one output cycle, and of dicelat_1 and dlxtp_1 over two writes. The strike bench drives a double-exponential current into the storage nodes of dicelat_1, the C-elements and the kit's dlxtp_1 and finds the least charge that flips each cell's output. dicelat_1 must hold under a strike of up to 100 fC on any one node, and flip when two nodes that hold the same value are struck together. `doc/benches.md` describes each bench and its results.
 
