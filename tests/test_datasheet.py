@@ -9,6 +9,7 @@ from umkeep import datasheet, lef, liberty, prs
 from umkeep.characterize import grid
 
 ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
 VDD = 1.8
 
 
@@ -16,8 +17,8 @@ def flat(value):
     return [[value] * len(grid.LOADS) for _ in grid.SLEWS]
 
 
-def arc(pin, delay, energy=0.03):
-    return {"pin": pin, "output": "Y",
+def arc(pin, delay, energy=0.03, output="Y"):
+    return {"pin": pin, "output": output,
             "rise": {"delay": flat(delay), "slew": flat(delay / 2), "energy": flat(energy)},
             "fall": {"delay": flat(delay + 0.1), "slew": flat(0.05), "energy": flat(energy)}}
 
@@ -35,21 +36,21 @@ def result(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
 def test_summary_takes_the_slower_input(first, second):
-    figures = datasheet.summary(result(first, second), VDD)
+    figures = datasheet.summary(result(first, second), VDD, "Y")
     assert figures["delay"]["rise"] == pytest.approx(300.0)
     assert figures["delay"]["fall"] == pytest.approx(400.0)
     assert figures["slew"]["rise"] == pytest.approx(150.0)
 
 
 def test_load_charge_counts_on_the_rising_edge_only():
-    figures = datasheet.summary(result(0.2, 0.3), VDD)
+    figures = datasheet.summary(result(0.2, 0.3), VDD, "Y")
     load = grid.LOADS[grid.MIDDLE[1]]
     assert figures["drawn"]["rise"] == pytest.approx((0.03 + load * VDD * VDD) * 1e3)
     assert figures["drawn"]["fall"] == pytest.approx(0.03 * 1e3)
 
 
 def test_leakage_and_capacitance_figures():
-    figures = datasheet.summary(result(0.2, 0.3), VDD)
+    figures = datasheet.summary(result(0.2, 0.3), VDD, "Y")
     assert figures["leakage_mean"] == pytest.approx(20.0)
     assert figures["leakage_range"] == pytest.approx((10.0, 30.0))
     assert figures["capacitance"] == pytest.approx(3.0)
@@ -59,7 +60,7 @@ def test_input_without_an_arc_fails():
     broken = result(0.2, 0.3)
     broken["arcs"] = broken["arcs"][:1]
     with pytest.raises(datasheet.DatasheetError, match="no arc from B"):
-        datasheet.summary(broken, VDD)
+        datasheet.summary(broken, VDD, "Y")
 
 
 # function and missing inputs
@@ -140,10 +141,13 @@ def test_whole_datasheet_from_tables(tmp_path, layout):
     layout.write(gds)
 
     cell = prs.read(ROOT / "cells" / "c2_1.prs")
-    datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets", REPORT)
+    datasheet.write(cell, tmp_path / "results", ROOT / "lef" / "umkeep__c2_1.lef", gds, tmp_path / "sheets", REPORT, CASES)
     sheet = (tmp_path / "sheets" / "c2_1.md").read_text()
     assert "| Area (um2) | 23.773 | 10.010 |" in sheet
+    assert "It takes 2.38 times the area of maj3_1." in sheet
+    assert "| Transistors | 12 | 4 |" in sheet
     assert "| Delay, output rise (ps) | 300.0 | 350.0 |" in sheet
+    assert "| Energy from VPWR, full output cycle (fJ) |" in sheet
     assert "| Least charge on the storage node that flips Y (fC) | 9.2 | 8.7 |" in sheet
     assert (tmp_path / "sheets" / "c2_1.svg").is_file()
 
@@ -196,7 +200,7 @@ def test_hardened_cell_rows(held, shown):
 def latch_result():
     grid3 = lambda value: [[value + 0.1 * row + 0.01 * column for column in range(3)] for row in range(3)]
     found = result(0.2, 0.3)
-    found["arcs"] = [arc("D", 0.2, 0.02), arc("GATE", 0.3, 0.04)]
+    found["arcs"] = [arc("D", 0.2, 0.02, "Q"), arc("GATE", 0.3, 0.04, "Q")]
     found["hidden"] = [{"pin": "GATE", "edge": "rise", "energy": [0.001] * len(grid.SLEWS)},
                        {"pin": "GATE", "edge": "fall", "energy": [0.005] * len(grid.SLEWS)}]
     found["constraints"] = {"output": "Q", "enable": "GATE", "data": "D", "slews": [0.01, 0.5, 1.5],
@@ -238,3 +242,151 @@ def test_latch_figures_with_a_missing_part_fail(broken):
         del found["arcs"][1]["fall"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.latch_figures(found, VDD)
+
+
+# cells with several outputs
+
+def voter_result(first, second):
+    """Arcs of vote3e_1 with Y's delay `first` and E's `second`, listed Y first for the faster output and E first otherwise."""
+    arcs = []
+    for pin in ("A", "B", "C"):
+        pair = [arc(pin, first, 0.03, "Y"), arc(pin, second, 0.05, "E")]
+        arcs += pair if first < second else pair[::-1]
+    return {
+        "cell": "umkeep__vote3e_1",
+        "corner": {"vdd": VDD},
+        "arcs": arcs,
+        "capacitance": {pin: {"both": 0.002} for pin in ("A", "B", "C")},
+        "leakage": [{"power": 0.01}, {"power": 0.03}],
+    }
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_outputs_are_not_mixed(first, second):
+    found = voter_result(first, second)
+    for output, delay, energy in (("Y", first, 0.03), ("E", second, 0.05)):
+        figures = datasheet.summary(found, VDD, output)
+        assert figures["delay"]["rise"] == pytest.approx(delay * 1e3)
+        assert figures["delay"]["fall"] == pytest.approx((delay + 0.1) * 1e3)
+        assert figures["slew"]["rise"] == pytest.approx(delay / 2 * 1e3)
+        assert figures["drawn"]["fall"] == pytest.approx(energy * 1e3)
+
+
+@pytest.mark.parametrize("output", ["Y", "E"])
+def test_missing_arc_of_one_output_fails(output):
+    found = voter_result(0.2, 0.4)
+    found["arcs"] = [entry for entry in found["arcs"] if (entry["pin"], entry["output"]) != ("B", output)]
+    with pytest.raises(datasheet.DatasheetError, match=f"no arc from B to {output}"):
+        datasheet.summary(found, VDD, output)
+    other = "E" if output == "Y" else "Y"
+    assert datasheet.summary(found, VDD, other)["delay"]["rise"] > 0
+
+
+def test_output_without_a_falling_arc_fails():
+    found = voter_result(0.2, 0.4)
+    for entry in found["arcs"]:
+        if entry["output"] == "E":
+            del entry["fall"]
+    with pytest.raises(datasheet.DatasheetError, match="E has no fall arc"):
+        datasheet.summary(found, VDD, "E")
+
+
+def test_two_arcs_for_one_pin_and_output_fail():
+    found = voter_result(0.2, 0.4)
+    found["arcs"].append(arc("A", 0.3, 0.03, "Y"))
+    with pytest.raises(datasheet.DatasheetError, match="2 arcs from A to Y"):
+        datasheet.summary(found, VDD, "Y")
+
+
+def test_only_output_of_a_kit_cell():
+    assert datasheet.only_output(result(0.2, 0.3)) == "Y"
+    with pytest.raises(datasheet.DatasheetError, match=r"found \['E', 'Y'\]"):
+        datasheet.only_output(voter_result(0.2, 0.4))
+
+
+def test_output_reads_only_its_own_inputs():
+    text = INVERTER.replace("inputs A", "inputs A B").replace("outputs Y", "outputs Y Z") + "  Z set   B\n  Z reset ~B\n"
+    cell = prs.parse(text, function_only=True)
+    assert datasheet.read_inputs(cell, "Y") == ["A"]
+    assert datasheet.read_inputs(cell, "Z") == ["B"]
+
+
+def test_combinational_function_sentences():
+    cell = prs.read(ROOT / "cells" / "vote3e_1.prs")
+    assert datasheet.function_text(cell, "Y") == "Y is high when `A & B | A & C | B & C`, and low otherwise."
+    assert datasheet.function_text(cell, "E") == "E is high when `A & ~B | B & ~C | C & ~A`, and low otherwise."
+
+
+def test_holding_function_sentence():
+    # one vector short of combinational: at A != B neither the set nor the reset holds
+    cell = prs.read(ROOT / "cells" / "c2_1.prs")
+    assert datasheet.function_text(cell, "Y") == ("Y is set by `A & B` and reset by `~A & ~B`. "
+                                                  "Between the two it holds its value, and it powers up in either state.")
+
+
+def test_whole_datasheet_of_two_outputs(tmp_path, layout):
+    kit = dict(result(0.25, 0.35), cell="sky130_fd_sc_hd__maj3_1", corner={"vdd": VDD})
+    kit["arcs"].append(arc("C", 0.1))
+    kit["capacitance"]["C"] = {"both": 0.001}
+    for entry in kit["arcs"]:
+        entry["output"] = "X"
+    folder = tmp_path / "results" / datasheet.CORNER
+    folder.mkdir(parents=True)
+    for name, tables in (("umkeep__vote3e_1", voter_result(0.2, 0.4)), ("sky130_fd_sc_hd__maj3_1", kit)):
+        (folder / f"{name}.json").write_text(json.dumps(tables))
+    gds = tmp_path / "umkeep__vote3e_1.gds"
+    layout.write(gds)
+
+    cell = prs.read(ROOT / "cells" / "vote3e_1.prs")
+    datasheet.write(cell, tmp_path / "results", CASES / "umkeep__vote3e_1.lef", gds, tmp_path / "sheets", REPORT, CASES)
+    sheet = (tmp_path / "sheets" / "vote3e_1.md").read_text()
+    assert "Majority voter with a disagree flag (`umkeep__vote3e_1`)." in sheet
+    assert "Y is high when `A & B | A & C | B & C`, and low otherwise." in sheet
+    assert "holds its value" not in sheet
+    assert "It takes 3.75 times the area of maj3_1." in sheet
+    assert "| Transistors | 30 | 4 |" in sheet
+    assert "| Delay, Y rise (ps) | 200.0 | 350.0 |" in sheet
+    assert "| Delay, E rise (ps) | 400.0 | |" in sheet
+    assert "| Output slew, E fall (ps) | 50.0 | |" in sheet
+    assert "| Energy from VPWR, E fall (fJ) | 50.00 | |" in sheet
+    assert "| Energy from VPWR, full E cycle (fJ) |" in sheet and "full output cycle" not in sheet
+    assert "Delay, output" not in sheet and "## Strike" not in sheet
+
+
+# transistors of the kit cell
+
+def test_kit_transistors_counted():
+    assert datasheet.kit_transistors(CASES / "sky130_fd_sc_hd__maj3_1.spice", "sky130_fd_sc_hd__maj3_1") == 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("not_a_transistor", "not a transistor"),
+    ("diode", "unexpected line"),
+    ("no_ends", "no complete subcircuit"),
+    ("other_cell", "unexpected line"),
+    ("empty", "holds no transistor"),
+    ("missing", "No such file"),
+])
+def test_garbled_kit_netlist_fails(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.kit_transistors(CASES / f"{case}.spice", "sky130_fd_sc_hd__maj3_1")
+
+
+DUAL = """# a C-element with both output senses
+cell c2_1
+kit sky130_fd_sc_hd
+inputs A B
+outputs Y YN
+
+behaviour
+  Y set    A & B
+  Y reset  ~A & ~B
+  YN set   ~A & ~B
+  YN reset A & B
+"""
+
+
+def test_strike_rows_name_the_output_the_bench_reads():
+    cell = prs.parse(DUAL, function_only=True)
+    rows = datasheet.strike_rows(cell, {"dlxtp_1_qcrit_fc": 8.7, "c2_1_qcrit_fc": 9.2})
+    assert rows == ["| Least charge on the storage node that flips Y (fC) | 9.2 | 8.7 |"]

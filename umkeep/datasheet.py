@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from umkeep import lef, prs, rules
+from umkeep import lef, liberty, netlist, prs, rules
 from umkeep.analysis import strike
 from umkeep.characterize import grid
 
@@ -50,30 +50,44 @@ def entry(table, where=grid.MIDDLE):
     return table[where[0]][where[1]]
 
 
-def pin_figures(result, pin):
-    """Worst delay, slew and energy of each output edge from one input, at the middle point."""
-    figures = {}
-    for arc in result["arcs"]:
-        if arc["pin"] != pin:
-            continue
-        for edge in ("rise", "fall"):
-            if edge in arc:
-                figures[edge] = {name: entry(arc[edge][name]) for name in ("delay", "slew", "energy")}
-    if not figures:
-        raise DatasheetError(f"{result['cell']}: no arc from {pin}")
-    return figures
+def pin_figures(result, pin, output):
+    """Delay, slew and energy of each edge of one output from one input, at the middle point."""
+    arcs = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output"] == output]
+    if not arcs:
+        raise DatasheetError(f"{result['cell']}: no arc from {pin} to {output}")
+    if len(arcs) > 1:
+        raise DatasheetError(f"{result['cell']}: {len(arcs)} arcs from {pin} to {output}")
+    return {edge: {name: entry(arcs[0][edge][name]) for name in ("delay", "slew", "energy")}
+            for edge in ("rise", "fall") if edge in arcs[0]}
 
 
-def summary(result, vdd):
-    """Figures of a cell over all its inputs: the slowest delays, and energy drawn from VPWR per output edge."""
+def only_output(result):
+    """The output of a cell whose arcs all end on one pin."""
+    outputs = sorted({arc["output"] for arc in result["arcs"]})
+    if len(outputs) != 1:
+        raise DatasheetError(f"{result['cell']}: expected arcs to one output, found {outputs or 'none'}")
+    return outputs[0]
+
+
+def read_inputs(cell, output):
+    entry = cell.behaviour[output]
+    used = prs.variables(entry["set"]) | prs.variables(entry["reset"])
+    return [pin for pin in cell.inputs if pin in used]
+
+
+def summary(result, vdd, output, pins=None):
+    """Figures of one output over its inputs (every input of the cell unless `pins` is given): the slowest
+    delays, and energy drawn from VPWR per output edge. Capacitance and leakage are those of the whole cell."""
     load = grid.LOADS[grid.MIDDLE[1]]
     found = {}
-    for pin in result["capacitance"]:
-        for edge, figures in pin_figures(result, pin).items():
+    for pin in result["capacitance"] if pins is None else pins:
+        for edge, figures in pin_figures(result, pin, output).items():
             drawn = figures["energy"] + (load * vdd * vdd if edge == "rise" else 0.0)
             current = found.get(edge)
             if current is None or figures["delay"] > current["delay"]:
                 found[edge] = dict(figures, drawn=drawn, pin=pin)
+    if set(found) != {"rise", "fall"}:
+        raise DatasheetError(f"{result['cell']}: {output} has no {'rise' if 'rise' not in found else 'fall'} arc")
     leakage = [state["power"] for state in result["leakage"]]
     return {
         "delay": {edge: found[edge]["delay"] * 1e3 for edge in found},
@@ -93,7 +107,7 @@ def latch_figures(result, vdd):
         return None
     middle = len(found["slews"]) // 2
     load = grid.LOADS[grid.MIDDLE[1]]
-    arcs = pin_figures(result, found["enable"])
+    arcs = pin_figures(result, found["enable"], found["output"])
     if set(arcs) != {"rise", "fall"}:
         raise DatasheetError(f"{result['cell']}: {found['enable']} moves {found['output']} on one edge only")
     moving = sum(arcs[edge]["energy"] + (load * vdd * vdd if edge == "rise" else 0.0) for edge in arcs) / 2
@@ -106,6 +120,11 @@ def latch_figures(result, vdd):
     figures["write"] = (moving + closing[0]) * 1e3
     figures["slew"] = found["slews"][middle] * 1e3
     return figures
+
+
+def struck_output(cell):
+    """The output that the strike bench reads, which is the cell's first."""
+    return cell.outputs[0]
 
 
 def strike_rows(cell, figures):
@@ -123,7 +142,7 @@ def strike_rows(cell, figures):
         return figures[name]
 
     reference = figure("dlxtp_1_qcrit_fc")
-    output = cell.outputs[0]
+    output = struck_output(cell)
     if f"{cell.name}_single_hold_fc" in figures:
         held = figure(f"{cell.name}_single_hold_fc")
         single = f"over {held:g}, the sweep's limit" if held >= strike.CHARGES[-1] else f"over {held:g}"
@@ -151,6 +170,52 @@ def function_table(cell):
     return lines
 
 
+def function_text(cell, output):
+    behaviour = cell.behaviour[output]
+    if liberty.combinational(cell, output):
+        return f"{output} is high when `{prs.to_text(behaviour['set'])}`, and low otherwise."
+    return (f"{output} is set by `{prs.to_text(behaviour['set'])}` and reset by `{prs.to_text(behaviour['reset'])}`. "
+            "Between the two it holds its value, and it powers up in either state.")
+
+
+def kit_transistors(spice, name):
+    """Transistors of the kit cell's subcircuit in its extracted netlist, each finger counted as one."""
+    try:
+        text = Path(spice).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{spice}: {error.strerror}") from None
+
+    # continuation lines belong to the line above
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise DatasheetError(f"{spice}:{number}: continuation with no line above")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    count = None
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1:2] == [name] and count is None:
+            count = 0
+        elif keyword == ".ends" and count is not None:
+            if count == 0:
+                raise DatasheetError(f"{spice}: {name} holds no transistor")
+            return count
+        elif count is not None and keyword[0] == "x":
+            if len(words) < 6 or not re.fullmatch(r"sky130_fd_pr__(special_)?[np]fet_\w+", words[5]):
+                raise DatasheetError(f"{spice}:{number}: not a transistor: {line.strip()}")
+            count += 1
+        elif count is None or keyword[0] not in "cr":
+            raise DatasheetError(f"{spice}:{number}: unexpected line: {line.strip()}")
+    raise DatasheetError(f"{spice}: no complete subcircuit {name}")
+
+
 def picture(gds, svg):
     """The layout's drawing layers as an SVG, from the GDS."""
     library = gdstk.read_gds(str(gds))
@@ -171,16 +236,52 @@ def picture(gds, svg):
     Path(svg).write_text(re.sub(r' id="0x[0-9a-f]+"', "", text))
 
 
-def write(cell, results, lef_path, gds, out, strike_report=None):
-    """Write out/NAME.md and out/NAME.svg for one library cell, with a storage cell's strike figures from strike_report."""
+def row(label, mine, kit):
+    """A table row, with the kit's cell left empty for an output that the kit cell lacks."""
+    return f"| {label} | {mine} | {kit} |" if kit else f"| {label} | {mine} | |"
+
+
+def output_rows(cell, mine, theirs):
+    """Delay, slew and energy rows of each output, named when the cell has several."""
+    lines = []
+    for output in cell.outputs:
+        subject = "output" if len(cell.outputs) == 1 else output
+        named = "" if len(cell.outputs) == 1 else f"{output} "
+        rows = [(f"Delay, {subject} {edge} (ps)", "delay", edge, "{:.1f}") for edge in ("rise", "fall")]
+        rows += [(f"Output slew, {named}{edge} (ps)", "slew", edge, "{:.1f}") for edge in ("rise", "fall")]
+        rows += [(f"Energy from VPWR, {subject} {edge} (fJ)", "drawn", edge, "{:.2f}") for edge in ("rise", "fall")]
+        for label, kind, edge, form in rows:
+            kit = form.format(theirs[kind][edge]) if output == cell.outputs[0] else None
+            lines.append(row(label, form.format(mine[output][kind][edge]), kit))
+    return lines
+
+
+def cycle_rows(cell, mine, theirs):
+    lines = []
+    for output in cell.outputs:
+        subject = "output" if len(cell.outputs) == 1 else output
+        cycle = mine[output]["drawn"]["rise"] + mine[output]["drawn"]["fall"]
+        kit = f"{theirs['drawn']['rise'] + theirs['drawn']['fall']:.2f}" if output == cell.outputs[0] else None
+        lines.append(row(f"Energy from VPWR, full {subject} cycle (fJ)", f"{cycle:.2f}", kit))
+    return lines
+
+
+def write(cell, results, lef_path, gds, out, strike_report=None, extracted="build/extracted"):
+    """Write out/NAME.md and out/NAME.svg for one library cell, with a storage cell's strike figures from strike_report.
+
+    The kit column pairs the cell's first output with the kit cell's one output, and is left empty for the others."""
     if not cell.nearest:
         raise DatasheetError(f"{cell.path}: no 'nearest' line names the kit cell to compare with")
     kit_name = f"sky130_fd_sc_hd__{cell.nearest}"
     ours, ours_path = load(results, cell.full_name)
     kit, kit_path = load(results, kit_name)
     vdd = ours["corner"]["vdd"]
-    mine = summary(ours, vdd)
-    theirs = summary(kit, vdd)
+    mine = {output: summary(ours, vdd, output, read_inputs(cell, output)) for output in cell.outputs}
+    first = mine[cell.outputs[0]]
+    theirs = summary(kit, vdd, only_output(kit))
+    kit_spice = Path(extracted) / f"{kit_name}.spice"
+    transistors = len(netlist.devices(cell))
+    kit_count = kit_transistors(kit_spice, kit_name)
     width, height = lef.size(lef_path, cell.full_name)
     kit_width, kit_height = lef.size(kit_lef(), kit_name)
     out = Path(out)
@@ -201,9 +302,7 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
         "",
     ]
     for output in cell.outputs:
-        behaviour = cell.behaviour[output]
-        lines.append(f"{output} is set by `{prs.to_text(behaviour['set'])}` and reset by `{prs.to_text(behaviour['reset'])}`. "
-                     "Between the two it holds its value, and it powers up in either state.")
+        lines.append(function_text(cell, output))
     lines += [""] + function_table(cell) + ["", "## Pins", "", "| Pin | Direction | Capacitance at tt (fF) |", "|---|---|---|"]
     for pin in cell.inputs:
         lines.append(f"| {pin} | input | {ours['capacitance'][pin]['both'] * 1e3:.2f} |")
@@ -215,7 +314,8 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
         "",
         f"![{cell.name} layout]({cell.name}.svg)",
         "",
-        f"The cell is {width:.2f} by {height:.2f} um, {round(width / SITE)} sites of the unithd row.",
+        f"The cell is {width:.2f} by {height:.2f} um, {round(width / SITE)} sites of the unithd row. "
+        f"It takes {width * height / (kit_width * kit_height):.2f} times the area of {cell.nearest}.",
         "",
         f"## Figures at {CORNER}",
         "",
@@ -226,14 +326,10 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
         "|---|---|---|",
         f"| Area (um2) | {width * height:.3f} | {kit_width * kit_height:.3f} |",
         f"| Width (sites) | {round(width / SITE)} | {round(kit_width / SITE)} |",
-        f"| Largest input capacitance (fF) | {mine['capacitance']:.2f} | {theirs['capacitance']:.2f} |",
+        f"| Transistors | {transistors} | {kit_count} |",
+        f"| Largest input capacitance (fF) | {first['capacitance']:.2f} | {theirs['capacitance']:.2f} |",
     ]
-    for edge in ("rise", "fall"):
-        lines.append(f"| Delay, output {edge} (ps) | {mine['delay'][edge]:.1f} | {theirs['delay'][edge]:.1f} |")
-    for edge in ("rise", "fall"):
-        lines.append(f"| Output slew, {edge} (ps) | {mine['slew'][edge]:.1f} | {theirs['slew'][edge]:.1f} |")
-    for edge in ("rise", "fall"):
-        lines.append(f"| Energy from VPWR, output {edge} (fJ) | {mine['drawn'][edge]:.2f} | {theirs['drawn'][edge]:.2f} |")
+    lines += output_rows(cell, mine, theirs)
     mine_latch = latch_figures(ours, vdd)
     theirs_latch = latch_figures(kit, vdd)
     if (mine_latch is None) != (theirs_latch is None):
@@ -244,12 +340,10 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
                 ("pulse", "Least pulse width, GATE high (ps)"), ("write", "Energy from VPWR per write (fJ)"))
         for key, label in rows:
             lines.append(f"| {label} | {mine_latch[key]:.1f} | {theirs_latch[key]:.1f} |")
-    mine_cycle = mine["drawn"]["rise"] + mine["drawn"]["fall"]
-    theirs_cycle = theirs["drawn"]["rise"] + theirs["drawn"]["fall"]
+    lines += cycle_rows(cell, mine, theirs)
     lines += [
-        f"| Energy from VPWR, full output cycle (fJ) | {mine_cycle:.2f} | {theirs_cycle:.2f} |",
-        f"| Leakage, mean of the states (pW) | {mine['leakage_mean']:.2f} | {theirs['leakage_mean']:.2f} |",
-        f"| Leakage, least to greatest state (pW) | {mine['leakage_range'][0]:.2f} to {mine['leakage_range'][1]:.2f} "
+        f"| Leakage, mean of the states (pW) | {first['leakage_mean']:.2f} | {theirs['leakage_mean']:.2f} |",
+        f"| Leakage, least to greatest state (pW) | {first['leakage_range'][0]:.2f} to {first['leakage_range'][1]:.2f} "
         f"| {theirs['leakage_range'][0]:.2f} to {theirs['leakage_range'][1]:.2f} |",
         "",
     ]
@@ -265,7 +359,7 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
             f"## Strike at {CORNER}",
             "",
             f"A double-exponential current of {strike.RISE:g} ps rise and {strike.FALL:g} ps fall is driven into a storage node, "
-            f"pulling a node at 1 down and a node at 0 up, and {cell.outputs[0]} is read {strike.JUDGE / 1000:g} ns later. "
+            f"pulling a node at 1 down and a node at 0 up, and {struck_output(cell)} is read {strike.JUDGE / 1000:g} ns later. "
             f"The kit's dlxtp_1 is struck on either node of its feedback loop, for either stored value. "
             f"The charges were swept over {', '.join(f'{charge:g}' for charge in strike.CHARGES[:-1])} "
             f"and {strike.CHARGES[-1]:g} fC, and each least flipping charge was bisected to 1% between sweep points. "
@@ -291,7 +385,7 @@ def write(cell, results, lef_path, gds, out, strike_report=None):
         ]
     lines += [
         f"Both columns were made by `umkeep characterize` at {CORNER} on the netlists that `signoff extract signoff/umkeep.toml` "
-        f"writes, `build/extracted/{cell.full_name}.spice` and `build/extracted/{kit_name}.spice`, with the combined sky130 models. "
+        f"writes, `{Path(extracted) / f'{cell.full_name}.spice'}` and `{kit_spice}`, with the combined sky130 models. "
         f"The tables are `{ours_path}` and `{kit_path}`, and the decks sit beside them, one folder for each input pin and one for leakage. "
         f"The areas are the SIZE lines of `{lef_path}` and of the kit's LEF. "
         "The kit's own Liberty is not used here, because its tables differ from ngspice on the combined models.",

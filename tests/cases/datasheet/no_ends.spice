@@ -1,0 +1,3 @@
+* the subcircuit is cut off before its end
+.subckt sky130_fd_sc_hd__maj3_1 A B C VGND VNB VPB VPWR X
+X0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -26,7 +26,7 @@ Y is set by `A & B` and reset by `~A & ~B`. Between the two it holds its value, 
 
 ![c2_1 layout](c2_1.svg)
 
-The cell is 8.74 by 2.72 um, 19 sites of the unithd row.
+The cell is 8.74 by 2.72 um, 19 sites of the unithd row. It takes 2.38 times the area of maj3_1.
 
 ## Figures at tt_025C_1v80
 
@@ -36,6 +36,7 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 |---|---|---|
 | Area (um2) | 23.773 | 10.010 |
 | Width (sites) | 19 | 8 |
+| Transistors | 12 | 14 |
 | Largest input capacitance (fF) | 3.34 | 3.50 |
 | Delay, output rise (ps) | 290.2 | 227.3 |
 | Delay, output fall (ps) | 274.5 | 441.7 |

@@ -31,7 +31,7 @@ Y is set by `A & B & RESET_B` and reset by `~A & ~B | ~RESET_B`. Between the two
 
 ![c2rn_1 layout](c2rn_1.svg)
 
-The cell is 11.50 by 2.72 um, 25 sites of the unithd row.
+The cell is 11.50 by 2.72 um, 25 sites of the unithd row. It takes 3.12 times the area of maj3_1.
 
 ## Figures at tt_025C_1v80
 
@@ -41,6 +41,7 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 |---|---|---|
 | Area (um2) | 31.280 | 10.010 |
 | Width (sites) | 25 | 8 |
+| Transistors | 15 | 14 |
 | Largest input capacitance (fF) | 3.22 | 3.50 |
 | Delay, output rise (ps) | 383.6 | 227.3 |
 | Delay, output fall (ps) | 319.2 | 441.7 |

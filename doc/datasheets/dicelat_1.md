@@ -26,7 +26,7 @@ Q is set by `GATE & D` and reset by `GATE & ~D`. Between the two it holds its va
 
 ![dicelat_1 layout](dicelat_1.svg)
 
-The cell is 13.34 by 2.72 um, 29 sites of the unithd row.
+The cell is 13.34 by 2.72 um, 29 sites of the unithd row. It takes 2.42 times the area of dlxtp_1.
 
 ## Figures at tt_025C_1v80
 
@@ -36,6 +36,7 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 |---|---|---|
 | Area (um2) | 36.285 | 15.014 |
 | Width (sites) | 29 | 12 |
+| Transistors | 20 | 18 |
 | Largest input capacitance (fF) | 5.14 | 2.04 |
 | Delay, output rise (ps) | 304.4 | 409.3 |
 | Delay, output fall (ps) | 815.4 | 336.0 |

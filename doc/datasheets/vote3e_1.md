@@ -5,8 +5,8 @@ Majority voter with a disagree flag (`umkeep__vote3e_1`). Its nearest kit cell i
 
 ## Function
 
-Y is set by `A & B | A & C | B & C` and reset by `~A & ~B | ~A & ~C | ~B & ~C`. Between the two it holds its value, and it powers up in either state.
-E is set by `A & ~B | B & ~C | C & ~A` and reset by `A & B & C | ~A & ~B & ~C`. Between the two it holds its value, and it powers up in either state.
+Y is high when `A & B | A & C | B & C`, and low otherwise.
+E is high when `A & ~B | B & ~C | C & ~A`, and low otherwise.
 
 | A | B | C | Y next | E next |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ E is set by `A & ~B | B & ~C | C & ~A` and reset by `A & B & C | ~A & ~B & ~C`. 
 
 ![vote3e_1 layout](vote3e_1.svg)
 
-The cell is 13.34 by 2.72 um, 29 sites of the unithd row.
+The cell is 13.34 by 2.72 um, 29 sites of the unithd row. It takes 3.62 times the area of maj3_1.
 
 ## Figures at tt_025C_1v80
 
@@ -43,14 +43,22 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 |---|---|---|
 | Area (um2) | 36.285 | 10.010 |
 | Width (sites) | 29 | 8 |
+| Transistors | 30 | 14 |
 | Largest input capacitance (fF) | 7.54 | 3.50 |
-| Delay, output rise (ps) | 362.7 | 227.3 |
-| Delay, output fall (ps) | 648.6 | 441.7 |
-| Output slew, rise (ps) | 133.0 | 115.7 |
-| Output slew, fall (ps) | 126.9 | 95.3 |
-| Energy from VPWR, output rise (fJ) | 57.67 | 36.67 |
-| Energy from VPWR, output fall (fJ) | 25.20 | 21.67 |
-| Energy from VPWR, full output cycle (fJ) | 82.87 | 58.34 |
+| Delay, Y rise (ps) | 256.3 | 227.3 |
+| Delay, Y fall (ps) | 482.9 | 441.7 |
+| Output slew, Y rise (ps) | 144.5 | 115.7 |
+| Output slew, Y fall (ps) | 111.7 | 95.3 |
+| Energy from VPWR, Y rise (fJ) | 33.03 | 36.67 |
+| Energy from VPWR, Y fall (fJ) | 27.53 | 21.67 |
+| Delay, E rise (ps) | 362.7 | |
+| Delay, E fall (ps) | 648.6 | |
+| Output slew, E rise (ps) | 133.0 | |
+| Output slew, E fall (ps) | 126.9 | |
+| Energy from VPWR, E rise (fJ) | 57.67 | |
+| Energy from VPWR, E fall (fJ) | 25.20 | |
+| Energy from VPWR, full Y cycle (fJ) | 60.56 | 58.34 |
+| Energy from VPWR, full E cycle (fJ) | 82.87 | |
 | Leakage, mean of the states (pW) | 48.42 | 22.67 |
 | Leakage, least to greatest state (pW) | 37.93 to 56.28 | 15.78 to 26.72 |
 
