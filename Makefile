@@ -11,7 +11,7 @@ SCHEMATIC := $(READER) umkeep/netlist.py umkeep/cdl.py
 MODEL := $(READER) umkeep/verilog.py umkeep/liberty.py umkeep/characterize/grid.py umkeep/characterize/plan.py
 CHARACTERISER := $(READER) $(wildcard umkeep/characterize/*.py)
 TABLES := $(READER) umkeep/liberty.py umkeep/lef.py umkeep/characterize/grid.py
-SHEET := $(READER) umkeep/datasheet.py umkeep/lef.py umkeep/characterize/grid.py umkeep/analysis/strike.py
+SHEET := $(READER) umkeep/datasheet.py umkeep/lef.py umkeep/liberty.py umkeep/netlist.py umkeep/rules.py umkeep/characterize/grid.py umkeep/analysis/strike.py
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := build/lib/umkeep__tt_025C_1v80.lib
 # the strike bench's report at the typical corner from the last sign-off run, committed for the datasheets
