@@ -1,0 +1,4 @@
+# Form study of vote3e_1
+
+<!-- table begins -->
+<!-- table ends -->
