@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Form study of vote3e_1: E from a NOR3 node or from inverted copies of the inputs, each drawn and run on sign-off's energy bench.
+"""Form study of vote3e_1: E from a NOR3 node or from inverted inputs, each drawn and run on sign-off's energy bench.
 
     python3 studies/vote3e_1.py [--jobs N] [--only NAME ...] [--table-only]
 """
@@ -25,7 +25,7 @@ FIGURES = ("vote3e_1_cycle_fj", "maj3_1_cycle_fj", "vote3e_1_ratio", "vote3e_1_h
 HIGH_PCT = 90
 LOW_PCT = 10
 
-# sizes rows taken from the cell as it stands, and the nodes of each form, all 0.42/0.15
+# sizes rows that both forms take from the cell, and each form's own nodes, sized 0.42/0.15
 SHARED = ("_Y", "Y", "E")
 FORM_NODES = {"nor3": ("_N",), "inverted": ("_A", "_B", "_C")}
 FORM_SIZE = (0.42, 0.15)
@@ -218,6 +218,11 @@ def edges(run):
     return f"{run['vote3e_1_high_pct']:.1f} / {run['vote3e_1_low_pct']:.1f}"
 
 
+def code(rule):
+    """A rule as code in a table cell, its bars escaped so that they do not split the cell."""
+    return "`" + rule.replace("|", "\\|") + "`"
+
+
 def table(results, chosen):
     lines = heading("studies/vote3e_1.py", [
         "Candidate", "Form", "Devices", "Width (um)", "Sites", "Energy per cycle, extracted (fJ)",
@@ -251,9 +256,9 @@ def table(results, chosen):
               "Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders build/studies/vote3e_1/NAME/energy "
               "(extracted from the drawn layout) and schematic (`--schematic`).", ""]
     lines += heading(None, ["Majority writing", "_Y pull-down", "_Y pull-up"])
-    lines += [f"| {writing} | `{down}` | `{up}` |" for writing, (down, up) in MAJORITY.items()]
+    lines += [f"| {writing} | {code(down)} | {code(up)} |" for writing, (down, up) in MAJORITY.items()]
     lines += [""] + heading(None, ["Form", "Rules after the majority's and `_Y -> Y-`, `~_Y -> Y+`"])
-    lines += [f"| {form} | " + ", ".join(f"`{rule}`" for rule in rules) + " |" for form, rules in FORMS.items()]
+    lines += [f"| {form} | " + ", ".join(code(rule) for rule in rules) + " |" for form, rules in FORMS.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -289,3 +290,11 @@ def test_table_rows(monkeypatch):
                        "| pass | abc1234 | yes |")
     assert rows[2] == ("| second | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders) | - | - | 84.4 "
                        "| - / 2.57 | - ; 100.0 / 10.0, missed | pass | abc1234 | no |")
+
+
+def test_rule_tables_keep_their_columns(monkeypatch):
+    monkeypatch.setattr(vote, "CANDIDATES", [])
+    rows = [line for line in vote.table({}, None).splitlines() if line.startswith("| ")]
+    cells = [len(re.split(r"(?<!\\)\|", row)) - 2 for row in rows]
+    assert cells == [12] + [3] * (1 + len(vote.MAJORITY)) + [2] * (1 + len(vote.FORMS))
+    assert "| nor3 | `A \\| B \\| C -> _N-`, " in rows[-2]

@@ -1,4 +1,85 @@
 # Form study of vote3e_1
 
+vote3e_1 gives the majority Y of A, B and C, and a flag E that is high unless all three inputs agree. E rises with an input in some states and falls with it in others, so no single static gate on A, B, C and the majority's own nodes gives it (Umkeep architecture, section The DICE latch and the voter, and Design review of the architecture, finding R21). Two forms work, and this study decides between them. The project keeps the form with the least energy per cycle at tt_025C_1v80, and then the one with the least width.
+
+## Forms
+
+In the nor3 form, a NOR3 node `_N` is high only when all three inputs are low, and E is pulled down by `_N` or by all three inputs high:
+
+```
+A | B | C -> _N-
+~A & ~B & ~C -> _N+
+_N | A & B & C -> E-
+~_N & (~A | ~B | ~C) -> E+
+```
+
+In the inverted form, three inverters give `_A`, `_B` and `_C`, and one gate pulls E down when the inputs are all high or all low:
+
+```
+A -> _A-
+~A -> _A+
+...
+A & B & C | _A & _B & _C -> E-
+(~A | ~B | ~C) & (~_A | ~_B | ~_C) -> E+
+```
+
+Both forms share the majority (`_Y`, then the inverter to Y) and one sizes table. The rows of `_Y`, Y and E are taken from `cells/vote3e_1.prs` as it stands, and `_N`, `_A`, `_B` and `_C` are 0.42/0.15. The nor3 form has 28 devices with the sum-of-products majority, and the inverted form 32.
+
+## Writings
+
+The layout generator places one row along an Euler path of both diffusion rows and routes a channel above it, and the orders it tries follow the rules as they are written. The same function written another way can route in one form and not in the other. So every candidate is one form with one writing of the majority, and each of five writings is tried with both forms. The pull-up of `_Y` is always the dual of its pull-down, term for term. The rules of each form are written as above, after the majority and Y.
+
+Before the study, writings of the inverted form were screened with the generator's last pass alone, which keeps few nets open between columns and uses the thorough router. That pass is the one that draws vote3e_1 in both forms. The screen called the generator's own functions, unchanged, from a scratch script that is not part of the study, and its widths and failures match those that the full generator gives for the candidates below. Sizes were not varied, since the candidates share one table.
+
+| Lever varied, inverted form | Writings | Routed |
+|---|---|---|
+| order of the four groups of rules, guards as first written | 24 | none |
+| which of E's stacks and pull-up groups is written first, each stack and group forwards or reversed, with six majority writings | 96 | none |
+| every lever at random | 96 | 7, 15.64 to 17.48 um |
+| order of the terms and of the factors in a sum-of-products majority, dual pull-up | 48 | 36, 14.72 to 16.56 um |
+| the same with the pull-up as first written | 48 | 12, 16.56 to 17.48 um |
+| pivot, factor and term order of a factored majority | 48 | 4, 15.64 um |
+| the same factored writings in the nor3 form, for comparison | 48 | 30, 12.42 to 14.72 um |
+
+So the lever is the majority's writing, not E's. With the majority as first written (`A & B | A & C | B & C`), every order of the last pass reaches 7 nets on the 7 tracks at its densest column and no track assignment is found. Writing the first term as `B & A` gives orders that route. The generator's message on a failure names only the first order's fault, which is "no tracks join the terminals of E" here.
+
+## Method
+
+`studies/vote3e_1.py` writes each candidate's source into `build/studies/vote3e_1/NAME` and runs the following. The energy bench holds every cell of the library, each on a supply of its own, so the other cells' GDS and CDL are copied from `build/` as `make` drew them.
+
+| Run | Command | Figures taken |
+|---|---|---|
+| logic | `python -m umkeep.cli check NAME/vote3e_1.prs` | must pass, with E judged against the behaviour |
+| schematic | `python -m umkeep.cli cdl NAME/vote3e_1.prs -o NAME/cdl/umkeep__vote3e_1.cdl` | device count |
+| layout | `python -m umkeep.cli layout NAME/vote3e_1.prs --gds ... --lef ...` | width from the LEF's SIZE line, in um and in sites of 0.46 um, or the generator's message |
+| energy | `signoff sim signoff/umkeep.toml energy -D variant=NAME -D views=build/studies/vote3e_1/NAME -j 1 --corner tt_025C_1v80` | `vote3e_1_cycle_fj`, `vote3e_1_ratio`, `vote3e_1_high_pct` and `vote3e_1_low_pct` on the extracted netlist, and `maj3_1_cycle_fj` |
+| energy, schematic | the same with `--schematic` | the same figures on the schematics |
+
+The bench drives vote3e_1 like maj3_1, with C taken from Y, 53.1 ps input edges and 3.39 fF on each of Y and E. Over one cycle Y rises and falls once and E twice. The bench judges Y only, and E is covered by the logic run. A candidate can be kept when it is drawn, its logic passes, and Y reaches at least 90% of the supply and falls below 10% in every energy run. Among those, the one with the least extracted energy is chosen, and then the one with the least width. A candidate that is not drawn cannot be kept, and its schematic figure shows what its form costs before wiring. Every candidate has a schematic run, so the two forms also compare like with like on the schematic.
+
+## Results
+
+The chosen candidate is in bold. Each row names the commit of the study that made its figures.
+
 <!-- table begins -->
 <!-- table ends -->
+
+## Reading the table
+
+The nor3 form takes less energy in every comparison. On the schematic the inverted form takes 5.2 fJ more a cycle than the nor3 form for each of the five writings, which fits its three inverter outputs switching twice a cycle each, where `_N` switches twice in all. Drawn, the two inverted candidates that route take 162.2 and 164.8 fJ against 129.1 fJ for nor3_sop, and they are 5 and 7 sites wider. The extracted netlist adds the wiring and diffusion capacitance of the drawn cell, which the schematic leaves out, and the wider inverted cells carry 74 to 78 fJ of it against 45 fJ for nor3_sop.
+
+The study picks nor3_sop, 12.42 um (27 sites) and 129.1 fJ, 2.57 times maj3_1. Its rules and sizes are those of `cells/vote3e_1.prs` as it stands:
+
+```
+rules
+  A & B | A & C | B & C -> _Y-
+  ~A & ~B | ~A & ~C | ~B & ~C -> _Y+
+  _Y -> Y-
+  ~_Y -> Y+
+  A | B | C -> _N-
+  ~A & ~B & ~C -> _N+
+  _N | A & B & C -> E-
+  ~_N & (~A | ~B | ~C) -> E+
+```
+
+nor3_sop_ba is the same width and 0.1 fJ higher. The factored majorities save two devices, but drawn they take about 9 fJ more than the sums of products, while their schematics are within 1 fJ of nor3_sop's, so the difference comes from the layout.
