@@ -94,7 +94,10 @@ def source(form, rules):
 
 def others():
     """The other cells of the library, which the energy bench instantiates too."""
-    names = LIBRARY.read_text().split()
+    try:
+        names = LIBRARY.read_text().split()
+    except OSError as error:
+        raise StudyError(f"{LIBRARY}: {error.strerror}") from None
     if "vote3e_1" not in names:
         raise StudyError(f"{LIBRARY} does not list vote3e_1")
     return [name for name in names if name != "vote3e_1"]

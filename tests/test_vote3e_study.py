@@ -77,6 +77,9 @@ def test_others_are_the_rest_of_the_library(tmp_path, monkeypatch):
     library.write_text("c2_1\ndicelat_1\n")
     with pytest.raises(vote.StudyError, match="does not list vote3e_1"):
         vote.others()
+    library.unlink()
+    with pytest.raises(vote.StudyError, match="LIBRARY: No such file"):
+        vote.others()
 
 
 # logs
