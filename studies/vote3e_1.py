@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Form study of vote3e_1: E from a NOR3 node or from inverted inputs, each drawn and run on sign-off's energy bench.
+"""Form study of vote3e_1: E from a node on the inputs or from inverted inputs, each drawn, run on sign-off's
+energy bench and characterised at the slow corner.
 
     python3 studies/vote3e_1.py [--jobs N] [--only NAME ...] [--table-only]
 """
 
+import os
 import shutil
 import sys
 
@@ -18,6 +20,8 @@ RUNS = ROOT / "build" / "studies" / "vote3e_1"
 TABLE = ROOT / "doc" / "studies" / "vote3e_1.md"
 CELL = "umkeep__vote3e_1"
 TYPICAL = "tt_025C_1v80"
+SLOW = "ss_100C_1v60"
+UNSETTLED = "not settled"
 UNROUTED = "no order routes in"
 FIGURES = ("vote3e_1_cycle_fj", "maj3_1_cycle_fj", "vote3e_1_ratio", "vote3e_1_high_pct", "vote3e_1_low_pct")
 
@@ -25,9 +29,12 @@ FIGURES = ("vote3e_1_cycle_fj", "maj3_1_cycle_fj", "vote3e_1_ratio", "vote3e_1_h
 HIGH_PCT = 90
 LOW_PCT = 10
 
-# sizes rows that both forms take from the cell, and each form's own nodes, sized 0.42/0.15
-SHARED = ("_Y", "Y", "E")
-FORM_NODES = {"nor3": ("_N",), "inverted": ("_A", "_B", "_C")}
+# Sizes rows that every form takes from the cell (the majority and Y's inverter), and each form's own
+# nodes at 0.42/0.15. Where E is the output of an inverter, as in the cell, its rows come from the cell too.
+SHARED = ("_Y", "Y")
+FORM_NODES = {"nor3": ("_N", "E"), "inverted": ("_A", "_B", "_C", "E"),
+              "nand3_inverter": ("_H", "_E"), "nor3_inverters": ("_N", "F", "_E"), "inverted_inverter": ("_A", "_B", "_C", "_E")}
+INVERTED_OUTPUT = ("nand3_inverter", "nor3_inverters", "inverted_inverter")
 FORM_SIZE = (0.42, 0.15)
 
 OUTPUT = ("_Y -> Y-", "~_Y -> Y+")
@@ -46,10 +53,19 @@ FORMS = {
     "nor3": ("A | B | C -> _N-", "~A & ~B & ~C -> _N+", "_N | A & B & C -> E-", "~_N & (~A | ~B | ~C) -> E+"),
     "inverted": ("A -> _A-", "~A -> _A+", "B -> _B-", "~B -> _B+", "C -> _C-", "~C -> _C+",
                  "A & B & C | _A & _B & _C -> E-", "(~A | ~B | ~C) & (~_A | ~_B | ~_C) -> E+"),
+    "nand3_inverter": ("A & B & C -> _H-", "~A | ~B | ~C -> _H+", "(A | B | C) & _H -> _E-", "~A & ~B & ~C | ~_H -> _E+",
+                       "_E -> E-", "~_E -> E+"),
+    "nor3_inverters": ("A | B | C -> _N-", "~A & ~B & ~C -> _N+", "_N | A & B & C -> F-", "~_N & (~A | ~B | ~C) -> F+",
+                       "F -> _E-", "~F -> _E+", "_E -> E-", "~_E -> E+"),
+    "inverted_inverter": ("A -> _A-", "~A -> _A+", "B -> _B-", "~B -> _B+", "C -> _C-", "~C -> _C+",
+                          "(A | B | C) & (_A | _B | _C) -> _E-", "~A & ~B & ~C | ~_A & ~_B & ~_C -> _E+", "_E -> E-", "~_E -> E+"),
 }
 
+# The forms with an inverter on E are tried with the two sums of products only, which drew best above.
+WRITINGS = {form: list(MAJORITY) if form not in INVERTED_OUTPUT else ["sop", "sop_ba"] for form in FORMS}
+
 # candidates: name, form, and the rules in the order written
-CANDIDATES = [(f"{form}_{writing}", form, MAJORITY[writing] + OUTPUT + FORMS[form]) for form in FORMS for writing in MAJORITY]
+CANDIDATES = [(f"{form}_{writing}", form, MAJORITY[writing] + OUTPUT + FORMS[form]) for form in FORMS for writing in WRITINGS[form]]
 
 
 def form_nodes(form):
@@ -58,23 +74,24 @@ def form_nodes(form):
     return FORM_NODES[form]
 
 
-def shared_sizes(text):
+def shared_sizes(text, nodes=SHARED + ("E",)):
     """(node, edge) -> (width, length) text of the majority's, Y's and E's sizes rows of a cell source."""
     if "\nsizes\n" not in text:
         raise StudyError(f"{SOURCE}: no sizes section")
     rows = {}
     for line in text.split("\nsizes\n", 1)[1].splitlines():
         words = line.split("#", 1)[0].split()
-        if len(words) == 4 and words[0] in SHARED:
+        if len(words) == 4 and words[0] in nodes:
             rows[(words[0], words[1])] = (words[2], words[3])
-    missing = [f"{node} {edge}" for node in SHARED for edge in "-+" if (node, edge) not in rows]
+    missing = [f"{node} {edge}" for node in nodes for edge in "-+" if (node, edge) not in rows]
     if missing:
         raise StudyError(f"{SOURCE}: no sizes row for {', '.join(missing)}")
     return rows
 
 
 def source(form, rules):
-    """vote3e_1's header and behaviour with the candidate's rules, the shared sizes rows and the form's own."""
+    """vote3e_1's header and behaviour with the candidate's rules, the shared sizes rows and the form's own.
+    E's rows are the cell's where the form ends in an inverter, and 0.42/0.15 where E is the flag gate itself."""
     text = SOURCE.read_text()
     if "\nrules\n" not in text:
         raise StudyError(f"{SOURCE}: no rules section")
@@ -82,7 +99,7 @@ def source(form, rules):
     head = "\n".join(line for line in head.splitlines() if not line.startswith("#")).strip("\n")
     sizes = shared_sizes(text)
     lines = [head, "", "rules"] + [f"  {rule}" for rule in rules] + ["", "sizes", "  # node edge  w     l"]
-    for node in SHARED:
+    for node in SHARED + (("E",) if form in INVERTED_OUTPUT else ()):
         for edge in "-+":
             width, length = sizes[(node, edge)]
             lines.append(f"  {node:<6} {edge:<5} {width}  {length}")
@@ -135,6 +152,14 @@ def draw_and_run(name, form, rules):
     if drawn:
         run(energy + ["--out", str(folder / "energy")], folder / "energy.log", (0, 1))
     run(energy + ["--schematic", "--out", str(folder / "schematic")], folder / "schematic.log", (0, 1))
+
+    # The characteriser's windows need each output within 2% of its rail, which a weak E misses at
+    # the heavy loads of the slow corner, so a drawn candidate must characterise there to be kept.
+    if drawn:
+        run(["signoff", "extract", "signoff/umkeep.toml", CELL, *views[:-2], "--to", str(folder / "extracted"),
+             "--out", str(folder / "extract")], folder / "extract.log")
+        run(umkeep + ["characterize", str(path), "--corner", SLOW, "--netlists", str(folder / "extracted"),
+                      "--out", str(folder / "characterize")], folder / "characterize.log", (0, 1))
     return name
 
 
@@ -163,6 +188,21 @@ def energy_figures(folder):
     return {key: found[key] for key in FIGURES}
 
 
+def drive(path):
+    """None where the candidate characterised at the slow corner, else the characteriser's message on the
+    output that did not settle; any other stop fails the study."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        if UNSETTLED in line:
+            return line.rsplit(": ", 1)[1]
+    if any(line.startswith("characterised 1 cells at 1 corners") for line in text.splitlines()):
+        return None
+    raise StudyError(f"{path}: the characterisation neither finished nor stopped on an output that did not settle")
+
+
 def logic(path):
     """The switch-level check's verdict on the candidate, which must pass."""
     try:
@@ -183,7 +223,7 @@ def collect(name, form, rules):
     except OSError as error:
         raise StudyError(f"{folder / 'commit'}: {error.strerror}") from None
     result = {"form": form, "devices": len(netlist.devices(cell)), "commit": revision, "logic": logic(folder / "check.log"),
-              "width": None, "sites": None, "error": None, "extracted": None}
+              "width": None, "sites": None, "error": None, "extracted": None, "drive": None}
     path = folder / "lef" / f"{CELL}.lef"
     if path.is_file():
         try:
@@ -192,6 +232,7 @@ def collect(name, form, rules):
             raise StudyError(str(error)) from None
         result["sites"] = round(result["width"] / template("site"))
         result["extracted"] = energy_figures(folder / "energy")
+        result["drive"] = drive(folder / "characterize.log")
     else:
         result["error"] = layout_error(folder / "layout.log")
     result["schematic"] = energy_figures(folder / "schematic")
@@ -205,8 +246,8 @@ def swings(result):
 
 
 def eligible(result):
-    """A candidate can be kept when it is drawn and Y makes both edges."""
-    return result["width"] is not None and swings(result)
+    """A candidate can be kept when it is drawn, Y makes both edges, and it characterises at the slow corner."""
+    return result["width"] is not None and swings(result) and result["drive"] is None
 
 
 def pick(results):
@@ -230,7 +271,7 @@ def table(results, chosen):
     lines = heading("studies/vote3e_1.py", [
         "Candidate", "Form", "Devices", "Width (um)", "Sites", "Energy per cycle, extracted (fJ)",
         "Energy per cycle, schematic (fJ)", "Ratio to maj3_1, extracted / schematic", "Y high / low, extracted; schematic (%)",
-        "Logic", "Run", "Chosen"])
+        f"Settles at {SLOW}", "Logic", "Run", "Chosen"])
     for name, form, _ in CANDIDATES:
         if name not in results:
             continue
@@ -246,8 +287,9 @@ def table(results, chosen):
             ratio = f"{extracted['vote3e_1_ratio']:.2f} / {schematic['vote3e_1_ratio']:.2f}"
             swing = f"{edges(extracted)} ; {edges(schematic)}"
         swing += "" if swings(result) else ", missed"
+        settles = "-" if extracted is None else "yes" if result["drive"] is None else f"no ({result['drive']})"
         lines.append(f"| {mark}{name}{mark} | {form} | {result['devices']} | {width} | {sites} | {cycle} "
-                     f"| {schematic['vote3e_1_cycle_fj']:.1f} | {ratio} | {swing} | {result['logic'].split(',')[0]} "
+                     f"| {schematic['vote3e_1_cycle_fj']:.1f} | {ratio} | {swing} | {settles} | {result['logic'].split(',')[0]} "
                      f"| {result['commit']} | {'yes' if name == chosen else 'no'} |")
     maj3 = {}
     for result in results.values():
@@ -257,7 +299,7 @@ def table(results, chosen):
     shown = "; ".join(f"{', '.join(f'{value:.1f}' for value in sorted(values))} fJ {kind}" for kind, values in maj3.items())
     lines += ["", f"maj3_1 used as a C-element, from the same energy runs: {shown}.",
               "Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders build/studies/vote3e_1/NAME/energy "
-              "(extracted from the drawn layout) and schematic (`--schematic`).", ""]
+              f"(extracted from the drawn layout), schematic (`--schematic`) and characterize ({SLOW}).", ""]
     lines += heading(None, ["Majority writing", "_Y pull-down", "_Y pull-up"])
     lines += [f"| {writing} | {code(down)} | {code(up)} |" for writing, (down, up) in MAJORITY.items()]
     lines += [""] + heading(None, ["Form", "Rules after the majority's and `_Y -> Y-`, `~_Y -> Y+`"])
@@ -267,6 +309,7 @@ def table(results, chosen):
 
 def main(argv=None):
     arguments = options("studies/vote3e_1.py", 2).parse_args(argv)
+    os.environ.setdefault("UMKEEP_JOBS", "1")
 
     wanted = set(arguments.only or [name for name, _, _ in CANDIDATES])
     if not arguments.table_only and not run_all(draw_and_run, CANDIDATES, wanted, arguments.jobs):

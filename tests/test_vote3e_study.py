@@ -11,6 +11,9 @@ import vote3e_1 as vote  # noqa: E402
 from umkeep import check, netlist, prs  # noqa: E402
 
 UNROUTED = "umkeep: vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E\n"
+CHARACTERISED = "characterised 1 cells at 1 corners: 2 decks, 2.10 CPU-minutes, 131.0 s wall, 1 workers\n"
+UNSETTLED = ("umkeep: build/studies/vote3e_1/nor3_sop/characterize/ss_100C_1v60/umkeep__vote3e_1/transient/deck.sp: "
+             "point_A_0_3.txt, window 0: E ends the window of A rising at 1.761 V, not settled at 1.800 V\n")
 ENERGY = {"vote3e_1_cycle_fj": 129.1, "maj3_1_cycle_fj": 50.2, "vote3e_1_ratio": 2.57, "vote3e_1_high_pct": 99.9,
           "vote3e_1_low_pct": 0.03}
 
@@ -28,12 +31,14 @@ def test_every_candidate_gives_the_behaviour(name):
     assert mismatches == []
 
 
-@pytest.mark.parametrize("form, own, devices", [("nor3", ("_N",), 28), ("inverted", ("_A", "_B", "_C"), 32)])
+@pytest.mark.parametrize("form, own, devices", [
+    ("nor3", ("_N", "E"), 28), ("inverted", ("_A", "_B", "_C", "E"), 32), ("nand3_inverter", ("_H", "_E"), 30),
+    ("nor3_inverters", ("_N", "F", "_E"), 32), ("inverted_inverter", ("_A", "_B", "_C", "_E"), 34)])
 def test_source_shares_the_cells_sizes(form, own, devices):
     name = next(candidate for candidate, candidate_form, _ in vote.CANDIDATES if candidate_form == form)
     cell = prs.parse(vote.source(*rules_of(name)), name)
     original = prs.read(vote.SOURCE)
-    for node in vote.SHARED:
+    for node in vote.SHARED + (("E",) if form in vote.INVERTED_OUTPUT else ()):
         for edge in "-+":
             size, expected = cell.sizes[(node, edge)], original.sizes[(node, edge)]
             assert (size.width, size.length, size.fingers) == (expected.width, expected.length, expected.fingers)
@@ -150,6 +155,7 @@ def candidate_runs(tmp_path, monkeypatch, name="nor3_sop", drawn=True, schematic
         (folder / "lef").mkdir()
         (folder / "lef" / f"{vote.CELL}.lef").write_text(f"MACRO {vote.CELL}\n  SIZE 12.42 BY 2.72 ;\nEND {vote.CELL}\n")
         energy_log(folder / "energy")
+        (folder / "characterize.log").write_text(CHARACTERISED)
     else:
         (folder / "layout.log").write_text(UNROUTED)
     if schematic:
@@ -164,6 +170,7 @@ def test_collect_drawn(tmp_path, monkeypatch):
     assert result["extracted"] == ENERGY
     assert result["schematic"]["vote3e_1_cycle_fj"] == 84.4
     assert result["error"] is None
+    assert result["drive"] is None
 
 
 def test_collect_not_drawn_keeps_the_generators_message(tmp_path, monkeypatch):
@@ -174,7 +181,7 @@ def test_collect_not_drawn_keeps_the_generators_message(tmp_path, monkeypatch):
     assert result["schematic"]["vote3e_1_cycle_fj"] == 84.4
 
 
-@pytest.mark.parametrize("missing", ["commit", "check.log", "schematic", "energy"])
+@pytest.mark.parametrize("missing", ["commit", "check.log", "schematic", "energy", "characterize.log"])
 def test_collect_with_a_run_missing_fails(tmp_path, monkeypatch, missing):
     folder = candidate_runs(tmp_path, monkeypatch)
     target = folder / missing
@@ -191,6 +198,25 @@ def test_collect_with_a_garbled_lef_fails(tmp_path, monkeypatch):
     (folder / "lef" / f"{vote.CELL}.lef").write_text(f"MACRO {vote.CELL}\n  SIZE 12.42 2.72 ;\nEND {vote.CELL}\n")
     with pytest.raises(vote.StudyError, match="no SIZE"):
         vote.collect("nor3_sop", *rules_of("nor3_sop"))
+
+
+# drive at the slow corner
+
+def test_drive_settled_and_not(tmp_path):
+    path = tmp_path / "characterize.log"
+    path.write_text(CHARACTERISED)
+    assert vote.drive(path) is None
+    path.write_text(UNSETTLED)
+    assert vote.drive(path) == "E ends the window of A rising at 1.761 V, not settled at 1.800 V"
+
+
+@pytest.mark.parametrize("text", [None, "", "umkeep: ngspice exited 1; see deck.sp\n", "characterised 1 cells\n"])
+def test_drive_stopped_otherwise_or_without_a_log_fails(tmp_path, text):
+    path = tmp_path / "characterize.log"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(vote.StudyError, match="characterize.log"):
+        vote.drive(path)
 
 
 # drawing and running
@@ -218,7 +244,7 @@ def fake_tools(monkeypatch, tmp_path, layout):
     return commands
 
 
-@pytest.mark.parametrize("layout, runs", [("", ["energy", "schematic"]), (UNROUTED, ["schematic"])])
+@pytest.mark.parametrize("layout, runs", [("", ["energy", "schematic", "extract", "characterize"]), (UNROUTED, ["schematic"])])
 def test_draw_and_run(tmp_path, monkeypatch, layout, runs):
     commands = fake_tools(monkeypatch, tmp_path, layout)
     assert vote.draw_and_run("nor3_sop", *rules_of("nor3_sop")) == "nor3_sop"
@@ -244,9 +270,9 @@ def test_draw_and_run_without_the_other_views_fails(tmp_path, monkeypatch):
 
 # choice
 
-def candidate(cycle=129.1, width=12.42, high=99.9, low=0.03, schematic_high=100.0, schematic_low=0.0):
+def candidate(cycle=129.1, width=12.42, high=99.9, low=0.03, schematic_high=100.0, schematic_low=0.0, drive=None):
     extracted = None if width is None else {**ENERGY, "vote3e_1_cycle_fj": cycle, "vote3e_1_high_pct": high, "vote3e_1_low_pct": low}
-    return {"width": width, "sites": None if width is None else round(width / 0.46), "extracted": extracted,
+    return {"width": width, "sites": None if width is None else round(width / 0.46), "extracted": extracted, "drive": drive,
             "schematic": {**ENERGY, "vote3e_1_cycle_fj": 84.4, "vote3e_1_high_pct": schematic_high, "vote3e_1_low_pct": schematic_low}}
 
 
@@ -258,6 +284,7 @@ def candidate(cycle=129.1, width=12.42, high=99.9, low=0.03, schematic_high=100.
     ({"schematic_low": 10.01}, False),
     ({"width": None}, False),
     ({"width": None, "schematic_high": 89.99}, False),
+    ({"drive": "E ends the window of A rising at 1.761 V, not settled at 1.800 V"}, False),
 ])
 def test_eligible(changes, kept):
     assert vote.eligible(candidate(**changes)) is kept
@@ -274,6 +301,8 @@ def test_eligible(changes, kept):
     ({}, {"width": None}, "first"),
     ({"cycle": 100.0, "low": 10.01}, {}, "second"),
     ({}, {"cycle": 100.0, "low": 10.01}, "first"),
+    ({"cycle": 100.0, "drive": "E ends the window"}, {}, "second"),
+    ({}, {"cycle": 100.0, "drive": "E ends the window"}, "first"),
 ])
 def test_pick_least_energy_then_least_width(first, second, chosen):
     assert vote.pick({"first": candidate(**first), "second": candidate(**second)}) == chosen
@@ -290,14 +319,14 @@ def test_table_rows(monkeypatch):
               "logic": "pass, 8 vectors", "error": "vote3e_1: no order routes in 256 orders"}
     rows = [line for line in vote.table({"first": first, "second": second}, "first").splitlines() if line.startswith("| ")]
     assert rows[1] == ("| **first** | nor3 | 28 | 12.42 | 27 | 129.1 | 84.4 | 2.57 / 2.57 | 99.9 / 0.0 ; 100.0 / 0.0 "
-                       "| pass | abc1234 | yes |")
+                       "| yes | pass | abc1234 | yes |")
     assert rows[2] == ("| second | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders) | - | - | 84.4 "
-                       "| - / 2.57 | - ; 100.0 / 10.0, missed | pass | abc1234 | no |")
+                       "| - / 2.57 | - ; 100.0 / 10.0, missed | - | pass | abc1234 | no |")
 
 
 def test_rule_tables_keep_their_columns(monkeypatch):
     monkeypatch.setattr(vote, "CANDIDATES", [])
     rows = [line for line in vote.table({}, None).splitlines() if line.startswith("| ")]
     cells = [len(re.split(r"(?<!\\)\|", row)) - 2 for row in rows]
-    assert cells == [12] + [3] * (1 + len(vote.MAJORITY)) + [2] * (1 + len(vote.FORMS))
-    assert "| nor3 | `A \\| B \\| C -> _N-`, " in rows[-2]
+    assert cells == [13] + [3] * (1 + len(vote.MAJORITY)) + [2] * (1 + len(vote.FORMS))
+    assert "| nor3 | `A \\| B \\| C -> _N-`, " in rows[-len(vote.FORMS)]
