@@ -1,6 +1,6 @@
 # Form study of vote3e_1
 
-vote3e_1 gives the majority Y of A, B and C, and a flag E that is high unless all three inputs agree. E rises with an input in some states and falls with it in others, so no single static gate on A, B, C and the majority's own nodes gives it (Umkeep architecture, section The DICE latch and the voter, and Design review of the architecture, finding R21). Two forms work, and this study decides between them. The project keeps the form with the least energy per cycle at tt_025C_1v80, and then the one with the least width.
+vote3e_1 gives the majority Y of A, B and C, and a flag E that is high unless all three inputs agree. E rises with an input in some states and falls with it in others, so no single static gate on A, B, C and the majority's own nodes gives it (Umkeep architecture, section The DICE latch and the voter, and Design review of the architecture, finding R21). Two forms work, a node on the inputs followed by one more gate, or one gate on the inputs and their inverted copies, and this study decides between them. The project keeps the form with the least energy per cycle at tt_025C_1v80, and then the one with the least width.
 
 ## Forms
 
@@ -23,7 +23,15 @@ A & B & C | _A & _B & _C -> E-
 (~A | ~B | ~C) & (~_A | ~_B | ~_C) -> E+
 ```
 
-Both forms share the majority (`_Y`, then the inverter to Y) and one sizes table. The rows of `_Y`, Y and E are taken from `cells/vote3e_1.prs` as it stands, and `_N`, `_A`, `_B` and `_C` are 0.42/0.15. The nor3 form has 28 devices with the sum-of-products majority, and the inverted form 32.
+In both, the flag gate drives E itself, and with 0.42 um devices it pulls E up through two pfets in series. That is too weak for a drive-1 output. At ss_100C_1v60 the characteriser finds E short of its rail at the end of a window, because its windows give an output 1 ns plus 60 ps per fF of load to settle within 2% of the supply. So each form is also drawn with an inverter on E, as Y has one, which puts E's complement on the flag gate:
+
+| Form | Flag gate | Then |
+|---|---|---|
+| nand3_inverter | `_E = ~(_H & (A \| B \| C))`, with the all-high node `_H` (a NAND3) | one inverter to E |
+| nor3_inverters | `F = ~(_N \| A & B & C)` from the NOR3 node, which is E's own sense | two inverters to E |
+| inverted_inverter | `_E = ~((A \| B \| C) & (_A \| _B \| _C))` | one inverter to E |
+
+Every form shares the majority (`_Y`, then the inverter to Y), whose rows are taken from `cells/vote3e_1.prs` as it stands. The nodes of each form are 0.42/0.15, except that an inverter that drives E takes E's rows from the cell (0.52 um nfet, 0.79 um pfet). With the sum-of-products majority the nor3 form has 28 devices, the inverted form 32, nand3_inverter 30, nor3_inverters 32 and inverted_inverter 34.
 
 ## Writings
 
@@ -54,8 +62,10 @@ So the lever is the majority's writing, not E's. With the majority as first writ
 | layout | `python -m umkeep.cli layout NAME/vote3e_1.prs --gds ... --lef ...` | width from the LEF's SIZE line, in um and in sites of 0.46 um, or the generator's message |
 | energy | `signoff sim signoff/umkeep.toml energy -D variant=NAME -D views=build/studies/vote3e_1/NAME -j 1 --corner tt_025C_1v80` | `vote3e_1_cycle_fj`, `vote3e_1_ratio`, `vote3e_1_high_pct` and `vote3e_1_low_pct` on the extracted netlist, and `maj3_1_cycle_fj` |
 | energy, schematic | the same with `--schematic` | the same figures on the schematics |
+| extract | `signoff extract signoff/umkeep.toml umkeep__vote3e_1 -D variant=NAME -D views=... --to NAME/extracted` | the netlist that sign-off simulates |
+| characterize | `python -m umkeep.cli characterize NAME/vote3e_1.prs --corner ss_100C_1v60 --netlists NAME/extracted` | whether every output settles within 2% of its rail in every window, the characteriser's message where one does not |
 
-The bench drives vote3e_1 like maj3_1, with C taken from Y, 53.1 ps input edges and 3.39 fF on each of Y and E. Over one cycle Y rises and falls once and E twice. The bench judges Y only, and E is covered by the logic run. A candidate can be kept when it is drawn, its logic passes, and Y reaches at least 90% of the supply and falls below 10% in every energy run. Among those, the one with the least extracted energy is chosen, and then the one with the least width. A candidate that is not drawn cannot be kept, and its schematic figure shows what its form costs before wiring. Every candidate has a schematic run, so the two forms also compare like with like on the schematic.
+The bench drives vote3e_1 like maj3_1, with C taken from Y, 53.1 ps input edges and 3.39 fF on each of Y and E. Over one cycle Y rises and falls once and E twice. The bench judges Y only, and E is covered by the logic run. A candidate can be kept when it is drawn, its logic passes, Y reaches at least 90% of the supply and falls below 10% in every energy run, and it characterises at ss_100C_1v60, the slowest corner. The chosen candidate is then characterised at all three corners by the library's own build. Among those, the one with the least extracted energy is chosen, and then the one with the least width. A candidate that is not drawn cannot be kept, and its schematic figure shows what its form costs before wiring. Every candidate has a schematic run, so the two forms also compare like with like on the schematic.
 
 ## Results
 
@@ -64,21 +74,27 @@ The chosen candidate is in bold. Each row names the commit of the study that mad
 <!-- table begins -->
 <!-- Generated by studies/vote3e_1.py; do not edit by hand. -->
 
-| Candidate | Form | Devices | Width (um) | Sites | Energy per cycle, extracted (fJ) | Energy per cycle, schematic (fJ) | Ratio to maj3_1, extracted / schematic | Y high / low, extracted; schematic (%) | Logic | Run | Chosen |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| **nor3_sop** | nor3 | 28 | 12.42 | 27 | 129.1 | 84.4 | 2.57 / 2.43 | 100.0 / 0.0 ; 100.0 / 0.0 | pass | eb2354e | yes |
-| nor3_sop_ba | nor3 | 28 | 12.42 | 27 | 129.2 | 83.2 | 2.57 / 2.40 | 100.0 / -0.2 ; 100.0 / 0.0 | pass | eb2354e | no |
-| nor3_factored_a | nor3 | 26 | 12.88 | 28 | 138.5 | 85.3 | 2.76 / 2.46 | 100.0 / -0.3 ; 100.0 / 0.0 | pass | eb2354e | no |
-| nor3_factored_b | nor3 | 26 | 12.42 | 27 | 138.7 | 83.7 | 2.76 / 2.41 | 100.0 / -0.3 ; 100.0 / 0.0 | pass | eb2354e | no |
-| nor3_factored_c | nor3 | 26 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 81.8 | - / 2.36 | - ; 100.0 / 0.0 | pass | eb2354e | no |
-| inverted_sop | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 89.6 | - / 2.58 | - ; 100.0 / 0.0 | pass | eb2354e | no |
-| inverted_sop_ba | inverted | 32 | 14.72 | 32 | 162.2 | 88.4 | 3.23 / 2.55 | 100.0 / -0.0 ; 100.0 / 0.0 | pass | eb2354e | no |
-| inverted_factored_a | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 90.5 | - / 2.61 | - ; 100.0 / 0.0 | pass | eb2354e | no |
-| inverted_factored_b | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 88.9 | - / 2.56 | - ; 100.0 / 0.0 | pass | eb2354e | no |
-| inverted_factored_c | inverted | 30 | 15.64 | 34 | 164.8 | 87.0 | 3.28 / 2.51 | 100.0 / -0.0 ; 100.0 / 0.0 | pass | eb2354e | no |
+| Candidate | Form | Devices | Width (um) | Sites | Energy per cycle, extracted (fJ) | Energy per cycle, schematic (fJ) | Ratio to maj3_1, extracted / schematic | Y high / low, extracted; schematic (%) | Settles at ss_100C_1v60 | Logic | Run | Chosen |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_sop | nor3 | 28 | 12.42 | 27 | 129.1 | 84.4 | 2.57 / 2.43 | 100.0 / 0.0 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.520 V, not settled at 1.600 V) | pass | cef0e4f | no |
+| nor3_sop_ba | nor3 | 28 | 12.42 | 27 | 129.2 | 83.2 | 2.57 / 2.40 | 100.0 / -0.2 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.521 V, not settled at 1.600 V) | pass | cef0e4f | no |
+| nor3_factored_a | nor3 | 26 | 12.88 | 28 | 138.5 | 85.3 | 2.76 / 2.46 | 100.0 / -0.3 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.508 V, not settled at 1.600 V) | pass | cef0e4f | no |
+| nor3_factored_b | nor3 | 26 | 12.42 | 27 | 138.7 | 83.7 | 2.76 / 2.41 | 100.0 / -0.3 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.506 V, not settled at 1.600 V) | pass | cef0e4f | no |
+| nor3_factored_c | nor3 | 26 | 12.42 | 27 | 135.2 | 81.8 | 2.69 / 2.36 | 100.0 / 0.0 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.523 V, not settled at 1.600 V) | pass | cef0e4f | no |
+| inverted_sop | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 89.6 | - / 2.58 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_sop_ba | inverted | 32 | 14.72 | 32 | 162.2 | 88.4 | 3.23 / 2.55 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.557 V, not settled at 1.600 V) | pass | cef0e4f-dirty | no |
+| inverted_factored_a | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 90.5 | - / 2.61 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_factored_b | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 88.9 | - / 2.56 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_factored_c | inverted | 30 | 15.64 | 34 | 164.8 | 87.0 | 3.28 / 2.51 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.560 V, not settled at 1.600 V) | pass | cef0e4f-dirty | no |
+| nand3_inverter_sop | nand3_inverter | 30 | 13.34 | 29 | 148.9 | 96.0 | 2.97 / 2.77 | 100.1 / 0.1 ; 100.0 / 0.0 | yes | pass | cef0e4f-dirty | no |
+| **nand3_inverter_sop_ba** | nand3_inverter | 30 | 13.34 | 29 | 146.8 | 94.8 | 2.93 / 2.73 | 100.0 / 0.1 ; 100.0 / 0.0 | yes | pass | cef0e4f-dirty | yes |
+| nor3_inverters_sop | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.825, 7.255) | - | - | 109.9 | - / 3.17 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| nor3_inverters_sop_ba | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.365, 6.795) | - | - | 108.8 | - / 3.14 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_inverter_sop | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 104.5 | - / 3.01 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_inverter_sop_ba | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 103.3 | - / 2.98 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
 
 maj3_1 used as a C-element, from the same energy runs: 50.2 fJ extracted; 34.7 fJ schematic.
-Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders build/studies/vote3e_1/NAME/energy (extracted from the drawn layout) and schematic (`--schematic`).
+Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders build/studies/vote3e_1/NAME/energy (extracted from the drawn layout), schematic (`--schematic`) and characterize (ss_100C_1v60).
 
 | Majority writing | _Y pull-down | _Y pull-up |
 |---|---|---|
@@ -92,6 +108,9 @@ Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders bui
 |---|---|
 | nor3 | `A \| B \| C -> _N-`, `~A & ~B & ~C -> _N+`, `_N \| A & B & C -> E-`, `~_N & (~A \| ~B \| ~C) -> E+` |
 | inverted | `A -> _A-`, `~A -> _A+`, `B -> _B-`, `~B -> _B+`, `C -> _C-`, `~C -> _C+`, `A & B & C \| _A & _B & _C -> E-`, `(~A \| ~B \| ~C) & (~_A \| ~_B \| ~_C) -> E+` |
+| nand3_inverter | `A & B & C -> _H-`, `~A \| ~B \| ~C -> _H+`, `(A \| B \| C) & _H -> _E-`, `~A & ~B & ~C \| ~_H -> _E+`, `_E -> E-`, `~_E -> E+` |
+| nor3_inverters | `A \| B \| C -> _N-`, `~A & ~B & ~C -> _N+`, `_N \| A & B & C -> F-`, `~_N & (~A \| ~B \| ~C) -> F+`, `F -> _E-`, `~F -> _E+`, `_E -> E-`, `~_E -> E+` |
+| inverted_inverter | `A -> _A-`, `~A -> _A+`, `B -> _B-`, `~B -> _B+`, `C -> _C-`, `~C -> _C+`, `(A \| B \| C) & (_A \| _B \| _C) -> _E-`, `~A & ~B & ~C \| ~_A & ~_B & ~_C -> _E+`, `_E -> E-`, `~_E -> E+` |
 <!-- table ends -->
 
 ## Reading the table
