@@ -23,9 +23,9 @@ E is high when `A & ~B | B & ~C | C & ~A`, and low otherwise.
 
 | Pin | Direction | Capacitance at tt (fF) |
 |---|---|---|
-| A | input | 7.54 |
-| B | input | 7.21 |
-| C | input | 6.60 |
+| A | input | 7.63 |
+| B | input | 7.15 |
+| C | input | 6.86 |
 | Y | output | |
 | E | output | |
 
@@ -44,23 +44,23 @@ Each delay is the slowest over the inputs and side states, at an input slew of 1
 | Area (um2) | 36.285 | 10.010 |
 | Width (sites) | 29 | 8 |
 | Transistors | 30 | 14 |
-| Largest input capacitance (fF) | 7.54 | 3.50 |
-| Delay, Y rise (ps) | 256.3 | 227.3 |
-| Delay, Y fall (ps) | 482.9 | 441.7 |
-| Output slew, Y rise (ps) | 144.5 | 115.7 |
-| Output slew, Y fall (ps) | 111.7 | 95.3 |
-| Energy from VPWR, Y rise (fJ) | 33.03 | 36.67 |
-| Energy from VPWR, Y fall (fJ) | 27.53 | 21.67 |
-| Delay, E rise (ps) | 362.7 | |
-| Delay, E fall (ps) | 648.6 | |
-| Output slew, E rise (ps) | 133.0 | |
-| Output slew, E fall (ps) | 126.9 | |
-| Energy from VPWR, E rise (fJ) | 57.67 | |
-| Energy from VPWR, E fall (fJ) | 25.20 | |
-| Energy from VPWR, full Y cycle (fJ) | 60.56 | 58.34 |
-| Energy from VPWR, full E cycle (fJ) | 82.87 | |
+| Largest input capacitance (fF) | 7.63 | 3.50 |
+| Delay, Y rise (ps) | 248.0 | 227.3 |
+| Delay, Y fall (ps) | 471.4 | 441.7 |
+| Output slew, Y rise (ps) | 139.3 | 115.7 |
+| Output slew, Y fall (ps) | 107.9 | 95.3 |
+| Energy from VPWR, Y rise (fJ) | 28.72 | 36.67 |
+| Energy from VPWR, Y fall (fJ) | 26.81 | 21.67 |
+| Delay, E rise (ps) | 361.5 | |
+| Delay, E fall (ps) | 634.9 | |
+| Output slew, E rise (ps) | 133.2 | |
+| Output slew, E fall (ps) | 126.0 | |
+| Energy from VPWR, E rise (fJ) | 57.69 | |
+| Energy from VPWR, E fall (fJ) | 25.92 | |
+| Energy from VPWR, full Y cycle (fJ) | 55.53 | 58.34 |
+| Energy from VPWR, full E cycle (fJ) | 83.61 | |
 | Leakage, mean of the states (pW) | 48.42 | 22.67 |
-| Leakage, least to greatest state (pW) | 37.93 to 56.28 | 15.78 to 26.72 |
+| Leakage, least to greatest state (pW) | 37.67 to 56.78 | 15.78 to 26.72 |
 
 ## Where the figures come from
 
