@@ -352,8 +352,8 @@ These cases came up while vote3e_1 and the block's voter part were built, drawn 
      - ``tests/test_placer.py`` on the grouped orders, their ranking and the counts that rank them, in both directions. drc, lvs and the other drawn checks of ``signoff run signoff/umkeep.toml`` on vote3e_1.
    * - V3
      - medium
-     - The flag as one gate on A, B, C and their inverted copies passes ``make check``, but no order routes it, grouped or not, in any of the four writings tried (with and without an output inverter, majority factored or not).
-     - None yet. The study gives that form's energy on its schematic netlist.
+     - The flag as one gate on A, B, C and their inverted copies, with an inverter on E, passes ``make check``, but no order routes it, grouped or not, in the two writings of the study. Without the inverter it routes in two writings of five, and E then does not settle at ss_100C_1v60 (V1).
+     - None yet. The study gives that form's energy on its schematic netlist, 103.3 to 104.5 fJ a cycle against 94.8 to 96.0 fJ for the chosen form, so it would not be kept if it were drawn.
      - ``tests/test_layout.py`` holds the case ``route_vote3e_copies.prs`` as a listed miss.
    * - V4
      - medium
@@ -367,6 +367,6 @@ These cases came up while vote3e_1 and the block's voter part were built, drawn 
      - ``make block-test``, and the planted fault ``block_vote_miswired`` (``tests/faults/block_vote_miswired.patch``), which must fail with "vote_q wrong with flop_b forced".
    * - V6
      - low
-     - In the energy bench at ss_100C_1v60, vote3e_1's Y is still falling when the run reads it, at 35% of the supply 0.9 ns after B falls, so that corner's energy misses the end of the fall.
+     - In the energy bench at ss_100C_1v60, vote3e_1's Y is still falling when the run reads it, at 24% of the supply 0.9 ns after B falls, so that corner's energy misses the end of the fall.
      - None yet. The row is a stretch row and gates nothing, and the figure at tt_025C_1v80, where Y has settled, is the one the study uses.
      - The bench's ``vote3e_1_low_pct`` at each corner, in ``doc/benches.md``.

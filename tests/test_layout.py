@@ -389,9 +389,10 @@ def test_dice_with_a_moved_pull_up_routes():
     generate(prs.read(CASES / "route_dice_x0_from_x1.prs"))
 
 
-# vote3e_1's second form, with its flag from the inputs and their inverted copies, passes the rules
-# check, but no order routes, nor does any grouped order, whose channel holds at most 6 nets at a
-# column on 7 tracks but leaves no assignment that every branch can reach.
+# vote3e_1 with its flag from the inputs and their inverted copies and an inverter on E (the form
+# study's inverted_inverter_sop) passes the rules check, but no order routes, nor does any grouped
+# order, whose channel holds at most 6 nets at a column on 7 tracks but leaves no assignment that
+# every branch can reach.
 @pytest.mark.xfail(reason="no order routes the flag gate on A, B, C and their inverted copies", strict=True)
 def test_voter_with_inverted_copies_routes():
     generate(prs.read(CASES / "route_vote3e_copies.prs"))

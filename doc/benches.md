@@ -193,11 +193,11 @@ The energy over one output cycle, in fJ, with each cell's ratio to maj3_1 in par
 
 | Corner | c2_1 | ac2p_1 | c2rn_1 | vote3e_1 | maj3_1 |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 148.9 (2.97) | 50.2 |
-| ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 110.1 (2.76) | 39.8 |
-| ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 178.7 (3.06) | 58.3 |
+| tt_025C_1v80 | 58.6 (1.17) | 64.9 (1.29) | 66.3 (1.32) | 146.8 (2.93) | 50.2 |
+| ss_100C_1v60 | 46.0 (1.15) | 51.0 (1.28) | 52.3 (1.31) | 109.2 (2.74) | 39.8 |
+| ff_n40C_1v95 | 69.3 (1.19) | 77.0 (1.32) | 77.8 (1.33) | 174.9 (3.00) | 58.3 |
 
-vote3e_1's figures come from `signoff run signoff/umkeep.toml --only spec` on the working tree of commit b4e7fe7. At ss_100C_1v60 its Y is still falling when the run reads it (35% of the supply at 4.4 ns, 0.9 ns after B falls), so that corner's figure misses the end of the fall. The flag's two cycles take most of the difference from maj3_1, and the study in `doc/studies/vote3e_1.md` compares the ways of making it.
+vote3e_1's figures come from `signoff run signoff/umkeep.toml` at commit adf0ae8. At ss_100C_1v60 its Y is still falling when the run reads it, at 24% of the supply at 4.4 ns, 0.9 ns after B falls, so that corner's figure misses the end of the fall. The flag's two cycles take most of the difference from maj3_1, and the study in `doc/studies/vote3e_1.md` compares the ways of making it.
 
 dicelat_1's write ratio is the same at all four nodes, because the four are sized alike. Its least is 2.32 at fs_100C_1v60, where the nfet stack is slow and the pfet pull-up fast.
 

@@ -35,9 +35,9 @@ Every form shares the majority (`_Y`, then the inverter to Y), whose rows are ta
 
 ## Writings
 
-The layout generator places one row along an Euler path of both diffusion rows and routes a channel above it, and the orders it tries follow the rules as they are written. The same function written another way can route in one form and not in the other. So every candidate is one form with one writing of the majority, and each of five writings is tried with both forms. The pull-up of `_Y` is always the dual of its pull-down, term for term. The rules of each form are written as above, after the majority and Y.
+The layout generator places one row along an Euler path of both diffusion rows and routes a channel above it, and the orders it tries follow the rules as they are written. The same function written another way can route in one form and not in the other. So every candidate is one form with one writing of the majority. Each of five writings is tried with the two forms that drive E from the flag gate, and the two sums of products, which drew best, with the three forms that end in an inverter. The pull-up of `_Y` is always the dual of its pull-down, term for term. The rules of each form are written as above, after the majority and Y.
 
-Before the study, writings of the inverted form were screened with the generator's last pass alone, which keeps few nets open between columns and uses the thorough router. It is the pass that drew every candidate of the study that routes. The screen called the generator's own functions, unchanged, from a scratch script that is not part of the study, and its widths and failures match those that the full generator gives for the candidates below. Sizes were not varied, since the candidates share one table.
+Before the study, writings of the inverted form were screened with the generator's last pass alone, as it stood at commit 64b304c, which keeps few nets open between columns and uses the thorough router. The placer's grouped pass, which keeps each node's transistors together, came after the screen and is the only pass that draws the nand3_inverter candidates. The screen called the generator's own functions, unchanged, from a scratch script that is not part of the study, and its widths and failures match those that the full generator gives for the candidates below. Sizes were not varied, since the candidates share one table.
 
 | Lever varied, inverted form | Writings | Routed |
 |---|---|---|
@@ -81,17 +81,17 @@ The chosen candidate is in bold. Each row names the commit of the study that mad
 | nor3_factored_a | nor3 | 26 | 12.88 | 28 | 138.5 | 85.3 | 2.76 / 2.46 | 100.0 / -0.3 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.508 V, not settled at 1.600 V) | pass | cef0e4f | no |
 | nor3_factored_b | nor3 | 26 | 12.42 | 27 | 138.7 | 83.7 | 2.76 / 2.41 | 100.0 / -0.3 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.506 V, not settled at 1.600 V) | pass | cef0e4f | no |
 | nor3_factored_c | nor3 | 26 | 12.42 | 27 | 135.2 | 81.8 | 2.69 / 2.36 | 100.0 / 0.0 ; 100.0 / 0.0 | no (E ends the window of A falling at 1.523 V, not settled at 1.600 V) | pass | cef0e4f | no |
-| inverted_sop | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 89.6 | - / 2.58 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| inverted_sop_ba | inverted | 32 | 14.72 | 32 | 162.2 | 88.4 | 3.23 / 2.55 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.557 V, not settled at 1.600 V) | pass | cef0e4f-dirty | no |
-| inverted_factored_a | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 90.5 | - / 2.61 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| inverted_factored_b | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 88.9 | - / 2.56 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| inverted_factored_c | inverted | 30 | 15.64 | 34 | 164.8 | 87.0 | 3.28 / 2.51 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.560 V, not settled at 1.600 V) | pass | cef0e4f-dirty | no |
-| nand3_inverter_sop | nand3_inverter | 30 | 13.34 | 29 | 148.9 | 96.0 | 2.97 / 2.77 | 100.1 / 0.1 ; 100.0 / 0.0 | yes | pass | cef0e4f-dirty | no |
-| **nand3_inverter_sop_ba** | nand3_inverter | 30 | 13.34 | 29 | 146.8 | 94.8 | 2.93 / 2.73 | 100.0 / 0.1 ; 100.0 / 0.0 | yes | pass | cef0e4f-dirty | yes |
-| nor3_inverters_sop | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.825, 7.255) | - | - | 109.9 | - / 3.17 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| nor3_inverters_sop_ba | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.365, 6.795) | - | - | 108.8 | - / 3.14 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| inverted_inverter_sop | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 104.5 | - / 3.01 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
-| inverted_inverter_sop_ba | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 103.3 | - / 2.98 | - ; 100.0 / 0.0 | - | pass | cef0e4f-dirty | no |
+| inverted_sop | inverted | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 89.6 | - / 2.58 | - ; 100.0 / 0.0 | - | pass | fb23651 | no |
+| inverted_sop_ba | inverted | 32 | 14.72 | 32 | 162.2 | 88.4 | 3.23 / 2.55 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.557 V, not settled at 1.600 V) | pass | fb23651 | no |
+| inverted_factored_a | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 90.5 | - / 2.61 | - ; 100.0 / 0.0 | - | pass | fb23651 | no |
+| inverted_factored_b | inverted | 30 | not drawn (vote3e_1: no order routes in 256 orders; first failure: no tracks join the terminals of E) | - | - | 88.9 | - / 2.56 | - ; 100.0 / 0.0 | - | pass | fb23651 | no |
+| inverted_factored_c | inverted | 30 | 15.64 | 34 | 164.8 | 87.0 | 3.28 / 2.51 | 100.0 / -0.0 ; 100.0 / 0.0 | no (E ends the window of A rising at 1.560 V, not settled at 1.600 V) | pass | fb23651 | no |
+| nand3_inverter_sop | nand3_inverter | 30 | 13.34 | 29 | 148.9 | 96.0 | 2.97 / 2.77 | 100.1 / 0.1 ; 100.0 / 0.0 | yes | pass | fb23651 | no |
+| **nand3_inverter_sop_ba** | nand3_inverter | 30 | 13.34 | 29 | 146.8 | 94.8 | 2.93 / 2.73 | 100.0 / 0.1 ; 100.0 / 0.0 | yes | pass | fb23651 | yes |
+| nor3_inverters_sop | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.825, 7.255) | - | - | 109.9 | - / 3.17 | - ; 100.0 / 0.0 | - | pass | adf0ae8 | no |
+| nor3_inverters_sop_ba | nor3_inverters | 32 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 12 exceeds 7 tracks at x = 6.365, 6.795) | - | - | 108.8 | - / 3.14 | - ; 100.0 / 0.0 | - | pass | adf0ae8 | no |
+| inverted_inverter_sop | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 104.5 | - / 3.01 | - ; 100.0 / 0.0 | - | pass | adf0ae8 | no |
+| inverted_inverter_sop_ba | inverted_inverter | 34 | not drawn (vote3e_1: no order routes in 256 orders; first failure: channel density 10 exceeds 7 tracks at x = 6.630, 7.050, 7.150, 7.580, 8.520, 8.530) | - | - | 103.3 | - / 2.98 | - ; 100.0 / 0.0 | - | pass | adf0ae8 | no |
 
 maj3_1 used as a C-element, from the same energy runs: 50.2 fJ extracted; 34.7 fJ schematic.
 Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders build/studies/vote3e_1/NAME/energy (extracted from the drawn layout), schematic (`--schematic`) and characterize (ss_100C_1v60).
@@ -115,20 +115,24 @@ Runs: `python3 studies/vote3e_1.py` at the commit in the Run column, folders bui
 
 ## Reading the table
 
-The nor3 form takes less energy in every comparison. On the schematic the inverted form takes 5.2 fJ more a cycle than the nor3 form for each of the five writings, which fits its three inverter outputs switching twice a cycle each, where `_N` switches twice in all. Drawn, the two inverted candidates that route take 162.2 and 164.8 fJ against 129.1 fJ for nor3_sop, and they are 5 and 7 sites wider. The extracted netlist adds the wiring and diffusion capacitance of the drawn cell, which the schematic leaves out, and the wider inverted cells carry 74 to 78 fJ of it against 45 fJ for nor3_sop.
+Every candidate whose flag gate drives E itself misses at ss_100C_1v60, where E ends a window of A at 1.51 to 1.56 V against 1.60 V, so none of them can be kept, whatever its energy. They show what each form of the flag gate costs, though. On the schematic the inverted form takes 5.2 fJ more a cycle than the nor3 form for each of the five writings, which fits its three inverter outputs switching twice a cycle each, where `_N` switches twice in all. Drawn, the two inverted candidates that route take 162.2 and 164.8 fJ against 129.1 fJ for nor3_sop, and they are 5 and 7 sites wider.
 
-The study picks nor3_sop, 12.42 um (27 sites) and 129.1 fJ, 2.57 times maj3_1. Its rules and sizes are those of `cells/vote3e_1.prs` as it stands:
+With an inverter on E, nand3_inverter is the only form that the generator draws, and both of its writings characterise at ss_100C_1v60. On the schematic it takes 94.8 to 96.0 fJ, against 103.3 to 104.5 fJ for inverted_inverter and 108.8 to 109.9 fJ for nor3_inverters, which pays for its second inverter. So the node form is also the cheaper one with an inverter, and the forms that are not drawn would not be kept even if they were.
+
+The study picks nand3_inverter_sop_ba, 13.34 um (29 sites) and 146.8 fJ, 2.93 times maj3_1. It takes 17.6 fJ a cycle and two sites more than nor3_sop_ba, whose E does not settle. nand3_inverter_sop is the same width and 2.1 fJ higher. The chosen rules and sizes are those of `cells/vote3e_1.prs`:
 
 ```
 rules
-  A & B | A & C | B & C -> _Y-
-  ~A & ~B | ~A & ~C | ~B & ~C -> _Y+
+  B & A | A & C | B & C -> _Y-
+  ~B & ~A | ~A & ~C | ~B & ~C -> _Y+
   _Y -> Y-
   ~_Y -> Y+
-  A | B | C -> _N-
-  ~A & ~B & ~C -> _N+
-  _N | A & B & C -> E-
-  ~_N & (~A | ~B | ~C) -> E+
+  A & B & C -> _H-
+  ~A | ~B | ~C -> _H+
+  (A | B | C) & _H -> _E-
+  ~A & ~B & ~C | ~_H -> _E+
+  _E -> E-
+  ~_E -> E+
 ```
 
-nor3_sop_ba is the same width and 0.1 fJ higher. The factored majorities save two devices, but drawn they take about 9 fJ more than the sums of products, while the schematics of the two that are drawn are within 1 fJ of nor3_sop's, so the difference comes from the layout.
+The factored majorities save two devices, but drawn in the nor3 form they take 6 to 10 fJ more than the sums of products, while their schematics are within 3 fJ of nor3_sop's, so the difference comes from the layout.
