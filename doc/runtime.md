@@ -1,39 +1,40 @@
 # Run times
 
-`.ci/run` prints its own steps' wall times as `ci-time:` lines, and `make test` prints each of its steps as a `make-time:` line. Each characterisation prints its CPU time and wall time, and the block's flow prints its wall time. The step times below come from two runs of `.ci/run` on clean clones of commit afa4cdb with an empty HOME, on the 8-core development machine. One ran under `taskset -c 2-7` and the other under `taskset -c 0,1`, side by side for the first 6 minutes of the second, and both exited 0. They ran c2_1, ac2p_1, c2rn_1 and dicelat_1, the pipeline of c2rn_1, the block's gate-level test and the strike bench with its planted fault.
+`.ci/run` prints its own steps' wall times as `ci-time:` lines, and `make test` prints each of its steps as a `make-time:` line. Each characterisation prints its CPU time and wall time, and the block's flow prints its wall time. The step times below come from two runs of `.ci/run` on clean clones of commit 9b66a48 with an empty HOME, on the 8-core development machine. One ran under `taskset -c 2-7` and the other under `taskset -c 0,1`, side by side for the first 34 minutes of the second, and both exited 0. They ran the five cells c2_1, ac2p_1, c2rn_1, dicelat_1 and vote3e_1, the block with its pipeline and voter part and its gate-level test, the strike bench and nine planted faults.
 
 | Step | What runs | 6 cores | 2 cores | Budget |
 |---|---|---|---|---|
-| apt | `apt-get install make iverilog python3-venv` | 3 s | 3 s | |
-| setup | virtual environment and `pip install -e .[test]` (gdstk, numpy, pytest) | 17 s | 18 s | 3 min with the unit tests |
-| unit | 909 pytest tests, 904 passing and five listed misses | 62 s | 63 s | |
-| check | `umkeep check` on the four cells | 1 s | 1 s | |
-| views | `make -j4 all block`: GDS, LEF, CDL, extraction, characterisation, Liberty, Verilog and the datasheets of the four cells, maj3_1's and dlxtp_1's characterisation for the datasheets, and the block's flow | 218 s | 545 s | |
-| block-test | the block's gate-level test in Icarus Verilog | 0 s | 1 s | |
-| signoff | `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml`, both whole | 652 s | 1224 s | 20 min on 8 cores and 30 on 2 with both configurations |
-| after-signoff | the 37 tests in `tests/after_signoff` that read the sign-off runs and the extraction, with the strike bench's second simulation on dlxtp_1's schematic | 73 s | 81 s | |
-| variants | drawn checks and logic on the variants folded and narrow | 82 s | 101 s | |
-| whole | `.ci/run` | 1108 s | 2038 s | 35 min on 8 cores and 55 on 2 |
+| apt | `apt-get install make iverilog python3-venv` | 5 s | 5 s | |
+| setup | virtual environment and `pip install -e .[test]` (gdstk, numpy, pytest) | 23 s | 25 s | 3 min with the unit tests |
+| unit | 1025 pytest tests, 1020 passing and five listed misses | 172 s | 190 s | |
+| check | `umkeep check` on the five cells | 0 s | 0 s | |
+| views | `make -j4 all block`: GDS, LEF, CDL, extraction, characterisation, Liberty, Verilog and the datasheets of the five cells, maj3_1's and dlxtp_1's characterisation for the datasheets, and the block's flow | 553 s | 1047 s | |
+| block-test | the block's gate-level test in Icarus Verilog | 0 s | 0 s | |
+| signoff | `signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml`, both whole | 936 s | 1561 s | 20 min on 8 cores and 30 on 2 with both configurations |
+| after-signoff | the 38 tests in `tests/after_signoff` that read the sign-off runs and the extraction, with the strike bench's second simulation on dlxtp_1's schematic | 115 s | 83 s | |
+| variants | drawn checks and logic on the variants folded and narrow | 239 s | 182 s | |
+| whole | `.ci/run` | 2043 s | 3093 s | 35 min on 8 cores and 55 on 2 |
 
-Before the strike bench, at commits 1303f16 and 21a5173, the whole run took 753 s on 8 cores and 1244 s on 2, with 302 s and 583 s of sign-off. The strike bench and its fault added about 640 s to sign-off on 2 cores, so the 2-core run stands at 34 of its 55 minutes.
+vote3e_1 and the voter part added about 935 s on 6 cores and about 1050 s on 2 to the runs of afa4cdb (1108 s and 2038 s). An earlier 2-core run of 612db39, which has the same cells and the same sign-off work, took 2795 s while other work ran on the remaining six cores only, so the side-by-side run above is a few minutes slower than a 2-core machine of its own. Both whole runs now pass their budgets, the 6-core run by a minute and the 2-core run by 3.5 minutes (and the 60-minute limit by 8.5). The new cost is in four places: vote3e_1's characterisation (9.2 CPU-minutes, below), its layout (65 s each time it is drawn, in the views and in each variant, because every earlier pass of the generator fails before the grouped pass routes it), the unit tests that lay out the two cases of `tests/test_layout.py` that need the grouped pass or fail before it, and the sign-off checks that scale with the cells (arcs, logic, faults) and the larger block.
 
-At ca58dc1 the views step alone took 1157 s under `taskset -c 0,1` and 338 s on 8 cores.
+Before the strike bench, at commits 1303f16 and 21a5173, the whole run took 753 s on 8 cores and 1244 s on 2. At ca58dc1 the views step alone took 1157 s under `taskset -c 0,1` and 338 s on 8 cores.
 
 ## Characterisation
 
-Each cell is characterised once a corner, so make runs the corners side by side. A C-element gets two decks a corner: one transient, which loads the models once and steps every pin through the grid, and one leakage deck. A latch also gets two: its transient, which ends with the walks to its leakage states and is followed by the leakage deck in the same worker, and one ngspice session for its setup, hold and pulse-width tables. The CPU time below is ngspice's, from each run's record in `build/characterize`, summed over the three corners, in the CI runs of 1303f16 on 8 cores and 21a5173 on 2. The characteriser has not changed since.
+Each cell is characterised once a corner, so make runs the corners side by side. A C-element gets two decks a corner: one transient, which loads the models once and steps every pin through the grid, and one leakage deck. A latch also gets two: its transient, which ends with the walks to its leakage states and is followed by the leakage deck in the same worker, and one ngspice session for its setup, hold and pulse-width tables. The CPU time below is ngspice's, from each run's record in `build/characterize`, summed over the three corners, in the CI runs of 1303f16 on 8 cores and 21a5173 on 2, and of 9b66a48 on 6 and 2. The characteriser has not changed since 1303f16.
 
-| Cell | ca58dc1, 8 cores | 8 cores | 2 cores |
-|---|---|---|---|
-| c2_1 | 3.3 CPU-minutes | 1.76 | 1.61 |
-| ac2p_1 | | 1.54 | 1.46 |
-| c2rn_1 | 8.1 | 3.44 | 3.03 |
-| dicelat_1 | 14 | 4.95 (constraints 1.68) | 4.30 (constraints 1.50) |
-| maj3_1, typical corner only | | 1.19 | 1.01 |
-| dlxtp_1, typical corner only | | 1.54 (constraints 0.50) | 1.36 (constraints 0.45) |
-| all, with the Python measurement | 35.5 | 15.07 | 13.17 |
+| Cell | ca58dc1, 8 cores | 1303f16, 8 cores | 21a5173, 2 cores | 9b66a48, 6 cores | 9b66a48, 2 cores |
+|---|---|---|---|---|---|
+| c2_1 | 3.3 CPU-minutes | 1.76 | 1.61 | 2.13 | 2.51 |
+| ac2p_1 | | 1.54 | 1.46 | 1.98 | 2.10 |
+| c2rn_1 | 8.1 | 3.44 | 3.03 | 4.23 | 4.52 |
+| dicelat_1 | 14 | 4.95 (constraints 1.68) | 4.30 (constraints 1.50) | 5.87 | 6.37 |
+| vote3e_1 | | | | 9.15 | 9.77 |
+| maj3_1, typical corner only | | 1.19 | 1.01 | 1.32 | 1.35 |
+| dlxtp_1, typical corner only | | 1.54 (constraints 0.50) | 1.36 (constraints 0.45) | 1.85 | 1.89 |
+| all, with the Python measurement | 35.5 | 15.07 | 13.17 | 26.53 | 28.51 |
 
-The budget is 30 CPU-minutes for nine cells at three corners, or 3.3 CPU-minutes a cell, and the four cells and two kit cells now take half of it. The CPU time includes the Python measurement in the pool's workers as well as ngspice. On the same machine, a `make -j4 all block` on a clone of ca58dc1 took 30.6 CPU-minutes of characterisation, and the same command on a clone of 1944069, before the latch's walk joined its transient, took 16.9. The cores are shared, so a run's CPU time is a few percent higher on 8 busy cores than on 2.
+The figures of 9b66a48 are the `cpu_s` of each run in the tables' records, from the two side-by-side CI runs above, so the four earlier cells, whose decks have not changed, read 19 to 29% higher on 6 cores and 44 to 56% higher on 2 than in the runs of 1303f16 and 21a5173. The budget is 30 CPU-minutes for nine cells at three corners, or 3.3 CPU-minutes a cell. vote3e_1 alone takes 9.2, almost three cells' share, because it has two outputs and three inputs, and every move of an input changes Y or E. An input moves Y where the other two differ and E where they agree, so each pin's transient holds an arc window for each of the eight input states, more than any C-element's, and at the heaviest load each window is over 10 ns long. The five cells and two kit cells take 26.5 of the 30 CPU-minutes, so the four cells still to come do not fit the budget unless the windows are cut. The CPU time includes the Python measurement in the pool's workers as well as ngspice. On the same machine, a `make -j4 all block` on a clone of ca58dc1 took 30.6 CPU-minutes of characterisation, and the same command on a clone of 1944069, before the latch's walk joined its transient, took 16.9. The cores are shared, so a run's CPU time is a few percent higher on 8 busy cores than on 2.
 
 The cost was cut in four places. An ngspice start costs about 8.5 s of CPU for the combined models alone, so one deck for all of a cell's pins, one session for all three constraint tables and the walks inside the transient save four of the seven starts of a latch at each corner, and one or two of each C-element's. The transient's time step is capped at 5 ps up to a load of 0.031 pF and grows with the load above it, to 25 ps at 0.156 pF, where the output's edge takes nanoseconds and a fixed 5 ps step spent most of its points on still waveforms. The constraint trials take steps of up to 20 ps. Each pulse-width search starts from a width already found, a step of 16 ps away from it and doubling, which took about a third fewer trials on dicelat_1 at tt_025C_1v80. The same search from a neighbouring entry saved nothing on setup and hold, because neighbouring entries of dicelat_1 differ by 100 to 600 ps, so those bisect from their wide brackets as before.
 
@@ -46,7 +47,7 @@ Every table of 1303f16 was compared with ca58dc1's, entry by entry, at every cor
 | dicelat_1, ff_n40C_1v95 | least GATE pulse at the fastest slew | 153.6 ps | 150.8 ps | the 20 ps trial step |
 | dlxtp_1, tt_025C_1v80 | setup of D falling at the fastest slews | 33.1 ps | 35.2 ps | the 20 ps trial step, 2.2 ps against the bisection's 2 ps resolution |
 
-dicelat_1's layout takes about 12 s, most of it in the generator's last pass, after the plain passes have tried 280 column orders.
+dicelat_1's layout takes about 12 s, most of it in the generator's last common-path pass, after the plain passes have tried 280 column orders. vote3e_1's takes about 65 s, because every common-path pass fails before the grouped pass routes it.
 
 ## Block flow
 
