@@ -362,8 +362,8 @@ def test_kit_transistors_counted():
 @pytest.mark.parametrize("case, message", [
     ("not_a_transistor", "not a transistor"),
     ("diode", "unexpected line"),
-    ("no_ends", "no complete subcircuit"),
-    ("other_cell", "unexpected line"),
+    ("no_ends", "has no .ends"),
+    ("other_cell", "no .subckt sky130_fd_sc_hd__maj3_1"),
     ("empty", "holds no transistor"),
     ("missing", "No such file"),
 ])

@@ -184,36 +184,35 @@ def kit_transistors(spice, name):
         text = Path(spice).read_text()
     except OSError as error:
         raise DatasheetError(f"{spice}: {error.strerror}") from None
+    try:
+        _, body = strike.subcircuit(text, name, spice)
+    except strike.StrikeError as error:
+        raise DatasheetError(str(error)) from None
 
     # continuation lines belong to the line above
     lines = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for line in body:
         if line.startswith("+"):
             if not lines:
-                raise DatasheetError(f"{spice}:{number}: continuation with no line above")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+                raise DatasheetError(f"{spice}: {name} starts with a continuation line")
+            lines[-1] += " " + line[1:]
         else:
-            lines.append((number, line))
+            lines.append(line)
 
-    count = None
-    for number, line in lines:
+    count = 0
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and words[1:2] == [name] and count is None:
-            count = 0
-        elif keyword == ".ends" and count is not None:
-            if count == 0:
-                raise DatasheetError(f"{spice}: {name} holds no transistor")
-            return count
-        elif count is not None and keyword[0] == "x":
+        if words[0][0] in "Xx":
             if len(words) < 6 or not re.fullmatch(r"sky130_fd_pr__(special_)?[np]fet_\w+", words[5]):
-                raise DatasheetError(f"{spice}:{number}: not a transistor: {line.strip()}")
+                raise DatasheetError(f"{spice}: not a transistor: {line.strip()}")
             count += 1
-        elif count is None or keyword[0] not in "cr":
-            raise DatasheetError(f"{spice}:{number}: unexpected line: {line.strip()}")
-    raise DatasheetError(f"{spice}: no complete subcircuit {name}")
+        elif words[0][0] not in "CcRr":
+            raise DatasheetError(f"{spice}: unexpected line: {line.strip()}")
+    if count == 0:
+        raise DatasheetError(f"{spice}: {name} holds no transistor")
+    return count
 
 
 def picture(gds, svg):
