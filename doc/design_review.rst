@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed, and the findings of the strike bench and of the voter close the list. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
+The plan was reviewed before design work started, a second review of the plan followed, a third read its changes after the first landing, a fourth read the section on the DICE latch and the voter, and a fifth read the plan's section on density. A review of the code at ca58dc1 followed, and the findings of the strike bench, of the voter, of the cost for eleven cells and of the documents close the list. Each finding below has the failing case it describes, the fix taken, and the test or run that covers it. A finding whose part is not built yet says which step of the plan builds it, and its part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -420,3 +420,21 @@ These cases came from measuring the CI of b1cc8ff on 8 and on 2 cores (design re
      - Characterisation still takes 18.15 CPU-minutes in the 8-core run of 8bcfee2 and 23.12 in that of de0297b, which runs the same decks, against 16.7. Run in turn with b1cc8ff's code on the idle machine, it took 15 to 23% less CPU (21.86 and 23.12 against 25.83 and 30.00 CPU-minutes). What is left is simulation time, and every cut of it that was tried moved table entries past the larger of 1% and 2 ps (1% for energy): moves of the other pins at the fastest slew moved arc energies by up to 2.5% and hidden energies by up to 40%, all pins in one sequence moved vote3e_1's delays by up to 4.7%, windows without their second ramp moved 95 energy entries by up to 9%, 25 ps steps at the slowest slew moved slews by up to 26%, and 10 ps steps at 0.023 pF moved six of vote3e_1's smallest energies (under 4 fJ) by up to 5.9%.
      - None yet. No cut that moves an entry was taken, and the row ``plan:cost:characterisation`` in ``signoff/pending`` holds the figure.
      - The ``characterised`` lines of each CI log, summed in ``doc/runtime.md``.
+
+The documents
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - low
+     - The documents called dicelat_1's same-value pair its weakest, the judged keeper corners the weakest of the span, and vote_flag glitch-free.
+     - The documents and datasheets now say what holds.
+     - No figure changed. ``tests/test_datasheet.py`` reads vote3e_1's note.

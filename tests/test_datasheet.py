@@ -151,6 +151,7 @@ def test_whole_datasheet_from_tables(tmp_path, layout):
     assert "| Least charge on the storage node that flips Y (fC) | 9.2 | 8.7 |" in sheet
     assert (tmp_path / "sheets" / "c2_1.svg").is_file()
     assert "## Beside kit cells" not in sheet and "kit's SPICE netlist" not in sheet
+    assert "can pulse high" not in sheet and "opposite senses" not in sheet
 
 
 # strike figures
@@ -344,6 +345,7 @@ def test_whole_datasheet_of_two_outputs(tmp_path, layout):
     assert "Majority voter with a disagree flag (`umkeep__vote3e_1`)." in sheet
     assert "Y is high when `A & B | A & C | B & C`, and low otherwise." in sheet
     assert "holds its value" not in sheet
+    assert "E can pulse high while A, B and C rise together." in sheet
     assert "It takes 3.75 times the area of maj3_1." in sheet
     assert "| Transistors | 30 | 4 |" in sheet
     assert "| Delay, Y rise (ps) | 200.0 | 350.0 |" in sheet

@@ -34,6 +34,12 @@ KIT_GROUPS = {
 }
 
 
+# Behaviour of an output in a transient that its function does not show
+FUNCTION_NOTES = {
+    "vote3e_1": "E can pulse high while A, B and C rise together.",
+}
+
+
 class DatasheetError(Exception):
     """A figure that the datasheet needs and cannot find."""
 
@@ -358,6 +364,8 @@ def write(cell, results, lef_path, gds, out, strike_report=None, extracted="buil
     ]
     for output in cell.outputs:
         lines.append(function_text(cell, output))
+    if cell.name in FUNCTION_NOTES:
+        lines.append(FUNCTION_NOTES[cell.name])
     lines += [""] + function_table(cell) + ["", "## Pins", "", "| Pin | Direction | Capacitance at tt (fF) |", "|---|---|---|"]
     for pin in cell.inputs:
         lines.append(f"| {pin} | input | {ours['capacitance'][pin]['both'] * 1e3:.2f} |")
@@ -428,6 +436,9 @@ def write(cell, results, lef_path, gds, out, strike_report=None, extracted="buil
             f"| Figure | {cell.name} | dlxtp_1 |",
             "|---|---|---|",
         ] + struck + [""]
+        if len(struck) > 1:
+            lines += [f"Two neighbouring nodes struck in opposite senses flip {struck_output(cell)} "
+                      "with less charge than a same-value pair.", ""]
     lines += [
         "## Where the figures come from",
         "",

@@ -51,13 +51,13 @@ The project needs the machine's `signoff` command, with ngspice, Magic, Netgen, 
 
 ## Block and benches
 
-The block in `block/` is where our cells meet the kit's in a routed design, and it uses all five. It holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges, and a voter part in which vote3e_1 votes three kit dfxtp_1 flip-flops and dicelat_1 holds the voted bit while the clock is low. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it. A gate-level test in Icarus Verilog checks that the pipeline leaves reset with no x and passes bits in order, and that the voter part outvotes a wrong value forced into any one flip-flop for a cycle while its flag is high for exactly that cycle (`block/README.md`).
+The block in `block/` is where our cells meet the kit's in a routed design, and it uses all five. It holds a four-stage 1-bit dual-rail WCHB pipeline of c2rn_1 and the kit's nor2_1, which leaves reset empty, an output environment in which ac2p_1 gates the bits and c2_1 joins two acknowledges, and a voter part in which vote3e_1 votes three kit dfxtp_1 flip-flops and dicelat_1 holds the voted bit while the clock is low. It is placed and routed by the OpenROAD flow scripts on sky130hd with our LEF, GDS and typical Liberty, and sign-off's routed check runs DRC and LVS on it. A gate-level test in Icarus Verilog checks that the pipeline leaves reset with no x and passes bits in order, and that the voter part outvotes a wrong value forced into any one flip-flop for a cycle while its flag, sampled in both phases of the clock, is high for exactly that cycle (`block/README.md`).
 
 The benches in `benches/` run in ngspice on the extracted cells. The wchb bench traces the critical cycle of the same pipeline, reset like the block's, which must hold exactly the 10 transitions of the WCHB reshuffling, and the ring bench fills rings of four and six stages until they stall, which must hold 2 and 3 tokens. The keeper bench forces each storage node to half the supply and compares the current of the network that switches it with the keeper's, which must lose by a ratio of at least 2.0 on both edges, and couples a 1 fF aggressor onto the node, which must move the output by at most 10% of the supply. It also holds each DICE node at half the supply with its write stack on, where the stack's current must be at least 2.0 times the weak pull-up's. The energy bench takes the supply energy of each C-element, vote3e_1, maj3_1 and the kit group that gives vote3e_1's outputs over one output cycle, and of dicelat_1 and dlxtp_1 over two writes. The strike bench drives a double-exponential current into the storage nodes of dicelat_1, the C-elements and the kit's dlxtp_1 and finds the least charge that flips each cell's output. dicelat_1 must hold under a strike of up to 100 fC on any one node, and flip when two nodes that hold the same value are struck together. `doc/benches.md` describes each bench and its results.
 
 ## Sign-off
 
-`signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` are the project's sign-off. The first judges the library at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The second, of kind analog, runs the drawn checks and the keeper bench at tt_025C_1v80 and at the skewed and cold corners sf_n40C_1v95, fs_n40C_1v95, sf_100C_1v60 and fs_100C_1v60, where one network or the other is weakest against its keeper. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. That list also holds every cell, bench, block part and planted fault of the plan that is not built yet, so it is empty only when the whole library is done.
+`signoff run signoff/umkeep.toml` and `signoff run signoff/skew.toml` are the project's sign-off. The first judges the library at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95. The second, of kind analog, runs the drawn checks and the keeper bench at tt_025C_1v80 and at the skewed corners sf_n40C_1v95, fs_n40C_1v95, sf_100C_1v60 and fs_100C_1v60, where the keeper rows are judged. These are not the weakest points of the corners' span: the up ratios are lower at sf with 1.60 V at -40 C, and the down and write ratios at fs with 1.95 V at 100 C, where no row is judged. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. That list also holds every cell, bench, block part and planted fault of the plan that is not built yet, so it is empty only when the whole library is done.
 
 The configurations' names are `umkeep-$variant` and `skew-$variant`, and the library itself runs as `umkeep-library` and `skew-library`. A variant in `tests/cases/variants/NAME/` replaces some cell sources with forms and sizes that the library does not use, such as the plain weak keeper and the 0.36 um nfet, and `make variants` judges it with `-D variant=NAME -D views=build/variants/NAME` on the drawn checks and logic. The keeper study judges its candidates the same way, with `signoff sim`.
 

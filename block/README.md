@@ -43,7 +43,7 @@ The consumer must keep the four-phase protocol on `r_a`, and `accept` must chang
 
 ## The voter part
 
-The voter part holds one bit in three kit flip-flops and votes them, so a wrong value in any one flip-flop is outvoted and only raises the flag. All three take `vote_d` on the rising edge of `clock`. The DICE latch is open while the clock is low, so it takes the voted bit once the flip-flops have settled after the edge, and it closes on the next rising edge, before they change again. `vote_q` therefore shows the bit taken at a rising edge from the falling edge after it until the falling edge one cycle later, so it holds steady through the next rising edge. `vote_flag` is vote3e_1's E. It follows the flip-flops directly, so it is high for exactly the cycles in which they disagree.
+The voter part holds one bit in three kit flip-flops and votes them, so a wrong value in any one flip-flop is outvoted and only raises the flag. All three take `vote_d` on the rising edge of `clock`. The DICE latch is open while the clock is low, so it takes the voted bit once the flip-flops have settled after the edge, and it closes on the next rising edge, before they change again. `vote_q` therefore shows the bit taken at a rising edge from the falling edge after it until the falling edge one cycle later, so it holds steady through the next rising edge. `vote_flag` is vote3e_1's E. It follows the flip-flops directly, so when sampled on the clock it is high for exactly the cycles in which they disagree. It is a clocked output and must never set anything asynchronously, because it can pulse high after a rising edge on which all three flip-flops change from 0 to 1.
 
 | Instance | Cell | Inputs | Output | Why this cell |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The voter part has no reset. The flip-flops power up unknown, so the flag is kno
 | `clock` | input | the voter part's clock, rising edge |
 | `vote_d` | input | the bit that the three flip-flops take on the rising edge |
 | `vote_q` | output | the voted bit, held by the latch through the next rising edge |
-| `vote_flag` | output | high while the three flip-flops disagree |
+| `vote_flag` | output | high while the three flip-flops disagree, valid when sampled on the clock |
 
 ## Gate-level test
 

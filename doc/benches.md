@@ -54,7 +54,7 @@ Note that the injector and the last stage never compete for stage 1. An injector
 
 ## keeper
 
-The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, that the keeper holds the node against coupled noise, and that the latch's write stacks overpower its weak pull-ups. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, where the skewed and cold corners are the hard cases for one edge or the other. Every instance is a copy of the extracted cell, and the decks reach the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`). Note that `_O` is `o` only in the extraction, so `signoff sim --schematic` cannot run the C-elements' parts of the bench as they stand.
+The keeper bench shows that the networks of each staticized cell win their fights with its keeper at every corner, that the keeper holds the node against coupled noise, and that the latch's write stacks overpower its weak pull-ups. It runs in both configurations, at the three corners of `signoff/umkeep.toml` and the five of `signoff/skew.toml`, the corners at which the rows are judged, which are not the weakest points of the span (README, Sign-off). Every instance is a copy of the extracted cell, and the decks reach the storage node by its hierarchical name (`xd_c2_1_up_hold.o`, as the extraction names `_O`). Note that `_O` is `o` only in the extraction, so `signoff sim --schematic` cannot run the C-elements' parts of the bench as they stand.
 
 | Part | Instances of each cell | What it does |
 |---|---|---|
@@ -206,7 +206,7 @@ The keeper rows of c2_1 hold with the least up ratio 2.33 at sf_n40C_1v95, where
 
 The second simulation of the networks and keepers alone, from the schematic sizes, gives 2.327 and 14.547 at sf_n40C_1v95 against the bench's 2.327 and 14.55.
 
-ac2p_1 and c2rn_1 keep c2_1's split keeper. ac2p_1's pull-up is A's pfet alone, 0.75 um wide, which conducts about as much as c2_1's series pair of 1.50 um devices, and its pull-down is c2_1's. c2rn_1 keeps c2_1's pull-up pair with a 1.50 um reset pfet beside it, and its pull-down stack has a third 0.42 um nfet for RESET_B. Its weakest up state is therefore c2_1's (A = B = 0), and its down ratio is about two thirds of c2_1's. The least ratio of the three cells is ac2p_1's up ratio, 2.30 at sf_n40C_1v95.
+ac2p_1 and c2rn_1 keep c2_1's split keeper. ac2p_1's pull-up is A's pfet alone, 0.75 um wide, which conducts about as much as c2_1's series pair of 1.50 um devices, and its pull-down is c2_1's. c2rn_1 keeps c2_1's pull-up pair with a 1.50 um reset pfet beside it, and its pull-down stack has a third 0.42 um nfet for RESET_B. Its weakest up state is therefore c2_1's (A = B = 0), and its down ratio is about two thirds of c2_1's. The least ratio of the three cells at the judged corners is ac2p_1's up ratio, 2.30 at sf_n40C_1v95.
 
 | Corner | Configuration | ac2p_1 up | ac2p_1 down | ac2p_1 noise (%) | c2rn_1 up | c2rn_1 down | c2rn_1 noise (%) |
 |---|---|---|---|---|---|---|---|
@@ -254,7 +254,7 @@ dicelat_1's write ratio is the same at all four nodes, because the four are size
 
 At tt_025C_1v80 the energy bench gives 86.3 fJ per write for dicelat_1 and 60.4 fJ for dlxtp_1, a ratio of 1.43. The characterisation's own figure, GATE rising with Q moving and then falling, is 88.3 fJ against 62.6 fJ (`doc/datasheets/dicelat_1.md`), so the two ways of measuring agree within 3%.
 
-The strike figures, in fC, come from `signoff run signoff/umkeep.toml` on the working tree at commit cb181e5, and the two CI runs of afa4cdb wrote the same reports, which `doc/strike/` holds with each case. dicelat_1 holds every single-node strike up to the sweep's limit at every corner. Its weakest pair is the two nodes that hold 1, pulled down together (X1 and X3 with 0 stored, X0 and X2 with 1), which only the long weak pull-ups restore. The pair that holds 0 takes 19 to 33 fC. dlxtp_1 is weakest on a_560_47 holding 1, the node that its clocked input stage drives. Each C-element flips at about dlxtp_1's charge, and c2rn_1 at about a third more.
+The strike figures, in fC, come from `signoff run signoff/umkeep.toml` on the working tree at commit cb181e5, and the two CI runs of afa4cdb wrote the same reports, which `doc/strike/` holds with each case. dicelat_1 holds every single-node strike up to the sweep's limit at every corner. The bench strikes the two same-value pairs, and the pair that holds 1 is the weaker of them (X1 and X3 with 0 stored, X0 and X2 with 1), because only the long weak pull-ups restore it. Two neighbouring nodes struck in opposite senses, such as X2 pulled up and X3 pulled down with 0 stored, flip Q with less charge than either same-value pair, because each struck node turns off the other's restoring device. The pair that holds 0 takes 19 to 33 fC. dlxtp_1 is weakest on a_560_47 holding 1, the node that its clocked input stage drives. Each C-element flips at about dlxtp_1's charge, and c2rn_1 at about a third more.
 
 | Corner | dicelat_1 single | dicelat_1 pair | Q excursion (%) | c2_1 | ac2p_1 | c2rn_1 | dlxtp_1 | Charge error (%) | Sense |
 |---|---|---|---|---|---|---|---|---|---|

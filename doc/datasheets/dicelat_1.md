@@ -64,6 +64,8 @@ A double-exponential current of 5 ps rise and 50 ps fall is driven into a storag
 | Least charge on each node of a same-value pair that flips Q (fC) | 14.4 | |
 | Largest excursion of Q under a one-node strike that it holds (% of the supply) | 102 | |
 
+Two neighbouring nodes struck in opposite senses flip Q with less charge than a same-value pair.
+
 ## Where the figures come from
 
 Setup and hold are taken against GATE falling, with GATE and D slews of 500 ps, the middle of the constraint tables. Each comes from a bisection on the D edge, judged on Q 2 ns after GATE falls, and a negative hold means that D may change that long before GATE falls. The pulse width is the least GATE high time that stores a new value. A write is GATE rising with Q moving, the mean of both edges with the load's charge, and GATE falling.

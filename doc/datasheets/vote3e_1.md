@@ -7,6 +7,7 @@ Majority voter with a disagree flag (`umkeep__vote3e_1`). Its nearest kit cell i
 
 Y is high when `A & B | A & C | B & C`, and low otherwise.
 E is high when `A & ~B | B & ~C | C & ~A`, and low otherwise.
+E can pulse high while A, B and C rise together.
 
 | A | B | C | Y next | E next |
 |---|---|---|---|---|

@@ -79,10 +79,10 @@ Runs: `python3 studies/c2_1_keeper.py` at commit 787cea9, folders build/studies/
 
 ## Reading the table
 
-The split keeper saves about 22 fJ a cycle against the first sizes (81.0 fJ to 58.6 fJ), more than a quarter of c2_1's energy, because Y no longer charges 1.05 um2 of keeper gate. The weak form that holds every row needs a long keeper nfet and a two-finger pull-up, and costs 87.7 fJ. The split keeper needs a stronger pull-up too, as the review's probe predicted. With one 1.00 um finger the pull-up carries 51 uA at sf_n40C_1v95, where the nfet is fast and the pfet slow, and no keeper that still holds the node at the other corners loses to it by 2.0. A pull-up of 1.50 um (two fingers of 0.75 um) with a 2.50 um tie nfet gives 2.33 there, the hardest corner. The pull-down has margin to spare at every corner, so it is cut to 0.42 um, which saves charge on `_O` and on the inputs.
+The split keeper saves about 22 fJ a cycle against the first sizes (81.0 fJ to 58.6 fJ), more than a quarter of c2_1's energy, because Y no longer charges 1.05 um2 of keeper gate. The weak form that holds every row needs a long keeper nfet and a two-finger pull-up, and costs 87.7 fJ. The split keeper needs a stronger pull-up too, as the review's probe predicted. With one 1.00 um finger the pull-up carries 51 uA at sf_n40C_1v95, where the nfet is fast and the pfet slow, and no keeper that still holds the node at the other corners loses to it by 2.0. A pull-up of 1.50 um (two fingers of 0.75 um) with a 2.50 um tie nfet gives 2.33 there, the hardest of the seven corners. The pull-down has margin to spare at every corner, so it is cut to 0.42 um, which saves charge on `_O` and on the inputs.
 
 The energy differences between the split candidates that hold are small. The next one, split_up2_down42_n2_p08, takes 0.2 fJ more and is two sites narrower, and the rule takes the energy first. Two candidates with less energy (57.5 and 57.8 fJ) hold every sign-off row but use the 0.50 um tie pfet whose model fails its check, so they are set aside. The chosen cell is 19 sites wide, against 10 for the first sizes and 8 for maj3_1. Most of the width is the two ties, which sit in separate columns because their gates go to opposite rails.
 
-The noise figure falls with the split keeper, from about 5% to about 3.5%, because Y carries less gate and so the coupled charge on `_O` moves it less. The worst noise corner is the hot, low-supply one (sf_100C_1v60 or ss_100C_1v60), where the keeper is weakest.
+The noise figure falls with the split keeper, from about 5% to about 3.5%, because Y carries less gate and so the coupled charge on `_O` moves it less. The worst noise corner of the seven is the hot, low-supply one (sf_100C_1v60 or ss_100C_1v60), where the keeper is weakest.
 
 maj3_1 is used as a C-element in the energy bench, with its C input taken from its own output. The chosen c2_1 takes 1.17 times its energy per cycle at this point.

@@ -81,7 +81,7 @@ Current in uA of one pfet_01v8_hvt 0.42 um wide, source and body at the supply, 
 
 ## Reading the table
 
-fs_100C_1v60 is the hardest corner for every candidate but one. Lengthening the pull-up is the cheap lever. From 0.15 to 0.35 um the write energy grows by 1.2 fJ (48.4 to 49.6 fJ), while a 0.55 um pull-down alone costs 5.2 fJ more and still misses the row (1.51). More than half of the pull-down's cost is on the pins, because GATE and D carry the write nfets. up_l30 misses the row narrowly, with 1.98 at fs_100C_1v60, and up_l35 is the shortest pull-up of the 0.05 um steps that holds.
+fs_100C_1v60 is the hardest of the seven corners for every candidate but one. Lengthening the pull-up is the cheap lever. From 0.15 to 0.35 um the write energy grows by 1.2 fJ (48.4 to 49.6 fJ), while a 0.55 um pull-down alone costs 5.2 fJ more and still misses the row (1.51). More than half of the pull-down's cost is on the pins, because GATE and D carry the write nfets. up_l30 misses the row narrowly, with 1.98 at fs_100C_1v60, and up_l35 is the shortest pull-up of the 0.05 um steps that holds.
 
 up_l40 fails at ss_100C_1v60 (1.24) although its pull-up is the longest. The lengths run shows why. At ss_100C_1v60 the model's current stops falling with length at about 0.32 um and rises again to 39.0 uA at 0.40 um, 2.4 times its value at 0.35 um, while at every other corner it keeps falling. The chosen 0.35 um pull-up is at the start of this range. Its current at ss_100C_1v60 is 16.4 uA, against 16.6 uA at 0.30 um, a fall of 1% where the other corners fall by 11% to 15%. So up_l35's figures at ss_100C_1v60 are those of a pull-up that the model makes stronger than the trend would. Its ratio there (2.94) errs on the safe side, and its delay with Q falling (453 ps) on the fast side.
 
